@@ -1,0 +1,84 @@
+Resonator trim sweep, all 16 codes in normal and test mode
+.param b3=0 b2=0 b1=0 b0=0 tst=0
+
+* SUPPLY AND BIAS
+vdd vdd 0 {vdd}
+iref vdd iref 20u
+xbias iref ibr vbp vbc vbn ibl vdd 0 bias
+
+* INPUT AT MID SUPPLY
+vcm cm 0 {vdd/2}
+rsp cm inp 50
+rsn cm inn 50
+
+* CONTROLS
+vt3 t3 0 {b3*vdd}
+vt2 t2 0 {b2*vdd}
+vt1 t1 0 {b1*vdd}
+vt0 t0 0 {b0*vdd}
+vts ts 0 {tst*vdd}
+
+* DAC CURRENT, AND THE DAC AT CODE 4, BUFFERS AND FLASH AS LOADS
+iap 0 ap dc 0 ac 0.5
+ian 0 an dc 0 ac -0.5
+.include ../ip/dac.spice
+.include ../ip/flash.spice
+vdhi dhi 0 {vdd}
+vclk clk 0 0
+xdac 0 0 0 dhi dhi dhi dhi dhi dhi dhi 0 0 0 0 ts vbp vbc vbn ap an vdd 0 dac
+xbufp outp bop vdd 0 buffer
+xbufn outn bon vdd 0 buffer
+xflash bop bon clk q6 q5 q4 q3 q2 q1 q0 qb6 qb5 qb4 qb3 qb2 qb1 qb0 ibl vdd 0 flash
+
+xdut inp inn ap an outp outn t3 t2 t1 t0 ts ibr vdd 0 resonator
+
+.control
+set num_threads=1
+let gmin = 1e9
+echo "mode code f_mhz q gain_40mhz" > trim_data.txt
+foreach mode 0 1
+  alterparam tst = $mode
+  let code = 0
+  while code < 16
+    let bit0 = code - 2*floor(code/2)
+    let bit1 = floor(code/2) - 2*floor(code/4)
+    let bit2 = floor(code/4) - 2*floor(code/8)
+    let bit3 = floor(code/8)
+    alterparam b0 = $&bit0
+    alterparam b1 = $&bit1
+    alterparam b2 = $&bit2
+    alterparam b3 = $&bit3
+    reset
+    ac lin 1401 25meg 60meg
+    let zd = v(outp) - v(outn)
+    let zm = mag(zd)
+    let zr = real(zd)
+    let g = mag(v(outp)/v(xdut.xp))
+    meas ac fpk max_at zm
+    meas ac zpk max zm
+    let lim = zpk/sqrt(2)
+    meas ac flo when zm=lim rise=1
+    meas ac fhi when zm=lim fall=1
+    meas ac zr0 find zr at=fpk
+    meas ac g40 find g at=40e6
+    let q = -zr0/abs(zr0)*fpk/(fhi - flo)
+    let fmhz = fpk/1e6
+    echo "$mode $&code $&fmhz $&q $&g40" >> trim_data.txt
+    if $mode = 0
+      if g40 < gmin
+        let gmin = g40
+      end
+      echo "f_code$&code = $&fmhz"
+      echo "q_code$&code = $&q"
+      echo "gain_code$&code = $&g40"
+    else
+      echo "ftest_code$&code = $&fmhz"
+      echo "qtest_code$&code = $&q"
+    end
+    destroy
+    let code = code + 1
+  end
+end
+echo "gain_40mhz = $&gmin"
+.endc
+.end

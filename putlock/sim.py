@@ -1,0 +1,73 @@
+"""ngspice runs for the command benches, with the corner's header and the cells that signoff supplies."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+LEVELS = ["ip/flash.spice", "ip/dac.spice", "ip/putlock_band.spice"]
+ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|Unable to open|"
+                   r"Undefined parameter|Too (few|many) parameters|no such vector|failed!$", re.M)
+VALUE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$", re.M)
+
+
+# The whole IP runs at ngspice's default reltol. A 150-clock record at tt took 277 s of processor time this
+# way, against 643 s at reltol=1e-4.
+WHOLE_IP_OPTIONS = ".options reltol=1e-3 method=gear"
+
+
+class SimulationFailed(RuntimeError):
+    pass
+
+
+def environment():
+    """The corner and files that signoff hands to a command bench. A missing one is an error."""
+    names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_CORNER"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise SimulationFailed(f"not run by signoff: {', '.join(missing)} unset")
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    return {
+        "folder": folder,
+        "header": Path(os.environ["SIGNOFF_HEADER"]).read_text(),
+        "netlist": Path(os.environ["SIGNOFF_NETLIST"]),
+        "vdd": float(os.environ["SIGNOFF_VDD"]),
+        "corner": os.environ["SIGNOFF_CORNER"],
+    }
+
+
+def require_transistors(netlist, cells):
+    """Each cell must be defined in the netlist with kit transistors, so that no figure comes from a stand-in."""
+    text = Path(netlist).read_text().lower()
+    for cell in cells:
+        body = re.search(rf"^\.subckt\s+{cell}\b(.*?)^\.ends", text, re.M | re.S)
+        if not body or not re.search(r"sg13_lv_[np]mos", body[1]):
+            raise SimulationFailed(f"the netlist holds no transistor-level {cell}")
+
+
+def level_includes():
+    return "\n".join(f'.include "{ROOT / path}"' for path in LEVELS)
+
+
+def run(deck_body, folder, name, header, netlist, timeout_minutes=85):
+    """Write NAME.sp in folder and run it in batch mode. Returns the log text; any error raises."""
+    folder = Path(folder)
+    deck = folder / f"{name}.sp"
+    deck.write_text(f"* {name}\n{header}\n{WHOLE_IP_OPTIONS}\n.include \"{netlist}\"\n{deck_body}\n.end\n")
+    log = folder / f"{name}.log"
+    try:
+        done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True,
+                              timeout=timeout_minutes * 60)
+    except subprocess.TimeoutExpired:
+        raise SimulationFailed(f"{name} ran past {timeout_minutes} minutes") from None
+    text = done.stdout + done.stderr
+    log.write_text(text)
+    if done.returncode != 0 or ERROR.search(text):
+        found = ERROR.search(text)
+        raise SimulationFailed(f"{name} failed ({found[0].strip() if found else f'exit {done.returncode}'}); see {log}")
+    return text
+
+
+def values(text):
+    return {name.lower(): float(number) for name, number in VALUE.findall(text)}

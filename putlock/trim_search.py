@@ -1,0 +1,33 @@
+"""The trim code nearest 40 MHz at the corner being run, from the trim bench's AC run of the resonator."""
+
+import re
+
+from . import sim, trim_post
+from .design import F_CENTER
+
+DECK = sim.ROOT / "benches/trim.sp"
+
+
+def deck_body():
+    """The trim bench without its title, its includes made absolute."""
+    lines = DECK.read_text().split("\n")[1:]
+
+    def absolute(match):
+        path = match[2].replace("$ROOT", str(sim.ROOT))
+        if not path.startswith("/"):
+            path = str((DECK.parent / path).resolve())
+        return f'{match[1]} "{path}"'
+
+    text = "\n".join(line for line in lines if line.strip().lower() != ".end")
+    return re.sub(r"""(?im)^(\.include)\s+["']?([^"'\s]+)["']?""", absolute, text)
+
+
+def search(env):
+    """Run the AC sweep of all codes and return (code, centre frequency in Hz) nearest F_CENTER."""
+    folder = env["folder"] / "trim"
+    folder.mkdir(exist_ok=True)
+    sim.run(deck_body(), folder, "trim_ac", env["header"], env["netlist"])
+    normal = trim_post.read_rows(folder / "trim_data.txt")[0]
+    frequencies = [normal[code][0] * 1e6 for code in range(len(normal))]
+    code = min(range(len(frequencies)), key=lambda index: abs(frequencies[index] - F_CENTER))
+    return code, frequencies[code]

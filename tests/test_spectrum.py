@@ -1,0 +1,66 @@
+import numpy as np
+import pytest
+
+from putlock import spectrum
+from putlock.design import FS
+
+SIZE = 800
+TONE = 40.2e6
+
+
+def quantized(amplitude, noise_sigma, seed=7):
+    """A sine of amplitude code steps about the mid code plus white noise, not rounded."""
+    time = np.arange(SIZE) / FS
+    noise = np.random.default_rng(seed).normal(0, noise_sigma, SIZE)
+    return np.clip(amplitude * np.sin(2 * np.pi * TONE * time + 0.3) + noise + 3.5, 0, 7)
+
+
+def test_full_scale_tone_reads_zero_dbfs():
+    result = spectrum.analyse(quantized(3.5, 1e-4), TONE, 40e6)
+    assert result["tone_dbfs"] == pytest.approx(0.0, abs=0.05)
+
+
+def test_half_amplitude_reads_six_db_lower():
+    full = spectrum.analyse(quantized(3.5, 1e-3), TONE, 40e6)["tone_dbfs"]
+    half = spectrum.analyse(quantized(1.75, 1e-3), TONE, 40e6)["tone_dbfs"]
+    assert full - half == pytest.approx(6.02, abs=0.1)
+
+
+def test_known_snr_in_band():
+    # white noise of sigma spreads over fs/2, so 2 MHz holds 2/80 of its power
+    amplitude, sigma = 1.75, 0.4
+    expected = 10 * np.log10((amplitude ** 2 / 2) / (sigma ** 2 * 2e6 / (FS / 2)))
+    found = [spectrum.analyse(quantized(amplitude, sigma, seed), TONE, 40e6)["sndr_db"] for seed in range(40)]
+    assert np.mean(found) == pytest.approx(expected, abs=1.0)
+
+
+def test_noise_out_of_band_is_not_counted():
+    time = np.arange(SIZE) / FS
+    clean = quantized(1.75, 1e-3)
+    spur = clean + 0.5 * np.sin(2 * np.pi * 60e6 * time)
+    assert spectrum.analyse(spur, TONE, 40e6)["sndr_db"] == pytest.approx(spectrum.analyse(clean, TONE, 40e6)["sndr_db"], abs=1.0)
+
+
+def test_spur_in_band_is_counted():
+    time = np.arange(SIZE) / FS
+    clean = quantized(1.75, 1e-3)
+    spur = clean + 0.0175 * np.sin(2 * np.pi * 39.4e6 * time)
+    # 40 dB below the tone; the three tone bins are filled with the mean of the other eight of the eleven in-band bins
+    expected = 40.0 - 10 * np.log10(11 / 8)
+    assert spectrum.analyse(spur, TONE, 40e6)["sndr_db"] == pytest.approx(expected, abs=0.3)
+
+
+def test_tone_outside_band_fails():
+    with pytest.raises(ValueError, match="outside the band"):
+        spectrum.analyse(quantized(1.75, 0.1), TONE, 45e6)
+
+
+def test_incoherent_tone_fails():
+    with pytest.raises(ValueError, match="not coherent"):
+        spectrum.analyse(quantized(1.75, 0.1), 40.25e6 + 1e3, 40e6)
+
+
+@pytest.mark.parametrize("codes", [np.full(800, np.nan), np.full(800, 9.0), np.zeros(10), np.zeros((2, 400))])
+def test_garbled_record_fails(codes):
+    with pytest.raises(ValueError):
+        spectrum.analyse(codes, TONE, 40e6)
