@@ -26,6 +26,8 @@ xbufn bin inn vdd 0 buffer
 
 * FLASH
 xladder ibl ref6 ref5 ref4 ref3 ref2 ref1 ref0 vdd 0 ladder
+xrcp inp ref3 0 rppd w=0.5u l=38u b=0
+xrcn inn ref3 0 rppd w=0.5u l=38u b=0
 xcmp0 inp inn ref0 ref6 clk d0 db0 vdd 0 strongarm
 xcmp1 inp inn ref1 ref5 clk d1 db1 vdd 0 strongarm
 xcmp2 inp inn ref2 ref4 clk d2 db2 vdd 0 strongarm

@@ -49,7 +49,7 @@ foreach mode 0 1
     alterparam b2 = $&bit2
     alterparam b3 = $&bit3
     reset
-    ac lin 1401 25meg 60meg
+    ac lin 2201 20meg 75meg
     let zd = v(outp) - v(outn)
     let zm = mag(zd)
     let zr = real(zd)

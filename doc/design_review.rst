@@ -72,3 +72,36 @@ plan was then revised and no requirement was eased. A second reading of the revi
      - Whole-IP speed measured and recorded. Offset by bisection. Faults aimed at short benches. Hann window on
        coherent records.
      - CI wall time and bench run times in the README; loop at tt
+   * - R1
+     - The trim units' floating middle nodes rise with the supply to about VDD/2 and only junction leakage
+       discharges them, so an on switch at slow_cold has little overdrive and Q at code 15 drops to about 21.
+       AC runs start from a DC solution with those nodes at ground and hide it.
+     - serious
+     - Each middle node is pulled towards the inverted trim bit by a diode-connected nMOS and pMOS. The nodes
+       now reach 165 mV at tt and 321 mV at slow_cold 3 us after the ramp, so the case is relieved but not
+       closed. Q at code 15 after a ramp is still to be run.
+     - startup bench prints trim_mid_mv at every corner; open item trim_middle_nodes
+   * - R2
+     - The stacked inverter has no headroom at slow_cold. With the gates at VDD/2 = 0.54 V a mirror-biased
+       stack needs millimetres of width for 15 mS per device, and its mirror leaves saturation.
+     - serious
+     - The nMOS and pMOS gates are coupled to X through separate cap_cmim capacitors and biased apart, the nMOS
+       gate from X through 20 kohm with a common-mode shift current, the pMOS gate from the IREF mirror.
+       Each input device keeps 0.21 to 0.23 V of drain-source voltage at slow_cold against 0.11 V of
+       saturation voltage.
+     - trim bench prints the gain at every corner (43 at slow_cold); resonator_cm and cm_loop at every corner
+   * - R3
+     - The buffer's lag is inside the loop but counted nowhere, and it grows about ten times at slow_cold, so
+       the model could pass with the real loop near instability.
+     - serious
+     - The loop_delay bench measures the buffer lag at 40 MHz with the flash as load and the clock edge to DAC
+       current, and its sum is held to the 0.6 ns budget at every corner. The first build misses it (0.64 ns
+       at tt), and the model must use the sum when it is built.
+     - loop_delay row at every corner; open items loop_delay and model
+   * - R4
+     - The offset bench printed one comparator. The outer comparators see two of their four gates near cut-off
+       and have about 1.4 times the middle one's offset, so the row could pass while they exceed 10 mV.
+     - moderate
+     - flash_offset now measures the outermost comparator (k = 6) about its +240 mV threshold, through the real
+       buffers and ladder, and prints the middle one beside it.
+     - offset row with 30 fixed seeds at every corner

@@ -1,19 +1,21 @@
 .subckt strongarm INP INN REFP REFN CLK Q QB VDD VSS
 
 * TAIL
-xmt TAIL CLK VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 m=1   ; fast integration at slow_cold
+xmt TAIL CLK VSS VSS sg13_lv_nmos w=6u l=0.13u ng=2 m=1   ; scaled with the input pairs
 
 * INPUT PAIRS
 * Side A (INP, REFN) falls first when (INP - INN) - (REFP - REFN) > 0.
-* 2 um2 each keeps the four-device offset near 5.5 mV sigma.
-xmia XA INP TAIL VSS sg13_lv_nmos w=3.2u l=0.63u ng=2 m=1
-xmra XA REFN TAIL VSS sg13_lv_nmos w=3.2u l=0.63u ng=2 m=1
-xmib XB INN TAIL VSS sg13_lv_nmos w=3.2u l=0.63u ng=2 m=1
-xmrb XB REFP TAIL VSS sg13_lv_nmos w=3.2u l=0.63u ng=2 m=1
+* The outer comparators see one device of each pair near cut-off, which
+* raises their offset about 1.5 times over the middle one. 3 um2 each keeps
+* them under 10 mV at slow_cold.
+xmia XA INP TAIL VSS sg13_lv_nmos w=4.8u l=0.63u ng=2 m=1
+xmra XA REFN TAIL VSS sg13_lv_nmos w=4.8u l=0.63u ng=2 m=1
+xmib XB INN TAIL VSS sg13_lv_nmos w=4.8u l=0.63u ng=2 m=1
+xmrb XB REFP TAIL VSS sg13_lv_nmos w=4.8u l=0.63u ng=2 m=1
 
 * LATCH
-xmna OA OB XA VSS sg13_lv_nmos w=2u l=0.5u ng=1 m=1      ; 1 um2, its offset reaches the input at 0.6
-xmnb OB OA XB VSS sg13_lv_nmos w=2u l=0.5u ng=1 m=1
+xmna OA OB XA VSS sg13_lv_nmos w=4u l=0.5u ng=2 m=1      ; 2 um2, its offset reaches the outer inputs almost whole
+xmnb OB OA XB VSS sg13_lv_nmos w=4u l=0.5u ng=2 m=1
 xmpa OA OB VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 m=1
 xmpb OB OA VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 m=1
 

@@ -55,19 +55,18 @@ def sample_times(count, start_clock):
 
 
 def read_codes(path, times, vdd):
-    """Thermometer codes of D0..D6 at the given times, from wrdata columns (time, value) for each bit."""
+    """Thermometer codes of D0..D6 at the given times, from wrdata columns (time, value) for each bit, with the
+    number of bit samples within 30% of VDD/2 of the threshold and of samples whose code has a bubble."""
     data = np.loadtxt(path)
     if data.ndim != 2 or data.shape[1] != 14:
         raise sim.SimulationFailed(f"{path} does not hold seven bits")
     bits = np.array([np.interp(times, data[:, 2 * bit], data[:, 2 * bit + 1]) for bit in range(7)])
-    unsettled = np.abs(bits - vdd / 2) < 0.3 * vdd
-    if unsettled.any():
-        raise sim.SimulationFailed(f"{int(unsettled.sum())} bit samples sit near VDD/2: a comparator is metastable or slow")
     thermometer = bits > vdd / 2
-    bubbles = np.any(thermometer[1:] & ~thermometer[:-1], axis=0)
-    if bubbles.any():
-        print(f"note: {int(bubbles.sum())} samples hold a bubble in the thermometer code", file=sys.stderr)
-    return thermometer.sum(axis=0)
+    faults = {
+        "unsettled_bits": int(np.sum(np.abs(bits - vdd / 2) < 0.3 * vdd)),
+        "bubbles": int(np.sum(np.any(thermometer[1:] & ~thermometer[:-1], axis=0))),
+    }
+    return thermometer.sum(axis=0), faults
 
 
 def main():
@@ -99,8 +98,10 @@ def main():
     if current is None:
         raise sim.SimulationFailed("the supply current was not measured")
 
-    codes = read_codes(folder / "bits.txt", sample_times(RECORD, SETTLE_CLOCKS), vdd)
+    codes, faults = read_codes(folder / "bits.txt", sample_times(RECORD, SETTLE_CLOCKS), vdd)
     np.savetxt(folder / "codes.txt", codes, fmt="%d")
+    for name, number in faults.items():
+        print(f"{name} = {number}")
     result = spectrum.analyse(codes, TONE_HZ, f_trim)
     print(f"power_mw = {-current * vdd * 1e3:.4f}")
     print(f"sndr_db = {result['sndr_db']:.3f}")

@@ -13,6 +13,11 @@ COUNT_CLOCKS = 256
 COUNTER = sim.ROOT / "build/rtl/edge_counter_cosim.vvp"
 
 
+def oscillation_hz(count):
+    """Both edges are counted, so one cycle of the oscillation adds two."""
+    return count / 2 / (COUNT_CLOCKS / FS)
+
+
 def counter_lines(vdd):
     """d_cosim maps each vector most significant bit first. The bridge has one threshold: with two, an edge
     that spans time steps passes through x, and Icarus takes 1-x-0 as two falling edges."""
@@ -64,7 +69,7 @@ def main():
         raise sim.SimulationFailed("the counter did not finish its window")
     count = round(found["counted"])
     print(f"count = {count}")
-    print(f"f_osc_mhz = {count * FS / (2 * COUNT_CLOCKS) / 1e6:.4f}")
+    print(f"f_osc_mhz = {oscillation_hz(count) / 1e6:.4f}")
 
 
 if __name__ == "__main__":

@@ -2,27 +2,45 @@
 
 import os
 import sys
+from pathlib import Path
+
+CODES = 16
 
 
 def read_rows(path):
-    rows = {0: {}, 1: {}}
-    with open(path) as handle:
-        lines = handle.read().splitlines()
+    """{mode: {code: (f0 in MHz, signed Q, gain at 40 MHz)}} for mode 0 (normal) and 1 (TEST)."""
+    lines = Path(path).read_text().splitlines()
     if not lines or not lines[0].startswith("mode code"):
-        raise ValueError("missing header in %s" % path)
+        raise ValueError(f"missing header in {path}")
+    rows = {0: {}, 1: {}}
     for line in lines[1:]:
         fields = line.split()
         if len(fields) != 5:
-            raise ValueError("bad line in %s: %r" % (path, line))
+            raise ValueError(f"bad line in {path}: {line!r}")
         mode, code = int(fields[0]), int(fields[1])
-        freq, q, gain = (float(x) for x in fields[2:])
-        if mode not in rows or not 0 <= code < 16 or not freq > 0:
-            raise ValueError("bad values in %s: %r" % (path, line))
-        rows[mode][code] = (freq, q, gain)
+        frequency, quality, gain = (float(field) for field in fields[2:])
+        if mode not in rows or not 0 <= code < CODES or not frequency > 0 or code in rows[mode]:
+            raise ValueError(f"bad values in {path}: {line!r}")
+        rows[mode][code] = (frequency, quality, gain)
     for mode in rows:
-        if sorted(rows[mode]) != list(range(16)):
-            raise ValueError("mode %d lacks codes in %s" % (mode, path))
+        if sorted(rows[mode]) != list(range(CODES)):
+            raise ValueError(f"mode {mode} lacks codes in {path}")
     return rows
+
+
+def figures(rows):
+    """Span, largest step between adjacent codes (relative to the lower of the two), and Q of the normal mode."""
+    normal = rows[0]
+    frequencies = [normal[code][0] for code in range(CODES)]
+    steps = [abs(high - low) / min(high, low) * 100 for high, low in zip(frequencies, frequencies[1:])]
+    return {
+        "f_low_mhz": min(frequencies),
+        "f_high_mhz": max(frequencies),
+        "step_max_pct": max(steps),
+        "q_min_abs": min(abs(normal[code][1]) for code in range(CODES)),
+        "qtest_min_abs": min(abs(rows[1][code][1]) for code in range(CODES)),
+        "code_40mhz": min(range(CODES), key=lambda code: abs(frequencies[code] - 40)),
+    }
 
 
 def main():
@@ -31,21 +49,12 @@ def main():
         print("trim_post: SIGNOFF_DIR is not set", file=sys.stderr)
         return 2
     try:
-        rows = read_rows(os.path.join(folder, "trim_data.txt"))
+        found = figures(read_rows(os.path.join(folder, "trim_data.txt")))
     except (OSError, ValueError) as error:
-        print("trim_post: %s" % error, file=sys.stderr)
+        print(f"trim_post: {error}", file=sys.stderr)
         return 1
-
-    normal = rows[0]
-    freqs = [normal[code][0] for code in range(16)]
-    steps = [100 * (freqs[k] - freqs[k + 1]) / freqs[k + 1] for k in range(15)]
-    print("f_low_mhz = %.4g" % min(freqs))
-    print("f_high_mhz = %.4g" % max(freqs))
-    print("step_max_pct = %.4g" % max(steps))
-    print("q_min_abs = %.4g" % min(abs(normal[code][1]) for code in range(16)))
-    print("qtest_min_abs = %.4g" % min(abs(rows[1][code][1]) for code in range(16)))
-    nearest = min(range(16), key=lambda code: abs(freqs[code] - 40))
-    print("code_40mhz = %d" % nearest)
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}")
     return 0
 
 

@@ -1,0 +1,66 @@
+import numpy as np
+import pytest
+
+from putlock import loop, sim
+from putlock.design import PERIOD
+
+VDD = 1.2
+
+
+def bits_file(tmp_path, codes, start_clock=0, delay=0.3e-9, edge=40e-12):
+    """wrdata columns of D0..D6 for a thermometer code that changes delay after each rising clock edge."""
+    times = [0.0]
+    for index in range(len(codes)):
+        change = loop.FIRST_EDGE + (start_clock + index) * PERIOD + delay
+        times += [change, change + edge]
+    times.append(times[-1] + PERIOD)
+    columns = []
+    for bit in range(7):
+        levels = [VDD * (codes[0] > bit)]
+        for index, code in enumerate(codes):
+            previous = codes[index - 1] if index else codes[0]
+            levels += [VDD * (previous > bit), VDD * (code > bit)]
+        levels.append(VDD * (codes[-1] > bit))
+        columns += [times, levels]
+    path = tmp_path / "bits.txt"
+    np.savetxt(path, np.array(columns).T)
+    return path
+
+
+def test_codes_read_back_at_falling_edges(tmp_path):
+    codes = [0, 7, 3, 4, 1, 6, 2, 5, 3, 3]
+    found, faults = loop.read_codes(bits_file(tmp_path, codes), loop.sample_times(len(codes), 0), VDD)
+    assert list(found) == codes
+    assert faults == {"unsettled_bits": 0, "bubbles": 0}
+
+
+def test_late_decisions_are_read_as_unsettled(tmp_path):
+    codes = [0, 7, 0, 7]
+    # an edge that ends at the falling clock edge leaves bits half way at the sample
+    path = bits_file(tmp_path, codes, delay=PERIOD / 2 - 20e-12, edge=40e-12)
+    _, faults = loop.read_codes(path, loop.sample_times(len(codes), 0), VDD)
+    assert faults["unsettled_bits"] > 0
+
+
+def test_sample_times_fall_half_a_period_after_each_edge():
+    times = loop.sample_times(3, 64)
+    assert times[0] == pytest.approx(loop.FIRST_EDGE + 64.5 * PERIOD)
+    assert np.diff(times) == pytest.approx([PERIOD, PERIOD])
+
+
+def test_garbled_bits_file_fails(tmp_path):
+    path = tmp_path / "bits.txt"
+    path.write_text("0 0 0\n1 1 1\n")
+    with pytest.raises(sim.SimulationFailed):
+        loop.read_codes(path, loop.sample_times(2, 0), VDD)
+
+
+def test_missing_bits_file_fails(tmp_path):
+    with pytest.raises(OSError):
+        loop.read_codes(tmp_path / "bits.txt", loop.sample_times(2, 0), VDD)
+
+
+def test_stimulus_sets_the_trim_bits_most_significant_first():
+    text = loop.stimulus(VDD, 9, 0.1)
+    assert f"vtrim3 trim3_src 0 {VDD}" in text and "vtrim0 trim0_src 0 1.2" in text
+    assert "vtrim2 trim2_src 0 0.0" in text and "vtrim1 trim1_src 0 0.0" in text
