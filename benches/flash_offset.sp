@@ -58,8 +58,8 @@ cl_db0 db0 0 12f
 .control
 set num_threads=1
 save d6 d3 inp inn vdd
-let outer_low = 0.18
-let outer_high = 0.28
+let outer_low = 0.12
+let outer_high = 0.48
 let middle_low = -0.05
 let middle_high = 0.05
 let step = 0
@@ -87,8 +87,10 @@ while step < 11
 end
 
 * THRESHOLDS AT THE FLASH INPUT
-* The last step ran within 0.05 mV of the final midpoints, so the flash input
-* just before each edge gives the threshold.
+* The last step ran within 0.2 mV of the final midpoints, so the flash input
+* just before each edge gives the threshold. The outer range is wide because
+* kickback expands the outer threshold at slow_cold, and a search that ends on
+* a bound reports the bound.
 meas tran outer_p find v(inp) at=0.09n
 meas tran outer_n find v(inn) at=0.09n
 meas tran middle_p find v(inp) at=4.69n

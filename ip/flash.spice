@@ -5,8 +5,8 @@ xladder IBL REF6 REF5 REF4 REF3 REF2 REF1 REF0 VDD VSS ladder
 
 * COMMON-MODE TAPS
 * The reference centre follows the input midpoint through 20 kohm from each
-* side. The 40 kohm across the buffer outputs costs them about 3% of gain.
-xrcp INP REF3 VSS rppd w=0.5u l=38u b=0 m=1   ; 20 kohm, 0.4 mV from 20 nA of mirror mismatch
+* side. The 40 kohm across the buffer outputs lowers their gain by a few percent.
+xrcp INP REF3 VSS rppd w=0.5u l=38u b=0 m=1   ; 20 kohm, large against the buffer output
 xrcn INN REF3 VSS rppd w=0.5u l=38u b=0 m=1
 
 * COMPARATORS
