@@ -9,7 +9,7 @@ ROOT = Path(__file__).resolve().parent.parent
 LEVELS = ["ip/flash.spice", "ip/dac.spice", "ip/putlock_band.spice"]
 ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|Unable to open|"
                    r"Undefined parameter|Too (few|many) parameters|no such vector|failed!$", re.M)
-VALUE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$", re.M)
+VALUE = re.compile(r"^\s*(\w+)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)(?:\s+\w+=.*)?$", re.M)
 
 
 # The whole IP runs at ngspice's default reltol. A 150-clock record at tt took 277 s of processor time this

@@ -17,9 +17,11 @@ Putlock-Band is the IF digitizer of a low-IF receiver on IHP SG13G2. It is a sec
 
 ## Results
 
+Figures from the clean-clone run of `.ci/run` listed under Measurement, all on the transistor schematics with estimated wire loads (nothing is drawn or extracted yet, and the model is not built). A row stated after extraction is therefore judged on the schematic here.
+
 RESULTS_TABLE
 
-Every figure above comes from the transistor schematics with estimated wire loads; nothing is drawn or extracted yet, and the model is not built yet. The runs are listed under Measurement below. Rows that are not met, and every part that is not built, are listed in `signoff/pending`, which CI prints.
+Rows that are not met, and every part that is not built, are listed in `signoff/pending`, which CI prints.
 
 ## Sign-off
 
