@@ -85,11 +85,10 @@ def main():
     body = "\n".join([
         sim.level_includes(),
         stimulus(vdd, code, amplitude),
-        f".tran 100p {stop:.6e} 0 100p",
-        f".meas tran supply_current avg i(vdd) from={start:.6e} to={stop:.6e}",
         ".control",
         "save v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) i(vdd)",
-        "run",
+        f"tran 100p {stop:.6e} 0 100p",
+        f"meas tran supply_current avg i(vdd) from={start:.6e} to={stop:.6e}",
         "wrdata bits.txt v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6)",
         ".endc",
     ])
