@@ -17,9 +17,26 @@ Putlock-Band is the IF digitizer of a low-IF receiver on IHP SG13G2. It is a sec
 
 ## Results
 
-Figures from the clean-clone run of `.ci/run` listed under Measurement, all on the transistor schematics with estimated wire loads (nothing is drawn or extracted yet, and the model is not built). A row stated after extraction is therefore judged on the schematic here.
+Figures from one run of `.ci/run` on a clean clone (2026-12-20, 8 cores), all on the transistor schematics with estimated wire loads (nothing is drawn or extracted yet, and the model is not built). A row stated after extraction is therefore judged on the schematic here.
 
-RESULTS_TABLE
+| Figure | Specification | tt | slow_hot | slow_cold | fast_cold |
+|---|---|---|---|---|---|
+| Trim range over 16 codes (MHz) | 32 to 48 covered | 31.85 to 48.3 | 26.2 to 39.8 | 27.1 to 41.3 | 39.5 to 59.6 |
+| Largest trim step (%) | at most 3.5 | 3.43 | 3.38 | 3.45 | 3.34 |
+| Resonator CM error (mV) | at most 40 | 2.2 | 5.5 | 7.3 | 0.6 |
+| CM loop phase margin (deg) | at least 45 | 54.7 | 62.5 | 67.1 | 49.9 |
+| CM start-up after VDD at 90% (ns) | at most 500 | 71 | 36 | 79 | 39 |
+| Outer comparator offset sigma, 30 seeds (mV) | at most 10 | 8.7 | 8.4 | **10.6** | 9.0 |
+| Power (mW) | at most 4.5 at tt | 3.52 | 2.54 | 2.43 | 5.12 |
+| Loop SNDR, 800 samples (dB) | at least 44 at tt | **42.4** | 36.3 | 35.7 | 34.0 |
+| Loop tone for a -6 dBFS input (dBFS) | -7.5 to -4.5 | **-3.0** | **-3.7** | **-2.8** | **-2.3** |
+| Trimmed code and centre (MHz) | | 6, 40.08 | 0, 39.80 | 1, 39.90 | 14, 40.35 |
+| Test-mode COUNT (oscillation, MHz) | model within 2% | 131 (40.94) | 130 (40.63) | 130 (40.63) | 133 (41.56) |
+| Loop delay, buffer lag plus clock to DAC current (ns) | at most 0.6 (plan budget) | **0.64** | **1.05** | **1.38** | 0.49 |
+| Inverter gain at 40 MHz | 50 at tt (plan budget) | **35.9** | 33.2 | 42.1 | 37.0 |
+| Smallest resonator \|Q\| over the codes | 50 (plan budget) | 101 | 62 | **48** (negative) | 137 |
+
+Bold figures miss their limit. SNDR at -6 dBFS, dynamic range and IM3 come from the model, which is not built yet, so those rows are open.
 
 Rows that are not met, and every part that is not built, are listed in `signoff/pending`, which CI prints.
 
@@ -51,7 +68,10 @@ The project needs the `signoff` command, which is installed on the machine and i
 
 ## Measurement
 
-MEASUREMENT
+- **Loop bench.** Each run first searches the trim code nearest 40 MHz from an AC run of the resonator with its loads at all 16 codes, at its own corner. It then runs the whole IP with a 40.2 MHz tone at -6 dBFS through 50 ohm (0 dBFS is the DAC full scale, Rin x 7 Iu / sqrt(2) = 0.495 V differential peak), 64 clocks to settle and 800 coherent samples taken at the falling clock edges. SNDR is taken in 2 MHz around the trimmed centre with a Hann window; the three tone bins are excluded and the noise in them is filled in with the mean of the other in-band bins. The codes are written to `codes.txt` in the run folder.
+- **Test mode.** TEST is asserted 40 clocks after start with the input quiet, the counter waits 64 clocks and counts both edges of D3 over 256 clocks, so f = COUNT x fs / 512.
+- **Simulation speed.** The whole IP holds 471 MOS devices, 37 rppd resistors and 66 cap_cmim capacitors. One whole-IP transient of 864 clocks (5.4 us) took 31 to 34 minutes of wall time in that CI run, with eight such runs sharing the eight cores, which is about 350 s per simulated us against the 150 s planned. Each loop and test-mode run also spends a few minutes on its trim search.
+- **CI.** The whole of `.ci/run` on a clean clone took 3112 s (52 minutes) on 8 cores, 51 minutes of it in `signoff run`. It has not been run on a machine with fewer cores.
 
 ## Tools and packages
 
