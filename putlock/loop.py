@@ -1,6 +1,5 @@
 """Whole-IP transient at one corner: trim search, a -6 dBFS tone at 40.2 MHz, power, SNDR and tone level."""
 
-import sys
 
 import numpy as np
 
@@ -71,7 +70,7 @@ def read_codes(path, times, vdd):
 
 def main():
     env = sim.environment()
-    sim.require_transistors(env["netlist"], ["resonator", "buffer", "strongarm", "ladder", "dac_cell", "bias"])
+    sim.require_transistors(env["netlist"], sim.CELLS)
     folder, vdd = env["folder"], env["vdd"]
 
     code, f_trim = trim_search.search(env)
@@ -108,8 +107,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (sim.SimulationFailed, ValueError, OSError) as error:
-        print(f"Error: {error}", file=sys.stderr)
-        sys.exit(1)
+    sim.command(main)

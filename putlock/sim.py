@@ -3,10 +3,12 @@
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 LEVELS = ["ip/flash.spice", "ip/dac.spice", "ip/putlock_band.spice"]
+CELLS = ["resonator", "buffer", "strongarm", "ladder", "dac_cell", "bias"]
 ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|Unable to open|"
                    r"Undefined parameter|Too (few|many) parameters|no such vector|failed!$", re.M)
 VALUE = re.compile(r"^\s*(\w+)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)(?:\s+\w+=.*)?$", re.M)
@@ -72,3 +74,12 @@ def run(deck_body, folder, name, header, netlist, timeout_minutes=85):
 
 def values(text):
     return {name.lower(): float(number) for name, number in VALUE.findall(text)}
+
+
+def command(main):
+    """Run a command bench's main; a failed simulation or a missing or garbled file exits non-zero."""
+    try:
+        main()
+    except (SimulationFailed, ValueError, OSError) as error:
+        print(f"Error: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,7 +1,6 @@
 """Test mode on the whole IP: trim search, loop start, TEST, and the edge counter run in Icarus through d_cosim."""
 
 import os
-import sys
 
 from . import sim, trim_search
 from .design import FS, PERIOD
@@ -36,7 +35,7 @@ def counter_lines(vdd):
 
 def main():
     env = sim.environment()
-    sim.require_transistors(env["netlist"], ["resonator", "buffer", "strongarm", "ladder", "dac_cell", "bias"])
+    sim.require_transistors(env["netlist"], sim.CELLS)
     if not COUNTER.exists():
         raise sim.SimulationFailed(f"{COUNTER} is missing: run make rtl first")
     folder, vdd = env["folder"], env["vdd"]
@@ -72,8 +71,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (sim.SimulationFailed, ValueError, OSError) as error:
-        print(f"Error: {error}", file=sys.stderr)
-        sys.exit(1)
+    sim.command(main)
