@@ -31,7 +31,7 @@ testmode: rtl
 	TRIM_CODE=$(CODE) $(SIGNOFF) sim $(CONFIG) testmode --corner $(CORNER) --out build/testmode
 
 corners: rtl
-	$(SIGNOFF) sim $(CONFIG) loop testmode trim resonator_cm cm_loop startup flash_offset --out build/corners
+	$(SIGNOFF) sim $(CONFIG) loop testmode trim resonator_cm cm_loop startup flash_offset loop_delay --out build/corners
 
 # SIGN-OFF
 test: rtl unit

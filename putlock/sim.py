@@ -14,9 +14,9 @@ ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\
 VALUE = re.compile(r"^\s*(\w+)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)(?:\s+\w+=.*)?$", re.M)
 
 
-# The whole IP runs at ngspice's default reltol, which took less than half the processor time of 1e-4 on a
-# 150-clock record at tt. Decks run their analysis from .control alone: with a .tran card as well, batch
-# mode runs the transient a second time after the control block.
+# Command-bench decks run at ngspice's default reltol, which took less than half the processor time of 1e-4
+# on a 150-clock whole-IP record at tt. They run their analysis from .control alone: with a .tran card as
+# well, batch mode runs the transient a second time after the control block.
 WHOLE_IP_OPTIONS = ".options reltol=1e-3 method=gear"
 
 
