@@ -70,7 +70,7 @@ The project needs the `signoff` command, which is installed on the machine and i
 
 - **Loop bench.** Each run first searches the trim code nearest 40 MHz from an AC run of the resonator with its loads at all 16 codes, at its own corner. It then runs the whole IP with a 40.2 MHz tone at -6 dBFS through 50 ohm (0 dBFS is the DAC full scale, Rin x 7 Iu / sqrt(2) = 0.495 V differential peak), 64 clocks to settle and 800 coherent samples taken at the falling clock edges. SNDR is taken in 2 MHz around the trimmed centre with a Hann window; the three tone bins are excluded and the noise in them is filled in with the mean of the other in-band bins. The codes are written to `codes.txt` in the run folder.
 - **Test mode.** TEST is asserted 40 clocks after start with the input quiet, the counter waits 64 clocks and counts both edges of D3 over 256 clocks, so f = COUNT x fs / 512.
-- **Simulation speed.** The whole IP holds 471 MOS devices, 37 rppd resistors and 66 cap_cmim capacitors. One whole-IP transient of 864 clocks (5.4 us) took 31 to 34 minutes of wall time in that CI run, with eight such runs sharing the eight cores, which is about 350 s per simulated us against the 150 s planned. Each loop and test-mode run also spends a few minutes on its trim search.
+- **Simulation speed.** The whole IP holds 471 MOS devices, 37 rppd resistors and 66 cap_cmim capacitors. One whole-IP transient of 864 clocks (5.4 us) took 31 to 34 minutes in that CI run, one thread a run, which is about 350 s per simulated us against the 150 s planned. The 366-clock test-mode transient took 19 to 22 minutes. Each loop and test-mode run also spends a few minutes on its trim search.
 - **CI.** The whole of `.ci/run` on a clean clone took 3112 s (52 minutes) on 8 cores, 51 minutes of it in `signoff run`. It has not been run on a machine with fewer cores.
 
 ## Tools and packages
