@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by reviewers who had no part in it and read only the
-requirements and the plan. They worked concrete cases through it by hand and with short numerical checks. The
-plan was then revised and no requirement was eased. A second reading of the revised plan raised four more cases
+The plan was reviewed before any circuit was drawn, against the requirements and the plan alone. Concrete
+cases were worked through it by hand and with short numerical checks, and the plan was then revised. No
+requirement was eased. A second reading of the revised plan raised four more cases
 (R1 to R4), which were checked against the first transistor-level build.
 
 .. list-table::
