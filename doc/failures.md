@@ -13,6 +13,7 @@ Each entry is a failure seen in simulation while the first transistor-level buil
 - **Outer comparator offset sigma 14.3 mV against 10 mV, middle one 7.4 mV.** REF3 was held by a small replica inverter that shares nothing with the buffers, and the difference between the two common modes had a sigma near 10 mV. The outer comparators, with two of their four gates near cut-off, turn that difference into offset. The replica was removed, REF3 now follows the input midpoint through 20 kohm from each input, the ladder mirrors were made about four times larger, and the input devices grew to 3 um2. The outer sigma fell to 8.1 mV at tt (30 samples, flash_offset).
 - **Offset search ended on its bound.** The outer search ran from 0.18 to 0.28 V, and at slow_cold kickback moves the outer threshold near 335 mV, so every sample reported the bound and the first slow_cold figures were not measurements. The range is now 0.12 to 0.48 V.
 - **Comparator memory of 16 mV.** An SR latch driven straight from the StrongARM outputs loaded them by a charge that depended on the held state. Isolating inverters and an nMOS-set latch removed it.
+- **Outer thresholds too far out at tt.** In a ramp through the buffers at tt with the final flash (a scratch run), k = 2 to 4 switch within 20 mV of their nominal thresholds, but k = 5 switches near 195 mV against 160 mV and k = 6 has not switched at 276 mV against 240 mV. The outer code bins are about 1.4 times wide, which fits the loop's codes piling up on 1 and 6 and its folded third harmonic. The input and reference pairs of an outer comparator sit at different gate voltages and so have different transconductance. Not fixed yet.
 - **Threshold collapse from kickback.** Without tap capacitors every evaluation pulled the taps down 300 mV. 60 fF per tap balances the sag of taps and inputs at tt, but the thresholds still grow at slow_cold, where the buffer is weak. This stays open.
 
 ## DAC and bias
