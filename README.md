@@ -33,12 +33,26 @@ Figures from one run of `.ci/run` on a clean clone (2026-12-20, 8 cores), all on
 | Trimmed code and centre (MHz) | | 6, 40.08 | 0, 39.80 | 1, 39.90 | 14, 40.35 |
 | Test-mode COUNT (oscillation, MHz) | model within 2% | 131 (40.94) | 130 (40.63) | 130 (40.63) | 133 (41.56) |
 | Loop delay, buffer lag plus clock to DAC current (ns) | at most 0.6 (plan budget) | **0.64** | **1.05** | **1.38** | 0.49 |
-| Inverter gain at 40 MHz | 50 at tt (plan budget) | **35.9** | 33.2 | 42.1 | 37.0 |
+| Inverter gain at 40 MHz | 50 at tt, 40 at slow_hot (plan budget) | **35.9** | **33.2** | 42.1 | 37.0 |
 | Smallest resonator \|Q\| over the codes | 50 (plan budget) | 101 | 62 | **48** (negative) | 137 |
 
 Bold figures miss their limit. SNDR at -6 dBFS, dynamic range and IM3 come from the model, which is not built yet, so those rows are open.
 
 Rows that are not met, and every part that is not built, are listed in `signoff/pending`, which CI prints.
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| INP, INN | in | IF input, common mode VDD/2, 0 dBFS = 0.495 V differential peak |
+| CLK | in | 160 MHz clock; the comparators decide on its rising edge |
+| IREF | in | 20 uA reference current into the pin |
+| TRIM3 to TRIM0 | in | centre-frequency trim, code 0 highest |
+| TEST | in | test mode: input open, DAC cells to their dummy load, RT closed |
+| D6 to D0 | out | thermometer code, D3 is the MSB, valid at the falling clock edge |
+| VDD, VSS | supply | 1.08 to 1.32 V |
+
+The edge counter (`rtl/edge_counter.sv`) takes CLK, RST_N, TEST and D3 and gives COUNT[8:0] and DONE.
 
 ## Sign-off
 
