@@ -1,6 +1,5 @@
 """Whole-IP transient at one corner: trim search, a -6 dBFS tone at 40.2 MHz, power, SNDR and tone level."""
 
-
 import numpy as np
 
 from . import sim, spectrum, trim_search
