@@ -85,7 +85,7 @@ def main():
         stimulus(vdd, code, amplitude),
         ".control",
         "save v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) i(vdd)",
-        f"tran 100p {stop:.6e} 0 100p",
+        f"tran 100p {stop:.6e} 0 {sim.STEP_CEILING}",
         f"meas tran supply_current avg i(vdd) from={start:.6e} to={stop:.6e}",
         "wrdata bits.txt v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6)",
         ".endc",

@@ -14,10 +14,11 @@ ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\
 VALUE = re.compile(r"^\s*(\w+)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)(?:\s+\w+=.*)?$", re.M)
 
 
-# Command-bench decks run at ngspice's default reltol, which took less than half the processor time of 1e-4
-# on a 150-clock whole-IP record at tt. They run their analysis from .control alone: with a .tran card as
-# well, batch mode runs the transient a second time after the control block.
-WHOLE_IP_OPTIONS = ".options reltol=1e-3 method=gear"
+# Command-bench decks run at ngspice's default reltol, with KLU and trapezoidal integration, and their
+# transients cap the step at 1 ns (STEP_CEILING). They run their analysis from .control alone: with a .tran
+# card as well, batch mode runs the transient a second time after the control block.
+WHOLE_IP_OPTIONS = ".options reltol=1e-3 method=trap klu"
+STEP_CEILING = "1n"
 
 
 class SimulationFailed(RuntimeError):

@@ -56,7 +56,7 @@ def main():
         counter_lines(vdd),
         ".control",
         "save v(d3) done a0 a1 a2 a3 a4 a5 a6 a7 a8",
-        f"tran 100p {stop:.6e} 0 100p",
+        f"tran 100p {stop:.6e} 0 {sim.STEP_CEILING}",
         "let count = a0 + 2*a1 + 4*a2 + 8*a3 + 16*a4 + 32*a5 + 64*a6 + 128*a7 + 256*a8",
         f"meas tran counted find count at={stop - PERIOD:.6e}",
         f"meas tran finished find done at={stop - PERIOD:.6e}",
