@@ -1,14 +1,26 @@
 SIGNOFF ?= signoff
-PYTHON  ?= python3
 CONFIG  := signoff/putlock.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORNERS := tt slow_hot slow_cold fast_cold
 CORNER  ?= tt
 CODE    ?=
+VENV    := build/venv
 COUNTER := build/rtl/edge_counter_cosim.vvp
 
-.PHONY: all rtl unit typical testmode corners test clean
+# The command benches run python3 from PATH, so the venv comes first.
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+.PHONY: all setup rtl unit arguments typical testmode corners test clean
 
 all: rtl
+
+# SET-UP
+setup: $(VENV)/.installed
+
+$(VENV)/.installed:
+	/usr/bin/python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q --no-cache-dir --disable-pip-version-check numpy pytest
+	touch $@
 
 # RTL
 rtl: $(COUNTER)
@@ -18,20 +30,29 @@ $(COUNTER): rtl/edge_counter.sv benches/edge_counter_cosim.sv
 	iverilog -g2012 -Wall -o $@ -s edge_counter_cosim benches/edge_counter_cosim.sv rtl/edge_counter.sv
 
 # MEASUREMENT CODE
-unit:
-	$(PYTHON) -m pytest -q tests
+unit: setup
+	python3 -m pytest -q tests
 
 # RUNS WHILE DESIGNING
-typical: rtl
-	$(SIGNOFF) sim $(CONFIG) loop --corner tt --out build/typical
+arguments:
+	@case " $(CORNERS) " in *" $(CORNER) "*) ;; *) echo "error: CORNER=$(CORNER) is not one of: $(CORNERS)" >&2; exit 2 ;; esac
+	@case "$(CODE)" in ""|[0-9]|1[0-5]) ;; *) echo "error: CODE=$(CODE) is not a trim code from 0 to 15" >&2; exit 2 ;; esac
+
+# signoff sim exits 1 whenever a row misses, so these targets judge their own
+# run by what it printed, and keep their results either way.
+typical: rtl setup
+	-$(SIGNOFF) sim $(CONFIG) loop --corner tt --out build/typical
+	@grep -q '^sndr_db = ' build/typical/spec/loop/tt/command.log || { echo "error: the loop run failed, see build/typical/spec/loop/tt" >&2; exit 1; }
 	cp build/typical/spec/loop/tt/codes.txt build/typical/codes.txt
 	@echo "codes: build/typical/codes.txt"
 
-testmode: rtl
-	TRIM_CODE=$(CODE) $(SIGNOFF) sim $(CONFIG) testmode --corner $(CORNER) --out build/testmode
+testmode: arguments rtl setup
+	-TRIM_CODE=$(CODE) $(SIGNOFF) sim $(CONFIG) testmode --corner $(CORNER) --out build/testmode
+	@grep '^count = ' build/testmode/spec/testmode/$(CORNER)/command.log || { echo "error: the test-mode run failed, see build/testmode/spec/testmode/$(CORNER)" >&2; exit 1; }
 
-corners: rtl
-	$(SIGNOFF) sim $(CONFIG) loop testmode trim resonator_cm cm_loop startup flash_offset loop_delay --out build/corners
+corners: rtl setup
+	-$(SIGNOFF) sim $(CONFIG) loop testmode trim resonator_cm cm_loop startup flash_offset loop_delay --out build/corners
+	@echo "figures: build/corners/spec/table.md"
 
 # SIGN-OFF
 test: rtl unit

@@ -2,8 +2,8 @@
 
 import numpy as np
 
-from . import sim, spectrum, trim_search
-from .design import FS, PERIOD, VFS
+from . import sim, spectrum, thresholds, trim_search
+from .design import IU, PERIOD, VFS
 
 SETTLE_CLOCKS = 64
 RECORD = 800
@@ -14,11 +14,19 @@ EDGE = 50e-12           # clock, TEST and input source edges
 IREF = 20e-6
 
 
-def stimulus(vdd, code, amplitude, tone_hz=TONE_HZ, test_at=None):
-    """Bench sources around the top level. Every signal enters through a source impedance with real edges."""
-    bits = [(code >> bit) & 1 for bit in (3, 2, 1, 0)]
-    test = (f"vtest test_src 0 pwl(0 0 {test_at:.4e} 0 {test_at + EDGE:.4e} {vdd})" if test_at is not None
-            else "vtest test_src 0 0")
+def step_source(name, vdd, before, after=None, at=None):
+    """A logic source that holds one level, or steps from one to the other at a given time."""
+    if at is None or after is None:
+        return f"{name} 0 {vdd * before}"
+    return f"{name} 0 pwl(0 {vdd * before} {at:.4e} {vdd * before} {at + EDGE:.4e} {vdd * after})"
+
+
+def stimulus(vdd, code, amplitude, tone_hz=TONE_HZ, test_at=None, previous_code=None, code_at=None):
+    """Bench sources around the top level. Every signal enters through a source impedance with real edges.
+    With previous_code, the trim bits start there and change to code at code_at, as a tester changes them."""
+    start = code if previous_code is None else previous_code
+    trims = [step_source(f"vtrim{bit} trim{bit}_src", vdd, (start >> bit) & 1, (code >> bit) & 1, code_at)
+             for bit in (3, 2, 1, 0)]
     lines = [
         "* SUPPLY AND REFERENCE",
         f"vdd vdd 0 {vdd}",
@@ -37,9 +45,9 @@ def stimulus(vdd, code, amplitude, tone_hz=TONE_HZ, test_at=None):
         "rinn inn_src inn 50",
         "",
         "* TRIM AND TEST",
-        *[f"vtrim{bit} trim{bit}_src 0 {vdd * level}" for bit, level in zip((3, 2, 1, 0), bits)],
+        *trims,
         *[f"rtrim{bit} trim{bit}_src trim{bit} 1k" for bit in (3, 2, 1, 0)],
-        test,
+        step_source("vtest test_src", vdd, 0, 1, test_at),
         "rtest test_src test 1k",
         "",
         "xdut inp inn clk iref_pin trim3 trim2 trim1 trim0 test d6 d5 d4 d3 d2 d1 d0 vdd 0 putlock_band",
@@ -47,24 +55,58 @@ def stimulus(vdd, code, amplitude, tone_hz=TONE_HZ, test_at=None):
     return "\n".join(lines)
 
 
+def decision_times(count, start_clock):
+    """Rising clock edges, where the comparators decide."""
+    return FIRST_EDGE + (start_clock + np.arange(count)) * PERIOD
+
+
 def sample_times(count, start_clock):
     """Falling clock edges, half a period after each decision."""
-    return FIRST_EDGE + (start_clock + np.arange(count)) * PERIOD + PERIOD / 2
+    return decision_times(count, start_clock) + PERIOD / 2
 
 
-def read_codes(path, times, vdd):
-    """Thermometer codes of D0..D6 at the given times, from wrdata columns (time, value) for each bit, with the
-    number of bit samples within 30% of VDD/2 of the threshold and of samples whose code has a bubble."""
+def read_columns(path, count, times):
+    """wrdata columns (time, value) of count vectors, each interpolated at the given times."""
     data = np.loadtxt(path)
-    if data.ndim != 2 or data.shape[1] != 14:
-        raise sim.SimulationFailed(f"{path} does not hold seven bits")
-    bits = np.array([np.interp(times, data[:, 2 * bit], data[:, 2 * bit + 1]) for bit in range(7)])
+    if data.ndim != 2 or data.shape[1] != 2 * count:
+        raise sim.SimulationFailed(f"{path} does not hold {count} vectors")
+    return np.array([np.interp(times, data[:, 2 * column], data[:, 2 * column + 1]) for column in range(count)])
+
+
+def read_bits(path, times, vdd):
+    """Thermometer bits D0..D6 at the given times, with the number of bit samples within 30% of VDD/2 of the
+    threshold and of samples whose code has a bubble."""
+    bits = read_columns(path, 7, times)
     thermometer = bits > vdd / 2
     faults = {
         "unsettled_bits": int(np.sum(np.abs(bits - vdd / 2) < 0.3 * vdd)),
         "bubbles": int(np.sum(np.any(thermometer[1:] & ~thermometer[:-1], axis=0))),
     }
-    return thermometer.sum(axis=0), faults
+    return thermometer, faults
+
+
+def unit_current(env):
+    """Mean DAC cell current, with every cell steered to AP and node A held at VDD/2."""
+    vdd = env["vdd"]
+    body = "\n".join([
+        sim.level_includes(),
+        f"vdd vdd 0 {vdd}",
+        f"iref vdd iref {IREF}",
+        "xbias iref ibr vbp vbc vbn ibl vdd 0 bias",
+        f"vhigh high 0 {vdd}",
+        "xdac high high high high high high high 0 0 0 0 0 0 0 0 vbp vbc vbn ap an vdd 0 dac",
+        f"vap ap 0 {vdd / 2}",
+        f"van an 0 {vdd / 2}",
+        ".control",
+        "op",
+        "let cell_ua = (i(vap) - i(van))/7*1e6",
+        'echo "cell_ua = $&cell_ua"',
+        ".endc",
+    ])
+    found = sim.values(sim.run(body, env["folder"], "dac_unit", env["header"], env["netlist"]))
+    if "cell_ua" not in found:
+        raise sim.SimulationFailed("the DAC cell current was not measured")
+    return found["cell_ua"] * 1e-6
 
 
 def main():
@@ -75,6 +117,7 @@ def main():
     code, f_trim = trim_search.search(env)
     print(f"trim_code = {code}")
     print(f"f_trim_mhz = {f_trim / 1e6:.4f}")
+    cell = unit_current(env)
 
     clocks = SETTLE_CLOCKS + RECORD
     stop = FIRST_EDGE + clocks * PERIOD
@@ -84,10 +127,11 @@ def main():
         sim.level_includes(),
         stimulus(vdd, code, amplitude),
         ".control",
-        "save v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) i(vdd)",
+        "save v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) i(vdd) v(xdut.qp) v(xdut.qn) v(xdut.outp) v(xdut.outn)",
         f"tran 100p {stop:.6e} 0 {sim.STEP_CEILING}",
         f"meas tran supply_current avg i(vdd) from={start:.6e} to={stop:.6e}",
         "wrdata bits.txt v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6)",
+        "wrdata stages.txt v(xdut.qp)-v(xdut.qn) v(xdut.outp)-v(xdut.outn)",
         ".endc",
     ])
     log = sim.run(body, folder, "loop_tran", env["header"], env["netlist"])
@@ -95,10 +139,23 @@ def main():
     if current is None:
         raise sim.SimulationFailed("the supply current was not measured")
 
-    codes, faults = read_codes(folder / "bits.txt", sample_times(RECORD, SETTLE_CLOCKS), vdd)
+    bits, faults = read_bits(folder / "bits.txt", sample_times(RECORD, SETTLE_CLOCKS), vdd)
+    codes = bits.sum(axis=0)
     np.savetxt(folder / "codes.txt", codes, fmt="%d")
     for name, number in faults.items():
         print(f"{name} = {number}")
+
+    flash_input, resonator_output = read_columns(folder / "stages.txt", 2, decision_times(RECORD, SETTLE_CLOCKS))
+    levels = thresholds.thresholds(flash_input, bits)
+    buffer_gain = thresholds.gain(flash_input, resonator_output)
+    for index in range(len(bits)):
+        if index in levels:
+            print(f"threshold{index}_mv = {levels[index] * 1e3:.2f}")
+        else:
+            print(f"comparator {index} decided one way only over the record, so its threshold was not measured")
+    print(f"buffer_gain = {buffer_gain:.4f}")
+    print(f"cell_ua = {cell * 1e6:.4f}")
+    print(f"loop_k = {thresholds.loop_coefficient(r2_eff, cell, buffer_gain, thresholds.step(levels)):.4f}")
     result = spectrum.analyse(codes, TONE_HZ, f_trim)
     print(f"power_mw = {-current * vdd * 1e3:.4f}")
     print(f"sndr_db = {result['sndr_db']:.3f}")

@@ -6,6 +6,7 @@ from . import sim, trim_search
 from .design import FS, PERIOD
 from .loop import FIRST_EDGE, stimulus
 
+CODE_CLOCKS = 8         # the trim code is changed from its complement after these, as by the tester
 LOOP_CLOCKS = 40        # loop runs before TEST, so that the resonator holds a seed
 WAIT_CLOCKS = 64
 COUNT_CLOCKS = 256
@@ -48,11 +49,12 @@ def main():
         code, _ = trim_search.search(env)
     print(f"trim_code = {code}")
 
+    code_at = FIRST_EDGE + CODE_CLOCKS * PERIOD + PERIOD / 4
     test_at = FIRST_EDGE + LOOP_CLOCKS * PERIOD + PERIOD / 4
     stop = test_at + (WAIT_CLOCKS + COUNT_CLOCKS + 6) * PERIOD
     body = "\n".join([
         sim.level_includes(),
-        stimulus(vdd, code, 0.0, test_at=test_at),
+        stimulus(vdd, code, 0.0, test_at=test_at, previous_code=15 - code, code_at=code_at),
         counter_lines(vdd),
         ".control",
         "save v(d3) done a0 a1 a2 a3 a4 a5 a6 a7 a8",

@@ -29,8 +29,9 @@ def bits_file(tmp_path, codes, start_clock=0, delay=0.3e-9, edge=40e-12):
 
 def test_codes_read_back_at_falling_edges(tmp_path):
     codes = [0, 7, 3, 4, 1, 6, 2, 5, 3, 3]
-    found, faults = loop.read_codes(bits_file(tmp_path, codes), loop.sample_times(len(codes), 0), VDD)
-    assert list(found) == codes
+    found, faults = loop.read_bits(bits_file(tmp_path, codes), loop.sample_times(len(codes), 0), VDD)
+    assert list(found.sum(axis=0)) == codes
+    assert list(found[3]) == [code > 3 for code in codes]
     assert faults == {"unsettled_bits": 0, "bubbles": 0}
 
 
@@ -38,7 +39,7 @@ def test_late_decisions_are_read_as_unsettled(tmp_path):
     codes = [0, 7, 0, 7]
     # an edge that ends at the falling clock edge leaves bits half way at the sample
     path = bits_file(tmp_path, codes, delay=PERIOD / 2 - 20e-12, edge=40e-12)
-    _, faults = loop.read_codes(path, loop.sample_times(len(codes), 0), VDD)
+    _, faults = loop.read_bits(path, loop.sample_times(len(codes), 0), VDD)
     assert faults["unsettled_bits"] > 0
 
 
@@ -46,21 +47,34 @@ def test_sample_times_fall_half_a_period_after_each_edge():
     times = loop.sample_times(3, 64)
     assert times[0] == pytest.approx(loop.FIRST_EDGE + 64.5 * PERIOD)
     assert np.diff(times) == pytest.approx([PERIOD, PERIOD])
+    assert loop.decision_times(3, 64) == pytest.approx(times - PERIOD / 2)
 
 
 def test_garbled_bits_file_fails(tmp_path):
     path = tmp_path / "bits.txt"
     path.write_text("0 0 0\n1 1 1\n")
     with pytest.raises(sim.SimulationFailed):
-        loop.read_codes(path, loop.sample_times(2, 0), VDD)
+        loop.read_bits(path, loop.sample_times(2, 0), VDD)
 
 
 def test_missing_bits_file_fails(tmp_path):
     with pytest.raises(OSError):
-        loop.read_codes(tmp_path / "bits.txt", loop.sample_times(2, 0), VDD)
+        loop.read_bits(tmp_path / "bits.txt", loop.sample_times(2, 0), VDD)
 
 
 def test_stimulus_sets_the_trim_bits_most_significant_first():
     text = loop.stimulus(VDD, 9, 0.1)
     assert f"vtrim3 trim3_src 0 {VDD}" in text and "vtrim0 trim0_src 0 1.2" in text
     assert "vtrim2 trim2_src 0 0.0" in text and "vtrim1 trim1_src 0 0.0" in text
+
+
+def test_stimulus_steps_every_trim_bit_from_the_previous_code():
+    text = loop.stimulus(VDD, 9, 0.1, previous_code=6, code_at=50e-9)
+    assert f"vtrim3 trim3_src 0 pwl(0 0.0 5.0000e-08 0.0 5.0050e-08 {VDD})" in text
+    assert f"vtrim2 trim2_src 0 pwl(0 {VDD} 5.0000e-08 {VDD} 5.0050e-08 0.0)" in text
+    assert f"vtrim0 trim0_src 0 pwl(0 0.0 5.0000e-08 0.0 5.0050e-08 {VDD})" in text
+
+
+def test_stimulus_asserts_test_at_the_given_time():
+    assert "vtest test_src 0 pwl(0 0.0 2.0000e-07 0.0 2.0005e-07 1.2)" in loop.stimulus(VDD, 9, 0.1, test_at=200e-9)
+    assert "vtest test_src 0 0.0" in loop.stimulus(VDD, 9, 0.1)
