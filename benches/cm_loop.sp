@@ -1,7 +1,7 @@
 Resonator common-mode loop gain, Tian's method
-* The loop is broken between the error amplifier output (xdut.veo) and the
-* shift sinks (xdut.ve). xdut.xrg, the only link between them, is opened by
-* alter after the operating point, and the probe takes its place.
+* The loop is broken between the output sense (xdut.cms) and the level shifts
+* (xdut.cmd). xdut.xrg, the only link between them, is opened by alter after
+* the operating point, and the probe takes its place.
 
 * SUPPLY AND BIAS
 vdd vdd 0 {vdd}
@@ -31,15 +31,15 @@ xflash bop bon clk q6 q5 q4 q3 q2 q1 q0 qb6 qb5 qb4 qb3 qb2 qb1 qb0 ibl vdd 0 fl
 xdut inp inn ap an outp outn t3 t2 t1 t0 ts ibr vdd 0 resonator
 
 * PROBE
-vinj xdut.ve xdut.veo dc 0 ac 1
-iinj 0 xdut.ve dc 0 ac 0
+vinj xdut.cmd xdut.cms dc 0 ac 1
+iinj 0 xdut.cmd dc 0 ac 0
 
 .control
 set num_threads=1
 op
 alter @n.xdut.xrg.nr1[m] = 1e-9
 ac dec 40 1k 1g
-let tv = -v(xdut.veo)/v(xdut.ve)
+let tv = -v(xdut.cms)/v(xdut.cmd)
 alter @vinj[acmag] = 0
 alter @iinj[acmag] = 1
 ac dec 40 1k 1g
@@ -48,13 +48,25 @@ let ti = iy/(1 - iy)
 let t = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
 let tmag = mag(t)
 let tph = 180/pi*cph(t)
+let treal = real(t)
 meas ac t_dc_db find vdb(t) at=1k
+meas ac t_dc_real find treal at=1k
 meas ac f_unity when tmag=1 fall=1
 meas ac ph_unity find tph at=f_unity
+
+* SIGN
+* A loop that returns the probe with the wrong sign has no phase margin, however
+* its phase looks at the crossing.
+let loop_sign = 1
 let pm_deg = 180 + ph_unity
+if t_dc_real < 0
+  let loop_sign = -1
+  let pm_deg = 0
+end
 let f_unity_khz = f_unity/1e3
 echo "pm_deg = $&pm_deg"
 echo "f_unity_khz = $&f_unity_khz"
 echo "dc_gain_db = $&t_dc_db"
+echo "loop_sign = $&loop_sign"
 .endc
 .end

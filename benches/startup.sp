@@ -30,14 +30,21 @@ xdut inp inn ap an outp outn t3 t2 t1 t0 ts ibr vdd 0 resonator
 set num_threads=1
 save v(outp) v(outn) v(vdd) v(xdut.mc2_0p) v(xdut.mc2_0px) v(xdut.mc2_3p) v(xdut.mc2_3px) v(xdut.mc1_0ap) v(xdut.mc1_0apx) v(xdut.mc1_3bp) v(xdut.mc1_3bpx) v(xdut.mc2_0n) v(xdut.mc1_3an)
 tran 2n 4u uic
-let cmo = (v(outp) + v(outn))/2
-meas tran cm_final avg cmo from=3.8u to=4u
-let cm_dev = abs(cmo - cm_final)
-meas tran t_out when cm_dev=0.04 fall=last
-let settle_ns = (t_out - 0.9u)*1e9
+
+* SETTLING AGAINST VDD/2
+* The last sample outside 40 mV gives the settling time, so a start that ends
+* away from VDD/2 runs to the end of the record and fails.
+let cm_error = abs((v(outp) + v(outn))/2 - v(vdd)/2)
+let outside = cm_error gt 0.04
+let t_last = maximum(time*outside)
+let settle_ns = (t_last - 0.9u)*1e9
 if settle_ns < 0
   let settle_ns = 0
 end
+meas tran cm_final_error avg cm_error from=3.8u to=4u
+let cm_final_error_mv = cm_final_error*1000
+
+* TRIM MIDDLE NODES AT THE END
 meas tran mid_a find v(xdut.mc2_0p) at=4u
 meas tran mid_b find v(xdut.mc2_0px) at=4u
 meas tran mid_c find v(xdut.mc2_3p) at=4u
@@ -60,9 +67,8 @@ let mids[7] = mid_h
 let mids[8] = mid_i
 let mids[9] = mid_j
 let trim_mid_mv = maximum(mids)*1000
-let cm_final_mv = cm_final*1000
 echo "settle_ns = $&settle_ns"
+echo "cm_final_error_mv = $&cm_final_error_mv"
 echo "trim_mid_mv = $&trim_mid_mv"
-echo "cm_final_mv = $&cm_final_mv"
 .endc
 .end

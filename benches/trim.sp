@@ -6,10 +6,12 @@ vdd vdd 0 {vdd}
 iref vdd iref 20u
 xbias iref ibr vbp vbc vbn ibl vdd 0 bias
 
-* INPUT AT MID SUPPLY
+* INPUT AT MID SUPPLY, 1 V DIFFERENTIAL FOR THE INPUT-PATH RUN
 vcm cm 0 {vdd/2}
-rsp cm inp 50
-rsn cm inn 50
+vsp sp cm dc 0 ac 0
+vsn sn cm dc 0 ac 0 180
+rsp sp inp 50
+rsn sn inn 50
 
 * CONTROLS
 vt3 t3 0 {b3*vdd}
@@ -35,6 +37,8 @@ xdut inp inn ap an outp outn t3 t2 t1 t0 ts ibr vdd 0 resonator
 .control
 set num_threads=1
 let gmin = 1e9
+let nearest = 0
+let distance = 1e9
 echo "mode code f_mhz q gain_40mhz" > trim_data.txt
 foreach mode 0 1
   alterparam tst = $mode
@@ -68,6 +72,10 @@ foreach mode 0 1
       if g40 < gmin
         let gmin = g40
       end
+      if abs(fmhz - 40) < distance
+        let distance = abs(fmhz - 40)
+        let nearest = code
+      end
       echo "f_code$&code = $&fmhz"
       echo "q_code$&code = $&q"
       echo "gain_code$&code = $&g40"
@@ -80,5 +88,41 @@ foreach mode 0 1
   end
 end
 echo "gain_40mhz = $&gmin"
+
+* TONE LEVEL PREDICTED AT THE CODE NEAREST 40 MHZ
+* At the centre the loop makes the DAC current cancel the input, so the tone
+* is the input times the ratio of the input path to the DAC path, over the
+* NRZ hold at fs/4, against the DAC full scale of 7 Iu (5 uA).
+alterparam tst = 0
+let bit0 = nearest - 2*floor(nearest/2)
+let bit1 = floor(nearest/2) - 2*floor(nearest/4)
+let bit2 = floor(nearest/4) - 2*floor(nearest/8)
+let bit3 = floor(nearest/8)
+alterparam b0 = $&bit0
+alterparam b1 = $&bit1
+alterparam b2 = $&bit2
+alterparam b3 = $&bit3
+reset
+ac lin 2201 20meg 75meg
+let zm = mag(v(outp) - v(outn))
+meas ac fc max_at zm
+meas ac z_dac find zm at=fc
+set centre = "$&fc"
+set dac_path = "$&z_dac"
+alter @iap[acmag] = 0
+alter @ian[acmag] = 0
+alter @vsp[acmag] = 0.5
+alter @vsn[acmag] = 0.5
+ac lin 2201 20meg 75meg
+let zm = mag(v(outp) - v(outn))
+meas ac z_in find zm at=$centre
+let hold = sin(pi/4)/(pi/4)
+let input_peak = 0.495*10^(-6/20)
+let full_scale = 7*5u
+let tone_pred_dbfs = 20*log10(input_peak*z_in/$dac_path/hold/full_scale)
+let input_to_dac_ua_per_v = z_in/$dac_path*1e6
+echo "tone_code = $&nearest"
+echo "input_to_dac_ua_per_v = $&input_to_dac_ua_per_v"
+echo "tone_pred_dbfs = $&tone_pred_dbfs"
 .endc
 .end

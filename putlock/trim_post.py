@@ -29,14 +29,24 @@ def read_rows(path):
 
 
 def figures(rows):
-    """Span, largest step between adjacent codes (relative to the lower of the two), and Q of the normal mode."""
+    """Span, largest step between adjacent codes and Q of the normal mode.
+
+    A step is (f[k] - f[k+1]) / f[k+1], signed, since code 0 is the highest
+    frequency. A pair that runs the other way breaks the tester's binary search,
+    so it raises rather than hiding inside a magnitude.
+    """
     normal = rows[0]
     frequencies = [normal[code][0] for code in range(CODES)]
-    steps = [abs(high - low) / min(high, low) * 100 for high, low in zip(frequencies, frequencies[1:])]
+    steps = [(higher - lower) / lower * 100 for higher, lower in zip(frequencies, frequencies[1:])]
+    reversed_codes = [code for code, step in enumerate(steps) if step <= 0]
+    if reversed_codes:
+        pairs = ", ".join(f"{code} and {code + 1}" for code in reversed_codes)
+        raise ValueError(f"codes {pairs} do not fall in frequency")
     return {
         "f_low_mhz": min(frequencies),
         "f_high_mhz": max(frequencies),
         "step_max_pct": max(steps),
+        "step_min_pct": min(steps),
         "q_min_abs": min(abs(normal[code][1]) for code in range(CODES)),
         "qtest_min_abs": min(abs(rows[1][code][1]) for code in range(CODES)),
         "code_40mhz": min(range(CODES), key=lambda code: abs(frequencies[code] - 40)),

@@ -27,17 +27,48 @@ def test_span_and_step_of_a_binary_bank(tmp_path):
     assert found["code_40mhz"] == 6
 
 
-def test_step_is_the_same_with_the_codes_reversed(tmp_path):
-    forward = trim_post.figures(trim_post.read_rows(write(tmp_path, binary_bank())))
-    backward = trim_post.figures(trim_post.read_rows(write(tmp_path, binary_bank()[::-1])))
-    assert backward["step_max_pct"] == pytest.approx(forward["step_max_pct"])
-    assert backward["f_low_mhz"] == forward["f_low_mhz"]
+def test_bank_wired_backwards_fails(tmp_path):
+    with pytest.raises(ValueError, match="do not fall"):
+        trim_post.figures(trim_post.read_rows(write(tmp_path, binary_bank()[::-1])))
 
 
-def test_worst_step_is_found_anywhere(tmp_path):
+def test_one_reversed_pair_is_caught(tmp_path):
     frequencies = binary_bank()
-    frequencies[9] = frequencies[8] / 1.07   # a 7% step between codes 8 and 9
-    assert trim_post.figures(trim_post.read_rows(write(tmp_path, frequencies)))["step_max_pct"] == pytest.approx(7.0)
+    frequencies[7], frequencies[8] = frequencies[8], frequencies[7]
+    with pytest.raises(ValueError, match="codes 7 and 8"):
+        trim_post.figures(trim_post.read_rows(write(tmp_path, frequencies)))
+
+
+def test_equal_neighbours_are_caught(tmp_path):
+    frequencies = binary_bank()
+    frequencies[4] = frequencies[3]
+    with pytest.raises(ValueError, match="codes 3 and 4"):
+        trim_post.figures(trim_post.read_rows(write(tmp_path, frequencies)))
+
+
+def test_step_is_relative_to_the_lower_frequency(tmp_path):
+    frequencies = binary_bank()
+    frequencies[2] = frequencies[3] * 1.05   # 5% above code 3, 4.76% relative to code 2
+    found = trim_post.figures(trim_post.read_rows(write(tmp_path, frequencies)))
+    assert found["step_max_pct"] == pytest.approx(5.0)
+
+
+def from_steps(steps, lowest=32.0):
+    # code 15 at the lowest frequency, each step relative to the code below it
+    frequencies = [lowest]
+    for step in reversed(steps):
+        frequencies.insert(0, frequencies[0] * (1 + step))
+    return frequencies
+
+
+@pytest.mark.parametrize("first, second", [(0.07, 0.05), (0.05, 0.07)])
+def test_worst_step_is_found_in_either_order(tmp_path, first, second):
+    steps = [0.03] * 15
+    steps[3], steps[11] = first, second
+    frequencies = from_steps(steps)
+    found = trim_post.figures(trim_post.read_rows(write(tmp_path, frequencies)))
+    assert found["step_max_pct"] == pytest.approx(7.0)
+    assert found["step_min_pct"] > 0
 
 
 def test_smallest_q_magnitude_counts_negative_q(tmp_path):
