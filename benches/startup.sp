@@ -42,7 +42,9 @@ if settle_ns < 0
   let settle_ns = 0
 end
 meas tran cm_final_error avg cm_error from=3.8u to=4u
+meas tran cm_peak_error max cm_error from=0.9u to=4u
 let cm_final_error_mv = cm_final_error*1000
+let cm_peak_error_mv = cm_peak_error*1000
 
 * TRIM MIDDLE NODES AT THE END
 meas tran mid_a find v(xdut.mc2_0p) at=4u
@@ -69,6 +71,7 @@ let mids[9] = mid_j
 let trim_mid_mv = maximum(mids)*1000
 echo "settle_ns = $&settle_ns"
 echo "cm_final_error_mv = $&cm_final_error_mv"
+echo "cm_peak_error_mv = $&cm_peak_error_mv"
 echo "trim_mid_mv = $&trim_mid_mv"
 .endc
 .end
