@@ -24,21 +24,26 @@ xbufp outp bop vdd 0 buffer
 xbufn outn bon vdd 0 buffer
 xflash bop bon clk q6 q5 q4 q3 q2 q1 q0 qb6 qb5 qb4 qb3 qb2 qb1 qb0 ibl vdd 0 flash
 
-xdut inp inn ap an outp outn t3 t2 t1 t0 ts ibr vdd 0 resonator
+* The resonator has a supply of its own, so that its power can be read.
+vddr vddr 0 {vdd}
+xdut inp inn ap an outp outn t3 t2 t1 t0 ts ibr vddr 0 resonator
 
 .control
 set num_threads=1
-save v(outp) v(outn) v(vdd) i(vdd)
+save v(outp) v(outn) v(vdd) i(vdd) i(vddr)
 tran 1n 2u
 let cmo = (v(outp) + v(outn))/2
 meas tran cm_avg avg cmo from=1.5u to=2u
 meas tran vdd_avg avg v(vdd) from=1.5u to=2u
 meas tran idd_avg avg i(vdd) from=1.5u to=2u
+meas tran idr_avg avg i(vddr) from=1.5u to=2u
 let cm_error_mv = abs(cm_avg - vdd_avg/2)*1000
 let cm_mv = cm_avg*1000
-let supply_ma = -idd_avg*1000
+let supply_ma = -(idd_avg + idr_avg)*1000
+let resonator_mw = -idr_avg*vdd_avg*1000
 echo "cm_error_mv = $&cm_error_mv"
 echo "cm_mv = $&cm_mv"
 echo "supply_ma = $&supply_ma"
+echo "resonator_mw = $&resonator_mw"
 .endc
 .end

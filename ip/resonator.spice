@@ -2,11 +2,12 @@
 
 * BIAS MIRRORS
 * The input devices sit on the shared source nodes SP and SN, about 90 mV from
-* the rails. Each diode carries a resistor with that drop, so the mirrors hold
-* their ratio in weak inversion and the self-biasing devices only trim them.
+* the rails. Each diode sits on a small copy of the self-biasing device, fully
+* on, which tracks its drop over process and temperature within a few mV, so the
+* weak-inversion mirrors hold their ratio and the self-biasing devices only trim them.
 xmb0 IBIAS IBIAS VSS VSS sg13_lv_nmos w=4u l=1u ng=2       ; holds the 40 uA diode
 xmb1 VBP IBIAS VSS VSS sg13_lv_nmos w=2.6u l=1u ng=1       ; 26 uA into the pMOS diode
-xrpd VDD PSD VSS rppd w=0.5u l=5.7u                        ; copies the drop of the pMOS self-biasing device
+xmrp PSD VSS VDD VDD sg13_lv_pmos w=0.74u l=0.13u ng=1          ; copy of xmtp at 1/80, gate at VSS for the same drop
 xmpd PCD VBP PSD VDD sg13_lv_pmos w=20u l=0.13u ng=2        ; 1/40 of the input pMOS, same finger width
 xmpdc VBP VCP PCD VDD sg13_lv_pmos w=7.5u l=0.3u ng=1       ; keeps the diode at the input pMOS drain voltage
 xmb2 VCP IBIAS VSS VSS sg13_lv_nmos w=1u l=1u               ; 10 uA for the pMOS cascode bias
@@ -20,7 +21,7 @@ xrcn VCNR SN VSS rppd w=0.5u l=29u                          ; 15 kohm above SN, 
 xmb5 VBN VBL VDD VDD sg13_lv_pmos w=10.4u l=1u ng=2         ; 26 uA into the nMOS diode
 xmndc VBN VCN NCD VSS sg13_lv_nmos w=2.5u l=0.3u ng=1       ; keeps the diode at the input nMOS drain voltage
 xmnd NCD VBN NSD VSS sg13_lv_nmos w=8u l=0.15u ng=1         ; 1/40 of the input nMOS
-xrnd NSD VSS VSS rppd w=0.5u l=5.2u                         ; copies the drop of the nMOS self-biasing device
+xmrn NSD VDD VSS VSS sg13_lv_nmos w=0.46u l=0.26u ng=1          ; copy of xmtn at 1/80, gate at VDD for the same drop
 
 * HALF P
 xmpp PCP GPP SP VDD sg13_lv_pmos w=800u l=0.13u ng=80       ; input pMOS, weak inversion for gm/Id near 19
@@ -40,8 +41,8 @@ xc2p OUTP XP cap_cmim w=20u l=21.75u                             ; fixed part of
 xc1ap AP XP cap_cmim w=20u l=21.75u                           ; C1 is two C2 plates
 xc1bp AP XP cap_cmim w=20u l=21.75u                           ; C1 is two C2 plates
 xr1p AP OUTN VSS rppd w=2u l=18.4u                           ; R1, 2.4 kohm
-xrqp AP OUTN VSS rppd w=0.5u l=18.5u                          ; RQ, about 9.6 kohm, cancels the damping at tt
-xrtp AP RTP VSS rppd w=0.5u l=45.1u                         ; RT, about 23 kohm, negative damping in TEST
+xrqp AP OUTN VSS rppd w=0.5u l=17u                          ; RQ, about 8.8 kohm, centres the damping over the corners
+xrtp AP RTP VSS rppd w=0.5u l=52.3u                         ; RT, about 27 kohm, negative damping in TEST
 xtsp RTP TEST OUTN VSS sg13_lv_nmos w=40u l=0.13u ng=4        ; RT switch, about 1.1 kohm at slow_cold; no pMOS half, its junction damps node A
 xuc20p_1 OUTP MC2_0P cap_cmim w=5.6u l=6.3u      ; trim plate, 2*Cu per C2 unit
 xsc20p MC2_0P T0 MC2_0PX VSS sg13_lv_nmos w=5u l=0.13u ng=1    ; trim switch, 5u per C2 unit for R*C*w0 under 0.005
@@ -158,8 +159,8 @@ xc2n OUTN XN cap_cmim w=20u l=21.75u                             ; fixed part of
 xc1an AN XN cap_cmim w=20u l=21.75u                           ; C1 is two C2 plates
 xc1bn AN XN cap_cmim w=20u l=21.75u                           ; C1 is two C2 plates
 xr1n AN OUTP VSS rppd w=2u l=18.4u                           ; R1, 2.4 kohm
-xrqn AN OUTP VSS rppd w=0.5u l=18.5u                          ; RQ, about 9.6 kohm, cancels the damping at tt
-xrtn AN RTN VSS rppd w=0.5u l=45.1u                         ; RT, about 23 kohm, negative damping in TEST
+xrqn AN OUTP VSS rppd w=0.5u l=17u                          ; RQ, about 8.8 kohm, centres the damping over the corners
+xrtn AN RTN VSS rppd w=0.5u l=52.3u                         ; RT, about 27 kohm, negative damping in TEST
 xtsn RTN TEST OUTP VSS sg13_lv_nmos w=40u l=0.13u ng=4        ; RT switch, about 1.1 kohm at slow_cold; no pMOS half, its junction damps node A
 xuc20n_1 OUTN MC2_0N cap_cmim w=5.6u l=6.3u      ; trim plate, 2*Cu per C2 unit
 xsc20n MC2_0N T0 MC2_0NX VSS sg13_lv_nmos w=5u l=0.13u ng=1    ; trim switch, 5u per C2 unit for R*C*w0 under 0.005
