@@ -53,19 +53,28 @@ meas ac t_dc_db find vdb(t) at=1k
 meas ac t_dc_real find treal at=1k
 meas ac f_unity when tmag=1 fall=1
 meas ac ph_unity find tph at=f_unity
+meas ac f_last when tmag=1 fall=last
+meas ac ph_last find tph at=f_last
 
-* SIGN
+* MARGIN AND SIGN
+* Above the gate-bias poles the loop gain flattens near one and can cross it
+* more than once, so the margin is the lower of the first and last crossing.
 * A loop that returns the probe with the wrong sign has no phase margin, however
 * its phase looks at the crossing.
 let loop_sign = 1
 let pm_deg = 180 + ph_unity
+if ph_last < ph_unity
+  let pm_deg = 180 + ph_last
+end
 if t_dc_real < 0
   let loop_sign = -1
   let pm_deg = 0
 end
 let f_unity_khz = f_unity/1e3
 echo "pm_deg = $&pm_deg"
+let f_last_khz = f_last/1e3
 echo "f_unity_khz = $&f_unity_khz"
+echo "f_last_khz = $&f_last_khz"
 echo "dc_gain_db = $&t_dc_db"
 echo "loop_sign = $&loop_sign"
 .endc

@@ -31,17 +31,17 @@ xmnp NCP GNP SN VSS sg13_lv_nmos w=320u l=0.15u ng=32            ; input nMOS, w
 xccpp GPP XP cap_cmim w=75u l=75u                                ; about 8.4 pF, keeps 85% of X on the pMOS gate
 xrbpp VBP GPP VSS rppd w=0.5u l=194u                             ; 100 kohm, about 0.9 us with the coupling capacitor
 xccnp GNP XP cap_cmim w=55u l=55u                                ; about 4.5 pF, keeps 85% of X on the nMOS gate
-xrbnp VBN GNP VSS rppd w=0.5u l=194u                             ; 100 kohm, as the pMOS gate
+xrbnp VBN GNP VSS rppd w=0.5u l=362u                             ; about 190 kohm, the time constant of the pMOS gate, so both gates settle together after power-up
 xrinp INP RIP VSS rppd w=1u l=99u                                ; Rin, from the input-to-DAC ratio of the trim bench at tt
 xtgnp RIP TESTB XP VSS sg13_lv_nmos w=80u l=0.13u ng=8           ; input switch, about 0.9 kohm at slow_cold
 xtgpp RIP TEST XP VDD sg13_lv_pmos w=40u l=0.13u ng=4            ; input switch, pMOS half
-xr2ap OUTP R2P VSS rppd w=2u l=18.4u                             ; R2 is two R1 units in series
-xr2bp R2P XP VSS rppd w=2u l=18.4u                               ; R2 is two R1 units in series
+xr2ap OUTP R2P VSS rppd w=2u l=18.5u                             ; R2 is two R1 units in series
+xr2bp R2P XP VSS rppd w=2u l=18.5u                               ; R2 is two R1 units in series
 xc2p OUTP XP cap_cmim w=20u l=21.75u                             ; fixed part of C2
 xc1ap AP XP cap_cmim w=20u l=21.75u                              ; C1 is two C2 plates
 xc1bp AP XP cap_cmim w=20u l=21.75u                              ; C1 is two C2 plates
-xr1p AP OUTN VSS rppd w=2u l=18.4u                               ; R1, 2.4 kohm
-xrqp AP OUTN VSS rppd w=0.5u l=17u                               ; RQ, about 8.8 kohm, centres the damping over the corners
+xr1p AP OUTN VSS rppd w=2u l=18.5u                               ; R1, 2.4 kohm
+xrqp AP OUTN VSS rppd w=0.5u l=17.2u                             ; RQ, about 8.9 kohm, centres the damping over the corners
 xrtp AP RTP VSS rppd w=0.5u l=52.3u                              ; RT, about 27 kohm, negative damping in TEST
 xtsp RTP TEST OUTN VSS sg13_lv_nmos w=40u l=0.13u ng=4           ; RT switch, about 1.1 kohm at slow_cold; no pMOS half, whose junction would load node A through RT
 xuc20p_1 OUTP MC2_0P cap_cmim w=5.6u l=6.3u                      ; trim plate, 2*Cu per C2 unit
@@ -149,17 +149,17 @@ xmnn NCN GNN SN VSS sg13_lv_nmos w=320u l=0.15u ng=32            ; input nMOS, w
 xccpn GPN XN cap_cmim w=75u l=75u                                ; about 8.4 pF, keeps 85% of X on the pMOS gate
 xrbpn VBP GPN VSS rppd w=0.5u l=194u                             ; 100 kohm, about 0.9 us with the coupling capacitor
 xccnn GNN XN cap_cmim w=55u l=55u                                ; about 4.5 pF, keeps 85% of X on the nMOS gate
-xrbnn VBN GNN VSS rppd w=0.5u l=194u                             ; 100 kohm, as the pMOS gate
+xrbnn VBN GNN VSS rppd w=0.5u l=362u                             ; about 190 kohm, the time constant of the pMOS gate, so both gates settle together after power-up
 xrinn INN RIN VSS rppd w=1u l=99u                                ; Rin, from the input-to-DAC ratio of the trim bench at tt
 xtgnn RIN TESTB XN VSS sg13_lv_nmos w=80u l=0.13u ng=8           ; input switch, about 0.9 kohm at slow_cold
 xtgpn RIN TEST XN VDD sg13_lv_pmos w=40u l=0.13u ng=4            ; input switch, pMOS half
-xr2an OUTN R2N VSS rppd w=2u l=18.4u                             ; R2 is two R1 units in series
-xr2bn R2N XN VSS rppd w=2u l=18.4u                               ; R2 is two R1 units in series
+xr2an OUTN R2N VSS rppd w=2u l=18.5u                             ; R2 is two R1 units in series
+xr2bn R2N XN VSS rppd w=2u l=18.5u                               ; R2 is two R1 units in series
 xc2n OUTN XN cap_cmim w=20u l=21.75u                             ; fixed part of C2
 xc1an AN XN cap_cmim w=20u l=21.75u                              ; C1 is two C2 plates
 xc1bn AN XN cap_cmim w=20u l=21.75u                              ; C1 is two C2 plates
-xr1n AN OUTP VSS rppd w=2u l=18.4u                               ; R1, 2.4 kohm
-xrqn AN OUTP VSS rppd w=0.5u l=17u                               ; RQ, about 8.8 kohm, centres the damping over the corners
+xr1n AN OUTP VSS rppd w=2u l=18.5u                               ; R1, 2.4 kohm
+xrqn AN OUTP VSS rppd w=0.5u l=17.2u                             ; RQ, about 8.9 kohm, centres the damping over the corners
 xrtn AN RTN VSS rppd w=0.5u l=52.3u                              ; RT, about 27 kohm, negative damping in TEST
 xtsn RTN TEST OUTP VSS sg13_lv_nmos w=40u l=0.13u ng=4           ; RT switch, about 1.1 kohm at slow_cold; no pMOS half, whose junction would load node A through RT
 xuc20n_1 OUTN MC2_0N cap_cmim w=5.6u l=6.3u                      ; trim plate, 2*Cu per C2 unit
