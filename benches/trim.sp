@@ -39,7 +39,7 @@ set num_threads=1
 let gmin = 1e9
 let nearest = 0
 let distance = 1e9
-echo "mode code f_mhz q gain_40mhz" > trim_data.txt
+echo "mode code f_mhz q gain_40mhz zpk_ohm" > trim_data.txt
 foreach mode 0 1
   alterparam tst = $mode
   let code = 0
@@ -67,7 +67,7 @@ foreach mode 0 1
     meas ac g40 find g at=40e6
     let q = -zr0/abs(zr0)*fpk/(fhi - flo)
     let fmhz = fpk/1e6
-    echo "$mode $&code $&fmhz $&q $&g40" >> trim_data.txt
+    echo "$mode $&code $&fmhz $&q $&g40 $&zpk" >> trim_data.txt
     if $mode = 0
       if g40 < gmin
         let gmin = g40

@@ -114,9 +114,10 @@ def main():
     sim.require_transistors(env["netlist"], sim.CELLS)
     folder, vdd = env["folder"], env["vdd"]
 
-    code, f_trim = trim_search.search(env)
+    code, f_trim, r2_eff = trim_search.search(env)
     print(f"trim_code = {code}")
     print(f"f_trim_mhz = {f_trim / 1e6:.4f}")
+    print(f"scale_kohm = {r2_eff / 1e3:.4f}")
     cell = unit_current(env)
 
     clocks = SETTLE_CLOCKS + RECORD

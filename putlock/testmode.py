@@ -46,7 +46,7 @@ def main():
         if not 0 <= code <= 15:
             raise ValueError(f"TRIM_CODE {code} is not a 4-bit code")
     else:
-        code, _ = trim_search.search(env)
+        code, _, _ = trim_search.search(env)
     print(f"trim_code = {code}")
 
     code_at = FIRST_EDGE + CODE_CLOCKS * PERIOD + PERIOD / 4

@@ -8,20 +8,21 @@ CODES = 16
 
 
 def read_rows(path):
-    """{mode: {code: (f0 in MHz, signed Q, gain at 40 MHz)}} for mode 0 (normal) and 1 (TEST)."""
+    """{mode: {code: (f0 in MHz, signed Q, gain at 40 MHz, peak transimpedance from node A in ohm)}} for mode 0
+    (normal) and 1 (TEST)."""
     lines = Path(path).read_text().splitlines()
     if not lines or not lines[0].startswith("mode code"):
         raise ValueError(f"missing header in {path}")
     rows = {0: {}, 1: {}}
     for line in lines[1:]:
         fields = line.split()
-        if len(fields) != 5:
+        if len(fields) != 6:
             raise ValueError(f"bad line in {path}: {line!r}")
         mode, code = int(fields[0]), int(fields[1])
-        frequency, quality, gain = (float(field) for field in fields[2:])
-        if mode not in rows or not 0 <= code < CODES or not frequency > 0 or code in rows[mode]:
+        frequency, quality, gain, peak = (float(field) for field in fields[2:])
+        if mode not in rows or not 0 <= code < CODES or not frequency > 0 or not peak > 0 or code in rows[mode]:
             raise ValueError(f"bad values in {path}: {line!r}")
-        rows[mode][code] = (frequency, quality, gain)
+        rows[mode][code] = (frequency, quality, gain, peak)
     for mode in rows:
         if sorted(rows[mode]) != list(range(CODES)):
             raise ValueError(f"mode {mode} lacks codes in {path}")
@@ -51,6 +52,12 @@ def figures(rows):
         "qtest_min_abs": min(abs(rows[1][code][1]) for code in range(CODES)),
         "code_40mhz": min(range(CODES), key=lambda code: abs(frequencies[code] - 40)),
     }
+
+
+def scale(row):
+    """The A-to-OUT scale of one code, in ohm: the resonator is taken as -R w0 s / (s^2 + w0 s / Q + w0^2), whose
+    peak is R |Q|."""
+    return row[3] / abs(row[1])
 
 
 def main():

@@ -23,11 +23,12 @@ def deck_body():
 
 
 def search(env):
-    """Run the AC sweep of all codes and return (code, centre frequency in Hz) nearest F_CENTER."""
+    """Run the AC sweep of all codes and return the code whose centre lies nearest F_CENTER, its centre in Hz,
+    and its A-to-OUT scale in ohm."""
     folder = env["folder"] / "trim"
     folder.mkdir(exist_ok=True)
     sim.run(deck_body(), folder, "trim_ac", env["header"], env["netlist"])
     normal = trim_post.read_rows(folder / "trim_data.txt")[0]
     frequencies = [normal[code][0] * 1e6 for code in range(len(normal))]
     code = min(range(len(frequencies)), key=lambda index: abs(frequencies[index] - F_CENTER))
-    return code, frequencies[code]
+    return code, frequencies[code], trim_post.scale(normal[code])

@@ -5,10 +5,10 @@ from putlock import trim_post
 
 def write(tmp_path, frequencies, qualities=None, extra=""):
     qualities = qualities or [100.0] * 16
-    lines = ["mode code f_mhz q gain_40mhz"]
+    lines = ["mode code f_mhz q gain_40mhz zpk_ohm"]
     for mode in (0, 1):
         for code, (frequency, quality) in enumerate(zip(frequencies, qualities)):
-            lines.append(f"{mode} {code} {frequency * (1.05 if mode else 1)} {quality * (-0.1 if mode else 1)} 36")
+            lines.append(f"{mode} {code} {frequency * (1.05 if mode else 1)} {quality * (-0.1 if mode else 1)} 36 {abs(quality) * 3900}")
     path = tmp_path / "trim_data.txt"
     path.write_text("\n".join(lines) + extra + "\n")
     return path
@@ -95,3 +95,9 @@ def test_missing_code_fails(tmp_path):
     path.write_text("\n".join(line for line in lines if not line.startswith("0 7 ")) + "\n")
     with pytest.raises(ValueError, match="lacks codes"):
         trim_post.read_rows(path)
+
+
+def test_scale_is_the_peak_over_q(tmp_path):
+    rows = trim_post.read_rows(write(tmp_path, binary_bank(), [80.0] * 16))
+    assert trim_post.scale(rows[0][6]) == pytest.approx(3900)
+    assert trim_post.scale(rows[1][6]) == pytest.approx(3900 * 10)
