@@ -3,7 +3,7 @@
 import numpy as np
 
 from . import sim, spectrum, thresholds, trim_search
-from .design import IU, PERIOD, VFS
+from .design import PERIOD, VFS
 
 SETTLE_CLOCKS = 64
 RECORD = 800
