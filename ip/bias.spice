@@ -18,15 +18,16 @@ XMN_IBLC IBL IREF IBLX VSS sg13_lv_nmos w=2u l=0.15u ng=2 ; 1:1 copy of XMN_REFC
 
 * PMOS REPLICA
 * The replica is two cell sources, each cascoded by a copy of the conducting
-* switch. R_VBC drops 0.25 V between the gates, which sets the VDS of every
-* cell source to about 0.17 V.
+* switch. R_VBC drops 0.34 V between the gates, which sets the VDS of the
+* replica sources near 0.18 V, close to the cell sources on their driver
+* rail.
 XMN_REP REPX GN VSS VSS sg13_lv_nmos w=8u l=2u ng=4      ; 4 units, 10 uA
 XMN_REPC VBC IREF REPX VSS sg13_lv_nmos w=1u l=0.15u     ; 4 cascode units
-XMP_REPS REPS VBP VDD VDD sg13_lv_pmos w=20u l=2.5u ng=4 ; two cell sources
-XMP_REPC VBP VBC REPS REPS sg13_lv_pmos w=1.2u l=0.2u ng=2 ; two cell switches
-XR_VBC VBP VBC VSS rppd w=0.5u l=48u                     ; about 25 kohm, 0.25 V at 10 uA
+XMP_REPS REPS VBP VDD VDD sg13_lv_pmos w=48u l=2u ng=8   ; two cell sources
+XMP_REPC VBP VBC REPS REPS sg13_lv_pmos w=1.2u l=0.13u ng=2 ; two cell switches
+XR_VBC VBP VBC VSS rppd w=0.5u l=65u                     ; about 34 kohm, 0.34 V at 10 uA
 
 * RESONATOR SOURCE
-XMP_IBRS IBRS VBP VDD VDD sg13_lv_pmos w=80u l=2.5u ng=16 ; eight cell sources, 40 uA
-XMP_IBRC IBR VBC IBRS IBRS sg13_lv_pmos w=4.8u l=0.2u ng=8 ; eight cell switches as cascode, holds to 0.7 V at 1.08 V
+XMP_IBRS IBRS VBP VDD VDD sg13_lv_pmos w=192u l=2u ng=32 ; eight cell sources, 40 uA
+XMP_IBRC IBR VBC IBRS IBRS sg13_lv_pmos w=4.8u l=0.13u ng=8 ; eight cell switches as cascode
 .ends bias
