@@ -22,7 +22,7 @@ OUTPUT_STAGE = {"IA", "IB", "Q", "QB"}   # drains of the StrongARM's isolating i
 
 def read_codes(path, count=RECORD):
     """Exactly count thermometer codes, one integer from 0 to 7 a line."""
-    lines = [line.strip() for line in open(path).read().splitlines() if line.strip()]
+    lines = [line.strip() for line in Path(path).read_text().splitlines() if line.strip()]
     if len(lines) != count:
         raise ValueError(f"{path} holds {len(lines)} codes, not {count}")
     codes = []
@@ -35,7 +35,7 @@ def read_codes(path, count=RECORD):
 
 def output_stage(netlist):
     """The StrongARM's isolating inverters and SR latch, taken from the cell itself, as subcircuit sr_stage."""
-    text = open(netlist).read()
+    text = Path(netlist).read_text()
     body = re.search(r"^\.subckt\s+strongarm\b[^\n]*\n(.*?)^\.ends", text, re.M | re.S | re.I)
     if not body:
         raise sim.SimulationFailed("the netlist holds no strongarm")
@@ -87,7 +87,8 @@ def bench(codes, vdd):
         "* LATCHES",
         *latch_sources(codes, vdd),
         *[f"xlatch{bit} oa{bit} ob{bit} d{bit} db{bit} vdd 0 sr_stage" for bit in bits],
-        *[f"cw_d{bit} d{bit} 0 3f\ncw_db{bit} db{bit} 0 3f" for bit in bits],
+        *[f"cw_d{bit} d{bit} 0 3f" for bit in bits],
+        *[f"cw_db{bit} db{bit} 0 3f" for bit in bits],
         "",
         "* DAC",
         "rtest test 0 1k",
@@ -151,6 +152,8 @@ def main():
         f'.include "{sim.ROOT / "ip/dac.spice"}"',
         output_stage(env["netlist"]),
         bench(codes, vdd),
+        # Against a 100 ps step ceiling at reltol 1e-4, a 250 ps ceiling at the whole-IP reltol of 1e-3 moved the
+        # in-band figure by 2 dB on a trial record, so this bench keeps reltol at 1e-4.
         ".options reltol=1e-4",
         ".control",
         "save i(vmp) i(vmn)",
