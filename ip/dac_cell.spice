@@ -18,12 +18,12 @@ XSD DUMMY TESTB SRC SRC sg13_lv_pmos w=0.6u l=0.13u    ; same as XSP, keeps SRC 
 XTI_P TESTB TEST VDD VDD sg13_lv_pmos w=0.3u l=0.13u  ; static, minimum
 XTI_N TESTB TEST VSS VSS sg13_lv_nmos w=0.3u l=0.13u  ; static, minimum
 
-XGP_PD GAP D VDD VDD sg13_lv_pmos w=0.5u l=0.13u      ; turn-off edge
+XGP_PD GAP D VDD VDD sg13_lv_pmos w=1u l=0.13u        ; turn-off edge, 2.3 dB less in-band error than 0.5 um (dac_error, tt)
 XGP_PT GAP TESTB VDD VDD sg13_lv_pmos w=0.5u l=0.13u  ; holds GAP high in TEST
 XGP_ND GAP D GPM VSS sg13_lv_nmos w=2u l=0.13u ng=2   ; turn-on edge, source well above VSS
 XGP_NT GPM TESTB VDRV VSS sg13_lv_nmos w=2u l=0.13u ng=2 ; in series, same size
 
-XGN_PD GAN DB VDD VDD sg13_lv_pmos w=0.5u l=0.13u     ; as XGP_PD
+XGN_PD GAN DB VDD VDD sg13_lv_pmos w=1u l=0.13u       ; as XGP_PD
 XGN_PT GAN TESTB VDD VDD sg13_lv_pmos w=0.5u l=0.13u  ; as XGP_PT
 XGN_ND GAN DB GNM VSS sg13_lv_nmos w=2u l=0.13u ng=2  ; as XGP_ND
 XGN_NT GNM TESTB VDRV VSS sg13_lv_nmos w=2u l=0.13u ng=2 ; as XGP_NT
