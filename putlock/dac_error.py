@@ -70,7 +70,8 @@ def latch_sources(codes, vdd):
 
 
 def bench(codes, vdd):
-    """Bias, DAC level and seven latches. Node A is loaded by R1 to a VDD/2 node through zero-volt ammeters."""
+    """Bias, DAC level and seven latches. Node A is loaded by R1 and C1 to a VDD/2 node through zero-volt
+    ammeters. In the loop C1 goes to X, which barely moves, and it takes the switch-gate feedthrough there."""
     bits = range(LEVELS - 1)
     data = " ".join(f"d{bit}" for bit in reversed(bits))
     inverse = " ".join(f"db{bit}" for bit in reversed(bits))
@@ -98,8 +99,10 @@ def bench(codes, vdd):
         f"vmid mid 0 {vdd / 2}",
         "vmp ap apr 0",
         "vmn an anr 0",
-        "xr1p apr mid 0 rppd w=2u l=18.25u",
-        "xr1n anr mid 0 rppd w=2u l=18.25u",
+        "xr1p apr mid 0 rppd w=2u l=18.5u",
+        "xr1n anr mid 0 rppd w=2u l=18.5u",
+        "xc1p apr mid cap_cmim w=33u l=33u",
+        "xc1n anr mid cap_cmim w=33u l=33u",
     ])
 
 
