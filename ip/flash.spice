@@ -4,10 +4,13 @@
 xladder IBL REF6 REF5 REF4 REF3 REF2 REF1 REF0 VDD VSS ladder
 
 * COMMON-MODE TAPS
-* The reference centre follows the input midpoint through 20 kohm from each
-* side. The 40 kohm across the buffer outputs lowers their gain by a few percent.
-xrcp INP REF3 VSS rppd w=0.5u l=38u b=0 m=1   ; 20 kohm, large against the buffer output
-xrcn INN REF3 VSS rppd w=0.5u l=38u b=0 m=1
+* The reference centre follows the input midpoint through 3 kohm from each
+* side. Every evaluation kicks the whole ladder, and its common mode must
+* settle within the reset phase. Through 20 kohm it sat 80 mV above the
+* inputs at the next decision (flash_thresholds, tt), which spread the outer
+* thresholds. The 6 kohm across the buffer outputs costs them about 6% of gain.
+xrcp INP REF3 VSS rppd w=0.5u l=5.7u b=0 m=1   ; 3 kohm
+xrcn INN REF3 VSS rppd w=0.5u l=5.7u b=0 m=1
 
 * COMPARATORS
 * Comparator k compares INP - INN with REF[k] - REF[6-k].
