@@ -129,6 +129,8 @@ foreach sign 1 -1
 end
 
 * FIGURES
+* eld_ns takes the mean delay over the sweep, eld_max_ns the slowest point,
+* and edge_spread_ps the rms deviation from the mean.
 let mean_delay = mean(delays)
 let spread = sqrt(mean((delays - mean_delay)^2))
 let edge_spread_ps = spread*1e12
