@@ -11,8 +11,9 @@ rclk clk_src clk 50
 * RESONATOR OUTPUTS
 * The level steps from zero at 0.5 ns and is held over six clocks, and the
 * sixth decision counts. The buffers are AC-coupled, so the level at the
-* flash input sags during the hold. The search therefore runs on the level at
-* the buffer input and reads the threshold at the flash input.
+* flash input sags during the hold, and their mismatch adds its own offset.
+* The search therefore runs on the level at the buffer input, over a window
+* wide enough for both, and reads the threshold at the flash input.
 .param level=0.44
 vop op_src 0 pwl(0 {vdd/2} 0.5n {vdd/2} 0.55n {vdd/2+level/2})
 von on_src 0 pwl(0 {vdd/2} 0.5n {vdd/2} 0.55n {vdd/2-level/2})
@@ -54,12 +55,12 @@ set num_threads=1
 save qp qn d6 vdd
 
 * BISECTION
-let low = 0.32
-let high = 0.56
+let low = 0.2
+let high = 0.68
 let trial = 0
 let threshold = 0
 let step = 0
-while step < 8
+while step < 9
   let trial = (low + high)/2
   alterparam level = $&trial
   reset
@@ -84,8 +85,8 @@ end
 let threshold_mv = threshold*1000
 let offset_mv = threshold_mv - 240
 echo "threshold_mv = $&threshold_mv"
-if trial - 0.32 > 0.001
-  if 0.56 - trial > 0.001
+if trial - 0.2 > 0.001
+  if 0.68 - trial > 0.001
     echo "offset_mv = $&offset_mv"
   end
 end
