@@ -7,8 +7,8 @@ xbias IREF IBR VBP VBC VBN IBL VDD VSS bias
 xresonator INP INN AP AN OUTP OUTN TRIM3 TRIM2 TRIM1 TRIM0 TEST IBR VDD VSS resonator
 
 * BUFFERS
-xbufferp OUTP QP VDD VSS buffer
-xbuffern OUTN QN VDD VSS buffer
+xbufferp OUTP QP VBN VDD VSS buffer
+xbuffern OUTN QN VBN VDD VSS buffer
 
 * QUANTIZER
 xflash QP QN CLK D6 D5 D4 D3 D2 D1 D0 DB6 DB5 DB4 DB3 DB2 DB1 DB0 IBL VDD VSS flash
