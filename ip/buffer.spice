@@ -12,13 +12,13 @@ xmbd VNB VNB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1       ; nMOS diode, one fing
 
 * FIRST STAGE
 * The drivers carry 25 uA each. The load nMOS is the only diode at DC, so it
-* sets MID and takes up any mismatch of the mirrored currents. The load is
-* 0.75 of the driver, because the drain conductances of all four devices add
-* to its own and the flash centre taps load the output.
+* sets MID and takes up any mismatch of the mirrored currents. The load sets
+* the buffer gain, and with it the loop coefficient k = G R2 2 Iu / Dq: with
+* the A-to-OUT scale at 0.8 R2, G must be about 1.25 for k near 0.6.
 xm1n MID GN1 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2       ; small for the input load
 xm1p MID GP1 VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2       ; twice the nMOS for equal gm
-xl1n MID MID VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=2     ; 0.75 of the driver
-xl1p MID GL1 VDD VDD sg13_lv_pmos w=3u l=0.13u ng=2       ; diode at signal frequencies only
+xl1n MID MID VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=2     ; 0.6 of the driver, buffer gain 1.23 for a loop coefficient near 0.6
+xl1p MID GL1 VDD VDD sg13_lv_pmos w=2.4u l=0.13u ng=2     ; diode at signal frequencies only
 xc1n IN GN1 cap_cmim w=33u l=33u                          ; about 1.6 pF, corner near 2 MHz
 xc1p IN GP1 cap_cmim w=33u l=33u
 xc1l MID GL1 cap_cmim w=23u l=23u                         ; about 0.8 pF
