@@ -8,17 +8,17 @@ xbias iref ibr vbp vbc vbn ibl vdd 0 bias
 vclk clk_src 0 pulse(0 {vdd} 1.975n 50p 50p 3.075n 6.25n)
 rclk clk_src clk 50
 
-* RESONATOR OUTPUTS
+* FLASH INPUTS
 * The level steps from zero at 0.5 ns and is held over six clocks, and the
-* sixth decision counts. The buffers are AC-coupled, so the level at the
-* flash input sags during the hold, and their mismatch adds its own offset.
-* The search therefore runs on the level at the buffer input, over a window
-* wide enough for both, and reads the threshold at the flash input.
-.param level=0.44
+* sixth decision counts. It is driven at the flash input through 300 ohm,
+* about the buffer's output impedance at 40 MHz, so the kickback moves the
+* inputs as in the loop. The buffers are AC-coupled, so their own mismatch
+* only shifts the loop's common offset and stays out of this figure.
+.param level=0.24
 vop op_src 0 pwl(0 {vdd/2} 0.5n {vdd/2} 0.55n {vdd/2+level/2})
 von on_src 0 pwl(0 {vdd/2} 0.5n {vdd/2} 0.55n {vdd/2-level/2})
-rop op_src outp 1k
-ron on_src outn 1k
+rop op_src qp 300
+ron on_src qn 300
 
 * SIMULATOR
 * At reltol 1e-3 the flash inputs at the decision edges moved by less than
@@ -26,10 +26,8 @@ ron on_src outn 1k
 * run takes half the time.
 .options reltol=1e-3
 
-* BUFFERS AND FLASH
+* FLASH
 .include ../ip/flash.spice
-xbufp outp qp vbn vdd 0 buffer
-xbufn outn qn vbn vdd 0 buffer
 xflash qp qn clk d6 d5 d4 d3 d2 d1 d0 db6 db5 db4 db3 db2 db1 db0 ibl vdd 0 flash
 cw_qp qp 0 4f   ; buffer to flash
 cw_qn qn 0 4f
@@ -55,18 +53,18 @@ set num_threads=1
 save qp qn d6 vdd
 
 * BISECTION
-let low = 0.2
-let high = 0.68
+let low = 0.15
+let high = 0.4
 let trial = 0
 let threshold = 0
 let step = 0
-while step < 9
+while step < 8
   let trial = (low + high)/2
   alterparam level = $&trial
   reset
-  tran 20p 35n 0 250p
+  tran 20p 35.5n 0 250p
   meas tran supply find v(vdd) at=1n
-  meas tran decision find v(d6) at=34.75n
+  meas tran decision find v(d6) at=35.4n
   meas tran flash_p find v(qp) at=33.22n
   meas tran flash_n find v(qn) at=33.22n
   let threshold = flash_p - flash_n
@@ -79,14 +77,13 @@ while step < 9
 end
 
 * THRESHOLD
-* The last step ran within 1 mV of the final midpoint at the buffer input.
-* A search that ends within 1 mV of its window reports the window, so it
-* prints no figure.
+* The last step ran within 1 mV of the final midpoint. A search that ends
+* within 1 mV of its window reports the window, so it prints no figure.
 let threshold_mv = threshold*1000
 let offset_mv = threshold_mv - 240
 echo "threshold_mv = $&threshold_mv"
-if trial - 0.2 > 0.001
-  if 0.68 - trial > 0.001
+if trial - 0.15 > 0.001
+  if 0.4 - trial > 0.001
     echo "offset_mv = $&offset_mv"
   end
 end

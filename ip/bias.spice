@@ -30,4 +30,10 @@ XR_VBC VBP VBC VSS rppd w=0.5u l=65u                     ; about 34 kohm, 0.34 V
 * RESONATOR SOURCE
 XMP_IBRS IBRS VBP VDD VDD sg13_lv_pmos w=192u l=2u ng=32 ; eight cell sources, 40 uA
 XMP_IBRC IBR VBC IBRS IBRS sg13_lv_pmos w=4.8u l=0.13u ng=8 ; eight cell switches as cascode
+
+* REFERENCE DECOUPLING
+* IREF is also the gate of every nMOS cascode, and the ladder sink's cascode
+* carries the comparators' kickback into it. Left to the pin alone the node
+* takes the kick at high impedance.
+XC_IREF IREF VSS cap_cmim w=20u l=20u                    ; about 0.6 pF
 .ends bias
