@@ -4,6 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt slow_hot slow_cold fast_cold
 CORNER  ?= tt
 CODE    ?=
+JOBS    ?= $(shell nproc)
 VENV    := build/venv
 COUNTER := build/rtl/edge_counter_cosim.vvp
 
@@ -51,7 +52,7 @@ testmode: arguments rtl setup
 	@grep '^count = ' build/testmode/spec/testmode/$(CORNER)/command.log || { echo "error: the test-mode run failed, see build/testmode/spec/testmode/$(CORNER)" >&2; exit 1; }
 
 corners: rtl setup
-	-$(SIGNOFF) sim $(CONFIG) loop testmode trim resonator_cm cm_loop startup flash_offset loop_delay --out build/corners
+	-$(SIGNOFF) sim $(CONFIG) -j $(JOBS) loop testmode trim resonator_cm cm_loop startup flash_offset flash_thresholds loop_delay dac_error dac_mismatch --out build/corners
 	@echo "figures: build/corners/spec/table.md"
 
 # SIGN-OFF

@@ -7,13 +7,13 @@ from pathlib import Path
 CODES = 16
 
 
-def read_rows(path):
-    """{mode: {code: (f0 in MHz, signed Q, gain at 40 MHz, peak transimpedance from node A in ohm)}} for mode 0
-    (normal) and 1 (TEST)."""
+def read_rows(path, modes=(0, 1)):
+    """{mode: {code: (f0 in MHz, signed Q, gain at 40 MHz, peak transimpedance from node A in ohm)}} for the
+    modes asked, 0 (normal) and 1 (TEST). A row of another mode is an error."""
     lines = Path(path).read_text().splitlines()
     if not lines or not lines[0].startswith("mode code"):
         raise ValueError(f"missing header in {path}")
-    rows = {0: {}, 1: {}}
+    rows = {mode: {} for mode in modes}
     for line in lines[1:]:
         fields = line.split()
         if len(fields) != 6:

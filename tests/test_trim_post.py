@@ -101,3 +101,15 @@ def test_scale_is_the_peak_over_q(tmp_path):
     rows = trim_post.read_rows(write(tmp_path, binary_bank(), [80.0] * 16))
     assert trim_post.scale(rows[0][6]) == pytest.approx(3900)
     assert trim_post.scale(rows[1][6]) == pytest.approx(3900 * 10)
+
+
+def test_normal_mode_alone(tmp_path):
+    path = write(tmp_path, binary_bank())
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(line for line in lines if not line.startswith("1 ")) + "\n")
+    rows = trim_post.read_rows(path, modes=(0,))
+    assert list(rows) == [0] and rows[0][6][0] == pytest.approx(binary_bank()[6])
+    with pytest.raises(ValueError, match="mode 1 lacks codes"):
+        trim_post.read_rows(path)
+    with pytest.raises(ValueError, match="bad values"):
+        trim_post.read_rows(write(tmp_path, binary_bank()), modes=(0,))
