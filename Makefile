@@ -11,7 +11,7 @@ COUNTER := build/rtl/edge_counter_cosim.vvp
 # The command benches run python3 from PATH, so the venv comes first.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup rtl unit arguments typical testmode corners test clean
+.PHONY: all setup rtl unit arguments typical testmode corners crossed test clean
 
 all: rtl
 
@@ -55,9 +55,13 @@ corners: rtl setup
 	-$(SIGNOFF) sim $(CONFIG) -j $(JOBS) loop testmode trim resonator_cm cm_loop startup flash_offset flash_thresholds loop_delay dac_error dac_mismatch --out build/corners
 	@echo "figures: build/corners/spec/table.md"
 
+crossed: setup
+	-$(SIGNOFF) sim benches/crossed.toml -j $(JOBS) resonator_cm cm_loop startup flash_thresholds loop_delay dac_mismatch --samples 0 --out build/crossed
+	@echo "figures: build/crossed/spec/table.md"
+
 # SIGN-OFF
 test: rtl unit
 	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 clean:
-	rm -rf build/rtl build/typical build/testmode build/corners build/signoff
+	rm -rf build/rtl build/typical build/testmode build/corners build/crossed build/signoff

@@ -105,3 +105,108 @@ requirement was eased. A second reading of the revised plan raised four more cas
      - flash_offset now measures the outermost comparator (k = 6) about its +240 mV threshold, through the real
        buffers and ladder, and prints the middle one beside it.
      - offset row with 30 fixed seeds at every corner
+
+Review of the first transistor build
+------------------------------------
+
+The first build was taken apart at tt by swapping one block at a time for an ideal one in scratch copies: the
+resonator held the notch (57.6 dB with an ideal quantizer and DAC), the DAC alone filled the band (41.0 dB with
+a linear resonator and an ideal quantizer) and the flash cost the rest (45.3 dB behind an ideal DAC). The
+findings below are the ones that changed the design. The figures in the fix column are from block benches at tt
+unless a corner is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 9 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - L1
+     - The DAC switch drivers pulled down to VBC, which also sets VBP through the bias replica. Each switching
+       cell dumped about 3.4 fC there, so every cell current followed the recent codes, and the DAC alone put
+       -55 dBFS per bin in band.
+     - serious
+     - The drivers pull down to their own rail VDRV (a pMOS diode of ten switch units at about 47 uA, held by
+       3 pF), VBP is held to VDD by a 5.4 pF MIM. The DAC alone reads -76.9 dBFS per bin at tt.
+     - dac_error bench (row dac_error) driven by the recorded code stream tests/cases/loop_codes_tt.txt
+   * - L2
+     - The realised loop coefficient was about 0.39, not 0.6: running thresholds 61 to 110 mV apart, the
+       A-to-OUT scale 0.81 R2 because of RQ, 4.6 uA per DAC cell.
+     - serious
+     - Flash centre taps at 3 kohm, DAC cells at 5.0 uA, buffer gain raised to 1.23 to make up the A-to-OUT
+       scale. The loop bench measures each factor and prints k.
+     - loop bench prints loop_k, the thresholds it saw, buffer_gain, scale_kohm and cell_ua; flash_thresholds
+       at every corner
+   * - L3
+     - The SR latches hand their decision time to the DAC, 32 ps rms of edge spread at node A.
+     - serious
+     - Not fixed. The loop_delay bench now sweeps the overdrive from 2 to 80 mV of both signs with the
+       resonator as load and prints the spread, which is 36 ps rms at tt.
+     - loop_delay prints edge_spread_ps at every corner; open item edge_spread
+   * - L4
+     - The output common mode was set by an error amplifier against a VDD/4 divider, not by the self-biased
+       pair with stacked devices that the specification names.
+     - serious
+     - One triode pMOS above the shared source node of both input pMOS and one triode nMOS below that of both
+       input nMOS set the common mode from a 50 kohm sense of the outputs through IREF-derived level shifts.
+       Both input pairs keep their mirror bias, and the mirror diodes sit on small copies of the triode devices.
+     - resonator_cm, cm_loop and startup at every corner; planted fault cm_shift_crossed
+   * - L5
+     - The offset bench took the first clock edge after an operating point.
+     - serious
+     - Each bisection step holds its level for six clocks and takes the sixth decision, at the flash input
+       through the buffer's output impedance.
+     - flash_offset, 30 seeds at every corner; flash_thresholds prints the systematic error of all seven
+   * - L6
+     - The RT switch was 2.9 kohm at slow_cold.
+     - moderate
+     - One 40 um nMOS, 1.1 kohm at slow_cold. The pMOS half went, because its junction loaded node A.
+     - trim bench test-mode columns; testmode at every corner
+   * - L7
+     - The DAC cell source sat at or below saturation.
+     - moderate
+     - Source 24 um/2 um, 66 to 112 mV above VDSAT at every corner with node A at VDD/2 - 0.15 V.
+     - dac_mismatch (row dac_match) with 30 seeds at every corner
+   * - L8
+     - The buffers were unreferenced inverters.
+     - moderate
+     - Both stages AC-coupled and biased from mirrors of VBN: 252 to 397 uA per side over the corners.
+     - loop_delay and loop power at every corner
+   * - L9
+     - Start-up was measured against its own final value.
+     - moderate
+     - Measured against VDD/2, with the final and the peak error printed.
+     - startup at every corner
+   * - L10
+     - The middle nodes of newly closed trim units sat at 0.32 V 3 us after a code change at slow_cold.
+     - moderate
+     - A pulse after each rising trim bit pulls them to VSS (7 mV 3 us after a change from code 0 to 15 at
+       slow_cold). At power-up they still sit at 150 to 323 mV, because the pulse needs a trim edge.
+     - testmode changes the trim code from its complement before TEST; open item trim_middle_nodes
+   * - L11
+     - Measurement edges: no sign check on the CM loop, abs() in the trim step, 20 mV of overdrive only in
+       loop_delay.
+     - moderate
+     - cm_loop fails a loop of the wrong sign, the trim step is signed and a reversed pair raises, loop_delay
+       sweeps the overdrive with the resonator as load.
+     - tests of trim_post; cm_loop and loop_delay at every corner
+   * - L12
+     - A new user's first runs failed.
+     - moderate
+     - make setup builds the venv; make typical and make testmode judge their run by what it printed and keep
+       their results; a bad CODE or CORNER is refused before any run.
+     - make targets run by hand; Makefile
+   * - L13
+     - CI took 52 minutes on 8 cores and the whole-IP transient was capped at 100 ps steps.
+     - serious
+     - Whole-IP runs with a 1 ns step ceiling, KLU and gear. Trapezoidal integration failed with a time step
+       too small on the new resonator, so gear stays.
+     - CI wall time and the summed simulation time in the README
+   * - L14
+     - The output tone sat about 3 dB above a -6 dBFS input.
+     - moderate
+     - Rin set from the trim bench's ratio of input path to DAC path at the centre with the NRZ hold, 25.5 kohm.
+     - trim prints tone_pred_dbfs; function_corners at every corner
