@@ -10,9 +10,9 @@ rclk clk_src clk 50
 
 * FLASH INPUTS
 * The level steps from zero at 0.5 ns and is held over six clocks, and the
-* sixth decision counts. It is driven at the flash input through 300 ohm,
-* about the buffer's output impedance at 40 MHz, so the kickback moves the
-* inputs as in the loop. The buffers are AC-coupled, so their own mismatch
+* sixth decision counts. It is driven at the flash input through 300 ohm and
+* 50 fF, about the buffer's output impedance at 40 MHz and its output node,
+* so the kickback moves the inputs as in the loop. The buffers are AC-coupled, so their own mismatch
 * only shifts the loop's common offset and stays out of this figure.
 .param level=0.24
 vop op_src 0 pwl(0 {vdd/2} 0.5n {vdd/2} 0.55n {vdd/2+level/2})
@@ -29,8 +29,8 @@ ron on_src qn 300
 * FLASH
 .include ../ip/flash.spice
 xflash qp qn clk d6 d5 d4 d3 d2 d1 d0 db6 db5 db4 db3 db2 db1 db0 ibl vdd 0 flash
-cw_qp qp 0 4f   ; buffer to flash
-cw_qn qn 0 4f
+cw_qp qp 0 50f  ; buffer output node and wire
+cw_qn qn 0 50f
 
 * DAC SWITCH DRIVERS AND THEIR WIRES
 cl_d6 d6 0 15f
