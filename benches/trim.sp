@@ -38,6 +38,7 @@ xdut inp inn ap an outp outn t3 t2 t1 t0 ts ibr vdd 0 resonator
 set num_threads=1
 let gmin = 1e9
 let nearest = 0
+let fnear_mhz = 40
 let distance = 1e9
 echo "mode code f_mhz q gain_40mhz zpk_ohm" > trim_data.txt
 foreach mode 0 1
@@ -53,18 +54,28 @@ foreach mode 0 1
     alterparam b2 = $&bit2
     alterparam b3 = $&bit3
     reset
-    ac lin 2201 20meg 75meg
+
+    * A coarse sweep finds the peak and the gain at 40 MHz, and a fine one
+    * 8 MHz wide around the peak gives f0 and Q at 20 kHz resolution.
+    ac lin 221 20meg 75meg
+    let g = mag(v(outp)/v(xdut.xp))
+    meas ac gain_coarse find g at=40e6
+    set gain_text = "$&gain_coarse"
+    let zm = mag(v(outp) - v(outn))
+    meas ac fcoarse max_at zm
+    let fstart = fcoarse - 4e6
+    let fstop = fcoarse + 4e6
+    ac lin 401 $&fstart $&fstop
+    let g40 = $gain_text
     let zd = v(outp) - v(outn)
     let zm = mag(zd)
     let zr = real(zd)
-    let g = mag(v(outp)/v(xdut.xp))
     meas ac fpk max_at zm
     meas ac zpk max zm
     let lim = zpk/sqrt(2)
     meas ac flo when zm=lim rise=1
     meas ac fhi when zm=lim fall=1
     meas ac zr0 find zr at=fpk
-    meas ac g40 find g at=40e6
     let q = -zr0/abs(zr0)*fpk/(fhi - flo)
     let fmhz = fpk/1e6
     echo "$mode $&code $&fmhz $&q $&g40 $&zpk" >> trim_data.txt
@@ -75,6 +86,7 @@ foreach mode 0 1
       if abs(fmhz - 40) < distance
         let distance = abs(fmhz - 40)
         let nearest = code
+        let fnear_mhz = fmhz
       end
       echo "f_code$&code = $&fmhz"
       echo "q_code$&code = $&q"
@@ -103,7 +115,10 @@ alterparam b1 = $&bit1
 alterparam b2 = $&bit2
 alterparam b3 = $&bit3
 reset
-ac lin 2201 20meg 75meg
+let fnear = fnear_mhz*1e6 - 4e6
+let ffar = fnear_mhz*1e6 + 4e6
+set window = "$&fnear $&ffar"
+ac lin 401 $window
 let zm = mag(v(outp) - v(outn))
 meas ac fc max_at zm
 meas ac z_dac find zm at=fc
@@ -113,7 +128,7 @@ alter @iap[acmag] = 0
 alter @ian[acmag] = 0
 alter @vsp[acmag] = 0.5
 alter @vsn[acmag] = 0.5
-ac lin 2201 20meg 75meg
+ac lin 401 $window
 let zm = mag(v(outp) - v(outn))
 meas ac z_in find zm at=$centre
 let hold = sin(pi/4)/(pi/4)
