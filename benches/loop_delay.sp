@@ -71,9 +71,9 @@ save v(clk) i(vmap) i(vman) v(qp) v(qn) v(outp) v(outn) v(vdd)
 
 * SWEEP VECTORS
 * Vectors made before the first analysis outlive the plots of each run.
-compose magnitudes values 0.002 0.005 0.01 0.02 0.04 0.08
-let delays = vector(12)
-let overdrives = vector(12)
+compose magnitudes values 0.002 0.01 0.04 0.08
+let delays = vector(8)
+let overdrives = vector(8)
 let buffer_ns = 0
 let cell_step = 0
 let size = 0
@@ -94,7 +94,7 @@ echo "buffer_ns = $&buffer_ns"
 * sign, because at 80 mV a second cell may follow.
 foreach sign 1 -1
   let index = 0
-  while index < 6
+  while index < 4
     let size = magnitudes[index]
     let level = $sign*size
     let start = -1*level
