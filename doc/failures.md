@@ -1,12 +1,16 @@
 # Design failures
 
-Each entry is a failure seen in simulation while the first transistor-level build was designed, with its cause and the fix that went in.
+Each entry is a failure seen in simulation, with its cause and the fix that went in. The first build's entries come first in each section, then those of the rebuild that followed its review.
 
 ## Resonator
 
-- **CM loop phase margin near 45 degrees.** The 4.5 pF nMOS coupling capacitor and a 40 kohm shift resistor put a pole near 750 kHz, inside the CM loop's bandwidth. The shift resistor was lowered to 20 kohm and the dominant-pole capacitor was set to about 0.87 pF, which gave 54.7 degrees at tt (cm_loop bench).
+- **CM loop phase margin near 45 degrees.** The 4.5 pF nMOS coupling capacitor and a 40 kohm shift resistor put a pole near 750 kHz, inside the CM loop's bandwidth. The shift resistor was lowered to 20 kohm and the dominant-pole capacitor was set to about 0.87 pF, which gave 54.7 degrees at tt (cm_loop bench). That loop and its error amplifier were later replaced by the self-biasing devices.
 - **Input pMOS current 20% off its mirror ratio.** The pMOS diode sat at another source-drain voltage and finger width than the input pMOS. The diode was cascoded to the input device's drain voltage and drawn with the same 10 um finger width.
 - **Node A at 13 fF against a 10 fF budget.** The 1 um wide RQ and RT resistors carried most of it. Both were narrowed to 0.5 um and RQ was retuned.
+
+- **Input current cut by the self-biasing devices.** With the triode devices above and below the shared source nodes, the mirror diodes saw the full rail while the input pairs saw the triode drop, so the inputs carried well under their mirror ratio. Each diode now sits on a small, always-on copy of its triode device.
+- **Start-up peak of 37.6 mV at fast_cold.** The nMOS gates settled through 20 kohm and the pMOS gates through 100 kohm, so for a while only one side of each inverter was biased. The nMOS gate-bias resistor was raised to match the pMOS time constant, which cut the peak to 11.1 mV (startup bench).
+- **Damping over-cancelled with the AC-coupled buffers.** RQ was set against the first buffers' input. The new buffers load the outputs with 36 fF and their own phase, and at tt the resonator's Q is now +510 to +1800 at codes 0 to 2 and negative from code 3 (trim bench). The loop still runs, but RQ must be set again against the final buffer. Not fixed yet.
 
 ## Flash
 
@@ -16,16 +20,25 @@ Each entry is a failure seen in simulation while the first transistor-level buil
 - **Outer thresholds too far out at tt.** In a ramp through the buffers at tt with the final flash (a scratch run), k = 2 to 4 switch within 20 mV of their nominal thresholds, but k = 5 switches near 195 mV against 160 mV and k = 6 has not switched at 276 mV against 240 mV. The outer code bins are about 1.4 times wide, which fits the loop's codes piling up on 1 and 6 and its folded third harmonic. The input and reference pairs of an outer comparator sit at different gate voltages and so have different transconductance. Not fixed yet.
 - **Threshold collapse from kickback.** Without tap capacitors every evaluation pulled the taps down 300 mV. 60 fF per tap balances the sag of taps and inputs at tt, but the thresholds still grow at slow_cold, where the buffer is weak. This stays open.
 
+- **Running thresholds 100 mV apart after the centre-tap change.** In the whole loop at tt with the first flash and the new resonator, the thresholds sat at -202, -92, 4, 95 and 202 mV (loop bench), so the loop coefficient was 0.38. Centre taps of 3 kohm brought the steps to 76 mV at tt (flash_thresholds).
+- **Offset sigma of about 20 mV in the running state.** Holding the input for six clocks through the buffer's output impedance, the outer comparator's threshold has a sigma near 20 mV at tt and one of 30 seeds ends beyond the search window (flash_offset). The first-edge figure of the first build did not see the kickback that moves each threshold. Not fixed yet.
+
 ## DAC and bias
 
 - **Ladder current 14% high and DAC sinks 14% low.** Plain long-channel nMOS mirrors still moved strongly with drain voltage at L = 2 um. Every nMOS mirror was cascoded from one resistor-biased reference stack, and the DAC holds a local copy of that stack for its sinks.
 - **34 fF at node A.** A separate pMOS cascode with full-swing switches drove the switch into triode, so node A saw the cascode node. The conducting switch was made the cascode, with its gate pulled down to VBC rather than to VSS, and VBC was decoupled inside the DAC.
 - **255 ps from D to DAC current at tt.** The NAND pull-downs that end on VBC had too little drive. They were widened to 2 um, which gave 135 ps at tt and 151 ps at slow_cold.
 
+- **DAC error of -55 dBFS per bin from the bias lines.** The switch drivers pulled down to VBC, so every switching cell kicked VBC and VBP. The drivers now have their own rail, VBP is held by 5.4 pF, and the DAC alone reads -76.9 dBFS per bin at tt (dac_error).
+- **Node A at 11 to 13 fF from the DAC alone.** The conducting cells' source drains reach node A through the short switches, about 1.3 fF each. Not fixed yet.
+
 ## Whole IP
 
 - **Every whole-IP run took twice its time.** The decks had a .tran card and a run command in their control block, and ngspice in batch mode ran the transient again after the control block. The analysis now runs from the control block alone.
 - **Output tone about 3 dB above the input level** (loop bench, -3.0 dBFS at tt for -6 dBFS in). An AC run of the resonator with its loads at code 6 and tt needs 80.8 uA of differential DAC current per volt of differential input at the centre, against sqrt(2)/Rin = 70.7 uA/V for the ideal network, because RQ across R1 changes the high-pass branch. With the 0.9 dB of the NRZ hold this predicts -4.0 dBFS, and the loop shows about 1 dB more. Not fixed yet. Raising Rin by about 1.35 times against the stated full scale is the likely fix, with its noise cost checked.
+- **Time step too small at the IREF pin.** With the new resonator and DAC together, the whole-IP transient stopped at 1.22 us, at a rising clock edge, with gear and with trapezoidal integration alike, and one flash offset sample stopped the same way. IREF is also the gate of every nMOS cascode, and the ladder sink's cascode carried the comparators' kickback into it at high impedance. A 0.6 pF MIM on IREF inside the bias block fixed both.
+- **Loop coefficient 0.38.** With the thresholds 100 mV apart, the A-to-OUT scale at 0.80 R2 and a buffer gain of 0.97, the loop ran far below k = 0.6 and gave 38.6 dB (loop bench, tt). The buffer's first-stage load was cut to 0.6 of its driver for a gain of 1.23, and the loop now runs at k = 0.62.
+- **SNDR 42.4 to 42.8 dB at tt with the rebuilt blocks.** The tone lands at -6.0 dBFS, but the bin at 39.4 MHz, where the third harmonic of 40.2 MHz folds, sits at -52.9 dBFS and costs about 3 dB. The tone's envelope is steady over the record, so no slow settling explains it. A scratch estimate from the loop's own bit edges puts the comparators' decision-time spread at -74.6 dBFS in that bin, and the DAC alone put -68 dBFS there with the first build's codes. Not fixed yet.
 - **SNDR 42.4 dB at tt against 44 dB.** The in-band noise is only 5 to 10 dB below the noise outside the band, and the third harmonic of the tone folds into the band at 39.4 MHz. The 0.64 ns loop delay, the threshold growth from kickback and the inverter's swing of 0.3 V per side are the suspects. Not fixed yet.
 
 ## Test mode and edge counter
