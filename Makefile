@@ -11,7 +11,7 @@ COUNTER := build/rtl/edge_counter_cosim.vvp
 # The command benches run python3 from PATH, so the venv comes first.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup rtl unit arguments typical testmode corners crossed test clean
+.PHONY: all setup rtl unit arguments typical testmode corners crossed core test clean
 
 all: rtl
 
@@ -59,9 +59,23 @@ crossed: setup
 	-$(SIGNOFF) sim benches/crossed.toml -j $(JOBS) resonator_cm cm_loop startup flash_thresholds loop_delay dac_mismatch --samples 0 --out build/crossed
 	@echo "figures: build/crossed/spec/table.md"
 
+# RESONATOR LAYOUT
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+CORE_GDS     := build/layout/resonator.gds
+
+core: $(CORE_GDS) setup
+	$(SIGNOFF) run -j $(JOBS) -D core_layout=$(CORE_GDS) signoff/resonator.toml
+
+$(CORE_GDS): layout/resonator.py ip/resonator.spice
+	mkdir -p $(@D)
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/resonator.py
+
+doc/resonator_layout.png: layout/resonator.py ip/resonator.spice
+	KLAYOUT_PATH=$(KLAYOUT_PATH) RESONATOR_PNG=$@ klayout -zz -r layout/resonator.py
+
 # SIGN-OFF
 test: rtl unit
 	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 clean:
-	rm -rf build/rtl build/typical build/testmode build/corners build/crossed build/signoff
+	rm -rf build/rtl build/typical build/testmode build/corners build/crossed build/layout build/signoff

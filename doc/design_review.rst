@@ -202,8 +202,10 @@ unless a corner is named.
    * - L13
      - CI took 52 minutes on 8 cores and the whole-IP transient was capped at 100 ps steps.
      - serious
-     - Whole-IP runs with a 1 ns step ceiling, KLU and gear. Trapezoidal integration failed with a time step
-       too small on the new resonator, so gear stays.
+     - Whole-IP runs with a 1 ns step ceiling, KLU and trapezoidal integration at reltol 1e-3, with 10 Gohm
+       from every node to ground, which let a test-mode run past a singular ladder-resistor node. The trim
+       bench sweeps coarse and then 8 MHz around the peak, the trim search runs the normal mode alone, and the
+       DAC error row is held at tt. Half the summed simulation time is not yet under 100 minutes.
      - CI wall time and the summed simulation time in the README
    * - L14
      - The output tone sat about 3 dB above a -6 dBFS input.
