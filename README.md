@@ -7,8 +7,8 @@ Putlock-Band is the IF digitizer of a low-IF receiver on IHP SG13G2. It is a sec
                  X   resonator (one half)       │
                  ├─ R2 ∥ C2 ─ OUT               │      buffer               flash
                  ├─ C1 ─ A ─ R1 ∥ RQ ─ OUT'     ├─OUT─► 2 inverter stages ─► rppd ladder,
-                 │  inverter X→OUT, AC-coupled  │      diode-inverter loads  7 x (StrongARM + SR) ─► D[6:0]
-                 │  gates, current from IREF    │                                 │   D[3] = MSB        │
+                 │  inverter X→OUT, AC-coupled  │      AC-coupled, biased    7 x (StrongARM + SR) ─► D[6:0]
+                 │  gates, CM from triode stack │      from IREF                   │   D[3] = MSB        │
                  │  TEST: RT ∥ R1, sw open      │                                 ▼                     │
                  │  C1, C2: 4-bit banks         │                     edge_counter (SV) ─► COUNT        │
                  A+/A- ◄── DAC: 7 cascoded pMOS cells of 5 uA, NRZ, dummy load in TEST ◄──────────────┘
@@ -17,28 +17,37 @@ Putlock-Band is the IF digitizer of a low-IF receiver on IHP SG13G2. It is a sec
 
 ## Results
 
-Figures from one run of `.ci/run` on a clean clone (2026-12-20, 8 cores), all on the transistor schematics with estimated wire loads (nothing is drawn or extracted yet, and the model is not built). A row stated after extraction is therefore judged on the schematic here.
+Figures from one run of `.ci/run` on a clean clone (2026-12-20, 8 cores, 42 minutes), on the transistor schematics with estimated wire loads. The resonator is drawn (see below) but its layout does not yet enter the benches, and the model is not built, so every row stated after extraction is judged on the schematic, and SNDR at every corner, dynamic range and IM3 stay open.
 
 | Figure | Specification | tt | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|
-| Trim range over 16 codes (MHz) | 32 to 48 covered | 31.85 to 48.3 | 26.2 to 39.8 | 27.1 to 41.3 | 39.5 to 59.6 |
-| Largest trim step (%) | at most 3.5 | 3.43 | 3.38 | 3.45 | 3.34 |
-| Resonator CM error (mV) | at most 40 | 2.2 | 5.5 | 7.3 | 0.6 |
-| CM loop phase margin (deg) | at least 45 | 54.7 | 62.5 | 67.1 | 49.9 |
-| CM start-up after VDD at 90% (ns) | at most 500 | 71 | 36 | 79 | 39 |
-| Outer comparator offset sigma, 30 seeds (mV) | at most 10 | 8.7 | 8.4 | **10.6** | 9.0 |
-| Power (mW) | at most 4.5 at tt | 3.52 | 2.54 | 2.43 | 5.12 |
-| Loop SNDR, 800 samples (dB) | at least 44 at tt | **42.4** | 36.3 | 35.7 | 34.0 |
-| Loop tone for a -6 dBFS input (dBFS) | -7.5 to -4.5 | **-3.0** | **-3.7** | **-2.8** | **-2.3** |
-| Trimmed code and centre (MHz) | | 6, 40.08 | 0, 39.80 | 1, 39.90 | 14, 40.35 |
-| Test-mode COUNT (oscillation, MHz) | model within 2% | 131 (40.94) | 130 (40.63) | 130 (40.63) | 133 (41.56) |
-| Loop delay, buffer lag plus clock to DAC current (ns) | at most 0.6 (plan budget) | **0.64** | **1.05** | **1.38** | 0.49 |
-| Inverter gain at 40 MHz | 50 at tt, 40 at slow_hot (plan budget) | **35.9** | **33.2** | 42.1 | 37.0 |
-| Smallest resonator \|Q\| over the codes | 50 (plan budget) | 101 | 62 | **48** (negative) | 137 |
+| Loop SNDR, 800 samples (dB) | at least 44 at tt | 44.06 | no figure | no figure | no figure |
+| Loop tone for a -6 dBFS input (dBFS) | -7.5 to -4.5 | -6.00 | no figure | no figure | no figure |
+| Power (mW) | at most 4.5 at tt | 3.76 | | | |
+| Trim range over 16 codes (MHz) | 32 to 48 covered | 31.81 to 48.08 | **25.92 to 39.19** | **26.62 to 40.33** | **39.48 to 59.48** |
+| Largest trim step (%) | at most 3.5 | 3.35 | 3.35 | 3.36 | 3.30 |
+| Resonator CM error (mV) | at most 40 | 4.5 | 2.1 | 5.5 | 9.6 |
+| CM loop phase margin (deg) | at least 45 | 113 | 149 | 153 | 103 |
+| CM start-up after VDD at 90% (ns) | at most 500 | 18 | 47 | 135 | 0 |
+| Outer comparator offset sigma, 30 seeds, running state (mV) | at most 10 | **11.7** | **11.0** | **12.1** (one step stopped) | **11.6** |
+| Trimmed code and centre (MHz) | | 6, 39.95 | 0, 39.19 | 0, 40.33 | 14, 40.37 |
+| Test-mode COUNT (oscillation, MHz) | model within 2% | 130 (40.63) | 129 (40.31) | 131 (40.94) | 131 (40.94) |
+| Loop delay, buffer lag plus clock to DAC current (ns) | at most 0.6 (project row) | 0.45 | **0.77** | **0.71** | 0.23 |
+| DAC edge spread over overdrive (ps rms) | well under 32 (plan) | **42** | **68** | **123** | 33 |
+| Largest running threshold error (mV) | at most 10 (project row) | **17.7** | **84.3** | **100.6** | **43.5** |
+| DAC error alone, in band (dBFS per bin) | at most -75 (project row) | -81.9 | | | |
+| DAC cell spread, mean of 30 seeds (%) | at most 1 (project row) | 0.50 | 0.45 | 0.59 | 0.58 |
+| Inverter gain at 40 MHz | 50 at tt, 40 at slow_hot (plan) | **33.2** | **27.6** | 31.3 | 35.4 |
+| Smallest resonator \|Q\| over the codes | 50 (plan) | 129 | **31.1** | 62.2 | 78.5 |
+| Predicted tone at the code nearest 40 MHz (dBFS) | -6 | -5.94 | -6.87 | -6.86 | -4.90 |
 
-Bold figures miss their limit. SNDR at -6 dBFS, dynamic range and IM3 come from the model, which is not built yet, so those rows are open.
+Bold figures miss their limit. At tt the loop ran at a realised loop coefficient of 0.62 (buffer gain 1.20, A-to-OUT scale 3.83 kohm, 5.08 uA per DAC cell, running thresholds at -151, -73, -1, 73 and 151 mV). The SNDR of 44.06 dB passes by a small margin: earlier records of the same build at tt, before the IREF node was decoupled and rshunt went in, gave 42.8 and 42.4 dB, and the folded third harmonic at 39.4 MHz is the largest in-band error in all of them. At the other three corners the whole-IP transient stopped with a time step too small, so the loop gave no figure there.
 
 Rows that are not met, and every part that is not built, are listed in `signoff/pending`, which CI prints.
+
+The resonator layout (`layout/resonator.py`, `make core`) is DRC clean in the kit's deck and matched the schematic in LVS once the schematic's four estimated wire-load capacitors were taken out, on a core of 81,245 um2 (154.8 x 524.8 um). Its drawn wiring still puts 347 fF on X and 138 fF on node A, which pulls the extracted trim range at tt to 30.5 to 43.4 MHz, so it does not yet replace the schematic in the benches.
+
+![Resonator layout](doc/resonator_layout.png)
 
 ## Ports
 
@@ -63,30 +72,41 @@ The project needs the `signoff` command, which is installed on the machine and i
 | Path | Contents |
 |---|---|
 | `ip/` | one SPICE subcircuit per block: `resonator`, `buffer`, `strongarm`, `ladder`, `dac_cell`, `bias`, and the levels `flash`, `dac` and `putlock_band` |
+| `layout/resonator.py` | klayout.db script that draws the resonator and its trim banks from the kit's PCells |
 | `rtl/edge_counter.sv` | test-mode edge counter |
-| `benches/` | ngspice benches of the blocks, and the d_cosim wrapper of the counter |
-| `putlock/` | whole-IP benches (`loop`, `testmode`), trim search, spectrum and trim measurement code |
-| `tests/` | tests of the measurement code; `tests/faults/` holds the planted faults |
-| `doc/` | design review, design failures |
+| `benches/` | ngspice benches of the blocks, the d_cosim wrapper of the counter, and the crossed-corner configuration |
+| `putlock/` | whole-IP benches (`loop`, `testmode`), the DAC error bench, trim search, and the spectrum, threshold and trim measurement code |
+| `tests/` | tests of the measurement code; `tests/cases/` holds the recorded code stream, `tests/faults/` the planted faults |
+| `doc/` | design review, design failures, layout picture |
 
-## Make targets
+## Usage
 
-| Target | What it does |
-|---|---|
-| `make test` | the command that CI runs: builds the counter, runs the measurement tests, then `signoff run` on each configuration |
-| `make typical` | the whole loop at tt with a 40.2 MHz tone at -6 dBFS through 50 ohm; the codes land in `build/typical/codes.txt` |
-| `make testmode CODE=9` | test mode on the whole IP at a given trim code (tt, or `CORNER=...`), printing COUNT |
-| `make corners` | the loop, test mode and every block bench at every corner, with the fixed-seed mismatch run of the flash |
+```
+make setup                 # once: build/venv with numpy and pytest
+make typical               # the whole loop at tt; codes in build/typical/codes.txt
+make testmode CODE=9       # test mode at trim code 9 (CORNER=slow_cold for another corner); prints COUNT
+make corners               # every bench at every corner, with the fixed-seed mismatch runs
+make crossed               # the shortest bench of each block at the crossed corners (not part of CI)
+make core                  # draws the resonator and runs DRC, LVS, extraction and the trim sweep on it
+make test                  # what CI runs: the counter, the measurement tests, then signoff run on each configuration
+```
 
-`make core`, `make trim`, `make model` and `make datasheet` are not built yet (see `signoff/pending`).
+`make typical` and `make testmode` judge their run by what it printed and keep their results whether or not a row is met. A CODE outside 0 to 15 or an unknown CORNER is refused before anything runs. `make trim`, `make model` and `make datasheet` are not built yet (see `signoff/pending`).
 
 ## Measurement
 
-- **Loop bench.** Each run first searches the trim code nearest 40 MHz from an AC run of the resonator with its loads at all 16 codes, at its own corner. It then runs the whole IP with a 40.2 MHz tone at -6 dBFS through 50 ohm (0 dBFS is the DAC full scale, Rin x 7 Iu / sqrt(2) = 0.495 V differential peak), 64 clocks to settle and 800 coherent samples taken at the falling clock edges. SNDR is taken in 2 MHz around the trimmed centre with a Hann window; the three tone bins are excluded and the noise in them is filled in with the mean of the other in-band bins. The codes are written to `codes.txt` in the run folder.
-- **Test mode.** TEST is asserted 40 clocks after start with the input quiet, the counter waits 64 clocks and counts both edges of D3 over 256 clocks, so f = COUNT x fs / 512.
-- **Simulation speed.** The whole IP holds 471 MOS devices, 37 rppd resistors and 66 cap_cmim capacitors. One whole-IP transient of 864 clocks (5.4 us) took 31 to 34 minutes in that CI run, one thread a run, which is about 350 s per simulated us against the 150 s planned. The 366-clock test-mode transient took 19 to 22 minutes. Each loop and test-mode run also spends a few minutes on its trim search.
-- **CI.** The whole of `.ci/run` on a clean clone took 3112 s (52 minutes) on 8 cores, 51 minutes of it in `signoff run`. It has not been run on a machine with fewer cores.
+- **Loop bench.** Each run first searches the trim code nearest 40 MHz from an AC run of the resonator with its loads at all 16 codes in the normal mode, at its own corner, and measures the DAC cell current with node A held at VDD/2. It then runs the whole IP with a 40.2 MHz tone at -6 dBFS through 50 ohm (0 dBFS is 0.495 V differential peak, the input that the DAC's 7 Iu cancels; Rin is sized for it from the trim bench's ratio of input path to DAC path with the NRZ hold), 64 clocks to settle and 800 coherent samples taken at the falling clock edges. SNDR is taken in 2 MHz around the trimmed centre with a Hann window; the three tone bins are excluded and the noise in them is filled in with the mean of the other in-band bins. The bench also prints the thresholds that the running comparators showed (from the flash input at each rising edge against each decision), the buffer gain, the A-to-OUT scale from the AC run and the realised loop coefficient k = G R2 2 Iu / Dq. The codes are written to `codes.txt` in the run folder.
+- **Test mode.** The trim code starts at its complement and changes to the code under test after 8 clocks, as the tester changes it. TEST is asserted 40 clocks after start with the input quiet, the counter waits 64 clocks and counts both edges of D3 over 256 clocks, so f = COUNT x fs / 512.
+- **DAC error.** The DAC level with its bias and the real SR-latch output stage is driven by the loop's recorded codes (`tests/cases/loop_codes_tt.txt`), node A loaded by R1 and C1 to VDD/2. The charge of each period is fitted against its code and the code before, and the residual's mean power per bin within 1 MHz of 40 MHz is printed.
+- **Flash offset.** The outer comparator (k = 6) is searched in eight bisection steps, each holding its level for six clocks at the flash input through 300 ohm and 50 fF (the buffer's output), and the sixth decision counts. flash_thresholds finds all seven thresholds in the running state through the buffers.
+- **Simulator settings.** Whole-IP decks run at reltol 1e-3 with KLU, trapezoidal integration and a 1 ns step ceiling; block decks at reltol 1e-4 with gear. Every deck carries rshunt = 10 Gohm from each node to ground, because a test-mode run stopped on a singular internal node of a ladder resistor without it.
+
+## Simulation speed and CI time
+
+- In that CI run the loop at tt took 1,246 s (148 s of trim search, then 1,098 s for the 864-clock transient, about 200 s per simulated us), and the four test-mode runs took 950 to 1,160 s each, one thread a run with all eight cores busy.
+- `.ci/run` took 42 minutes on 8 cores. Its simulation runs summed to about 304 minutes (the 120 flash offset samples 79, test mode 70, the loop 61 with three corners stopped early, the trim sweeps of both configurations 39, everything else 55). Half of that sum is about 152 minutes, above the 100 minutes that keeps a 2-core machine inside CI's 120-minute limit, so this is listed as open in `signoff/pending`.
+
 
 ## Tools and packages
 
-ngspice 45, Icarus Verilog 13 and `signoff` come with the machine. `.ci/run` installs `make` and `python3-venv` from Debian where they are missing, and `numpy` and `pytest` from PyPI into `build/venv`.
+ngspice 45, Icarus Verilog 13, KLayout with the kit's PCells, and `signoff` come with the machine. `.ci/run` installs `make` and `python3-venv` from Debian where they are missing, and `make setup` installs `numpy` and `pytest` from PyPI into `build/venv`.
