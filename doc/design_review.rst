@@ -144,7 +144,7 @@ unless a corner is named.
      - The SR latches hand their decision time to the DAC, 32 ps rms of edge spread at node A.
      - serious
      - Not fixed. The loop_delay bench now sweeps the overdrive from 2 to 80 mV of both signs with the
-       resonator as load and prints the spread, which is 36 ps rms at tt.
+       resonator as load and prints the spread, which is 42 ps rms at tt in the clean-clone run.
      - loop_delay prints edge_spread_ps at every corner; open item edge_spread
    * - L4
      - The output common mode was set by an error amplifier against a VDD/4 divider, not by the self-biased
@@ -158,7 +158,8 @@ unless a corner is named.
      - The offset bench took the first clock edge after an operating point.
      - serious
      - Each bisection step holds its level for six clocks and takes the sixth decision, at the flash input
-       through the buffer's output impedance.
+       through the buffer's output impedance. The running comparator shows a sigma of 11.0 to 12.1 mV over
+       the corners, so the offset row is not met.
      - flash_offset, 30 seeds at every corner; flash_thresholds prints the systematic error of all seven
    * - L6
      - The RT switch was 2.9 kohm at slow_cold.
