@@ -65,7 +65,7 @@ The edge counter (`rtl/edge_counter.sv`) takes CLK, RST_N, TEST and D3 and gives
 
 ## Sign-off
 
-The project needs the `signoff` command, which is installed on the machine and is the project's sign-off. `make test` runs `signoff run` on every configuration in `signoff/`. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list. `signoff/putlock.limits.toml` is an exact copy of the locked limits and is included by `signoff/putlock.toml`, which lists the leaf blocks, the benches and the planted faults.
+The project needs the `signoff` command, which is installed on the machine and is the project's sign-off. `make test` runs `signoff run` on every configuration in `signoff/`. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list. `signoff/putlock.limits.toml` and `signoff/resonator.limits.toml` are exact copies of the locked limits. `signoff/putlock.toml` includes the first and lists the leaf blocks, the benches, the project's own rows and the planted fault; `signoff/resonator.toml` includes the second and judges the trim step of the resonator alone, on the schematic until the drawn resonator enters it.
 
 ## Layout of the repository
 
