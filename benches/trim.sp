@@ -36,12 +36,22 @@ xdut inp inn ap an outp outn t3 t2 t1 t0 ts ibr vdd 0 resonator
 
 .control
 set num_threads=1
+
+* SWEEP SIZES
+* The whole-IP benches' trim search takes the normal mode alone, with fewer
+* points and no tone prediction.
+set modes = ( 0 1 )
+set coarse_points = 221
+set fine_points = 401
+let fine_half_span = 4e6
+set tone_prediction = 1
+
 let gmin = 1e9
 let nearest = 0
 let fnear_mhz = 40
 let distance = 1e9
 echo "mode code f_mhz q gain_40mhz zpk_ohm" > trim_data.txt
-foreach mode 0 1
+foreach mode $modes
   alterparam tst = $mode
   let code = 0
   while code < 16
@@ -57,15 +67,15 @@ foreach mode 0 1
 
     * A coarse sweep finds the peak and the gain at 40 MHz, and a fine one
     * 8 MHz wide around the peak gives f0 and Q at 20 kHz resolution.
-    ac lin 221 20meg 75meg
+    ac lin $coarse_points 20meg 75meg
     let g = mag(v(outp)/v(xdut.xp))
     meas ac gain_coarse find g at=40e6
     set gain_text = "$&gain_coarse"
     let zm = mag(v(outp) - v(outn))
     meas ac fcoarse max_at zm
-    let fstart = fcoarse - 4e6
-    let fstop = fcoarse + 4e6
-    ac lin 401 $&fstart $&fstop
+    let fstart = fcoarse - fine_half_span
+    let fstop = fcoarse + fine_half_span
+    ac lin $fine_points $&fstart $&fstop
     let g40 = $gain_text
     let zd = v(outp) - v(outn)
     let zm = mag(zd)
@@ -100,6 +110,9 @@ foreach mode 0 1
   end
 end
 echo "gain_40mhz = $&gmin"
+if $tone_prediction = 0
+  quit
+end
 
 * TONE LEVEL PREDICTED AT THE CODE NEAREST 40 MHZ
 * At the centre the loop makes the DAC current cancel the input, so the tone

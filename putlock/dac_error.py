@@ -8,7 +8,7 @@ import numpy as np
 
 from . import sim, spectrum
 from .design import FS, LEVELS, PERIOD
-from .loop import EDGE, FIRST_EDGE, IREF
+from .loop import EDGE, decision_times, supply_lines
 
 CODES = sim.ROOT / "tests/cases/loop_codes_tt.txt"   # DAC_CODES names another record
 RECORD = 800
@@ -47,10 +47,6 @@ def output_stage(netlist):
     return "\n".join([".subckt sr_stage OA OB Q QB VDD VSS", *devices, ".ends sr_stage"])
 
 
-def clock_edges(count):
-    return FIRST_EDGE + np.arange(count) * PERIOD
-
-
 def latch_sources(codes, vdd):
     """PWL sources for the StrongARM outputs OA and OB of each bit. The side that decides falls SET_DELAY after
     the rising clock edge and both return high at the falling edge, as the StrongARM resets. The side of the
@@ -60,7 +56,7 @@ def latch_sources(codes, vdd):
         for side, decides in (("oa", codes > bit), ("ob", codes <= bit)):
             points = [(0.0, 0.0 if decides[0] else vdd), (START_HOLD, 0.0 if decides[0] else vdd),
                       (START_HOLD + EDGE, vdd)]
-            for edge, low in zip(clock_edges(len(codes)), decides):
+            for edge, low in zip(decision_times(len(codes), 0), decides):
                 if low:
                     fall, rise = edge + SET_DELAY, edge + PERIOD / 2
                     points += [(fall, vdd), (fall + EDGE, 0.0), (rise, 0.0), (rise + EDGE, vdd)]
@@ -76,11 +72,9 @@ def bench(codes, vdd):
     data = " ".join(f"d{bit}" for bit in reversed(bits))
     inverse = " ".join(f"db{bit}" for bit in reversed(bits))
     return "\n".join([
-        "* SUPPLY AND BIAS",
-        f"vdd vdd 0 {vdd}",
-        f"iref vdd iref_pin {IREF}",
-        "rref vdd iref_pin 10meg",
-        "cref iref_pin 0 1p",
+        *supply_lines(vdd),
+        "",
+        "* BIAS",
         "xbias iref_pin ibr vbp vbc vbn ibl vdd 0 bias",
         "xmibr ibr ibr 0 0 sg13_lv_nmos w=4u l=1u ng=2",
         "xladder ibl ref6 ref5 ref4 ref3 ref2 ref1 ref0 vdd 0 ladder",
@@ -149,7 +143,7 @@ def main():
 
     record = read_codes(Path(os.environ.get("DAC_CODES") or CODES))
     codes = np.concatenate([record[-SETTLE_CLOCKS:], record])
-    edges = clock_edges(len(codes) + 1)
+    edges = decision_times(len(codes) + 1, 0)
     stop = edges[-1] + PERIOD / 4
     body = "\n".join([
         f'.include "{sim.ROOT / "ip/dac.spice"}"',

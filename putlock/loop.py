@@ -21,6 +21,17 @@ def step_source(name, vdd, before, after=None, at=None):
     return f"{name} 0 pwl(0 {vdd * before} {at:.4e} {vdd * before} {at + EDGE:.4e} {vdd * after})"
 
 
+def supply_lines(vdd):
+    """Supply, and IREF from a current source with its own impedance."""
+    return [
+        "* SUPPLY AND REFERENCE",
+        f"vdd vdd 0 {vdd}",
+        f"iref vdd iref_pin {IREF}",
+        "rref vdd iref_pin 10meg",
+        "cref iref_pin 0 1p",
+    ]
+
+
 def stimulus(vdd, code, amplitude, tone_hz=TONE_HZ, test_at=None, previous_code=None, code_at=None):
     """Bench sources around the top level. Every signal enters through a source impedance with real edges.
     With previous_code, the trim bits start there and change to code at code_at, as a tester changes them."""
@@ -28,11 +39,7 @@ def stimulus(vdd, code, amplitude, tone_hz=TONE_HZ, test_at=None, previous_code=
     trims = [step_source(f"vtrim{bit} trim{bit}_src", vdd, (start >> bit) & 1, (code >> bit) & 1, code_at)
              for bit in (3, 2, 1, 0)]
     lines = [
-        "* SUPPLY AND REFERENCE",
-        f"vdd vdd 0 {vdd}",
-        f"iref vdd iref_pin {IREF}",
-        "rref vdd iref_pin 10meg",
-        "cref iref_pin 0 1p",
+        *supply_lines(vdd),
         "",
         "* CLOCK",
         f"vclk clk_src 0 pulse(0 {vdd} {FIRST_EDGE - EDGE / 2:.4e} {EDGE} {EDGE} {PERIOD / 2 - EDGE:.4e} {PERIOD:.4e})",

@@ -8,9 +8,19 @@ from .design import F_CENTER
 DECK = sim.ROOT / "benches/trim.sp"
 
 
+# Normal mode alone, the coarse sweep at 0.5 MHz and the fine one 4 MHz wide at the bench's 20 kHz. The
+# fine window still holds the half-power points down to a Q of 20.
+SEARCH_SETTINGS = {
+    "set modes": "( 0 )",
+    "set coarse_points": "111",
+    "set fine_points": "201",
+    "let fine_half_span": "2e6",
+    "set tone_prediction": "0",
+}
+
+
 def deck_body():
-    """The trim bench without its title, its includes made absolute, and with the normal mode alone, which is
-    all that a search needs."""
+    """The trim bench without its title, its includes made absolute, and with the search's sweep sizes."""
     lines = DECK.read_text().split("\n")[1:]
 
     def absolute(match):
@@ -20,9 +30,10 @@ def deck_body():
         return f'{match[1]} "{path}"'
 
     text = "\n".join(line for line in lines if line.strip().lower() != ".end")
-    if not re.search(r"(?m)^foreach mode 0 1$", text):
-        raise sim.SimulationFailed(f"{DECK} no longer sweeps its modes as the search expects")
-    text = re.sub(r"(?m)^foreach mode 0 1$", "foreach mode 0", text)
+    for setting, value in SEARCH_SETTINGS.items():
+        text, count = re.subn(rf"(?m)^{setting} = .*$", f"{setting} = {value}", text)
+        if count != 1:
+            raise sim.SimulationFailed(f"{DECK} no longer has one '{setting}' line for the search to set")
     return re.sub(r"""(?im)^(\.include)\s+["']?([^"'\s]+)["']?""", absolute, text)
 
 
