@@ -1,9 +1,11 @@
 """Whole-IP transient at one corner: trim search, a -6 dBFS tone at 40.2 MHz, power, SNDR and tone level."""
 
+import sys
+
 import numpy as np
 
 from . import sim, spectrum, thresholds, trim_search
-from .design import PERIOD, VFS
+from .design import BANDWIDTH, PERIOD, VFS
 
 SETTLE_CLOCKS = 64
 RECORD = 800
@@ -164,10 +166,15 @@ def main():
     print(f"buffer_gain = {buffer_gain:.4f}")
     print(f"cell_ua = {cell * 1e6:.4f}")
     print(f"loop_k = {thresholds.loop_coefficient(r2_eff, cell, buffer_gain, thresholds.step(levels)):.4f}")
-    result = spectrum.analyse(codes, TONE_HZ, f_trim)
     print(f"power_mw = {-current * vdd * 1e3:.4f}")
-    print(f"sndr_db = {result['sndr_db']:.3f}")
-    print(f"tone_dbfs = {result['tone_dbfs']:.3f}")
+    print(f"tone_dbfs = {spectrum.tone_level(codes, TONE_HZ):.3f}")
+
+    # Where no code reaches the tone, SNDR in the band around the trimmed centre has no tone to measure.
+    if spectrum.in_band(len(codes), TONE_HZ, f_trim):
+        print(f"sndr_db = {spectrum.analyse(codes, TONE_HZ, f_trim)['sndr_db']:.3f}")
+    else:
+        print(f"no SNDR: the tone at {TONE_HZ / 1e6:g} MHz lies outside {BANDWIDTH / 1e6:g} MHz around the trimmed "
+              f"centre at {f_trim / 1e6:.2f} MHz", file=sys.stderr)
 
 
 if __name__ == "__main__":

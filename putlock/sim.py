@@ -14,12 +14,14 @@ ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\
 VALUE = re.compile(r"^\s*(\w+)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)(?:\s+\w+=.*)?$", re.M)
 
 
-# Command-bench decks run at ngspice's default reltol, with KLU and trapezoidal integration, and their
-# transients cap the step at 1 ns (STEP_CEILING). Every node carries 10 Gohm to ground (rshunt): without it a
-# test-mode run stopped at 1.29 us on a singular internal node of a ladder resistor, with gear as well, and with
-# it the same run finished; 0.1 nA per volt is far below any current in the IP. They run their analysis from
-# .control alone: with a .tran card as well, batch mode runs the transient a second time after the control block.
-WHOLE_IP_OPTIONS = ".options reltol=1e-3 method=trap klu rshunt=1e10"
+# Command-bench decks run at reltol 1e-3 with KLU and gear integration, and their transients cap the step at
+# 1 ns (STEP_CEILING). With trapezoidal integration the loop stopped at a rising clock edge with a time step
+# too small at three corners, and at tt its record held a spur at 39.4 MHz 9 dB above that of gear. Every node
+# carries 10 Gohm to ground (rshunt): without it a test-mode run stopped at 1.29 us on a singular internal
+# node of a ladder resistor, and with it the same run finished; 0.1 nA per volt is far below any current in
+# the IP. They run their analysis from .control alone: with a .tran card as well, batch mode runs the
+# transient a second time after the control block.
+WHOLE_IP_OPTIONS = ".options reltol=1e-3 method=gear klu rshunt=1e10"
 STEP_CEILING = "1n"
 
 

@@ -26,6 +26,41 @@ def power_spectrum(record):
     return power / (FULL_SCALE ** 2 / 2)
 
 
+def tone_bin(size, tone_hz, fs=FS):
+    """The bin of a tone that must be coherent with the record."""
+    resolution = fs / size
+    index = int(round(tone_hz / resolution))
+    if abs(index * resolution - tone_hz) > 1e-6 * resolution:
+        raise ValueError(f"the tone at {tone_hz} Hz is not coherent with {size} samples at {fs} Hz")
+    return index
+
+
+def band_bins(size, center_hz, bandwidth=BANDWIDTH, fs=FS):
+    resolution = fs / size
+    return int(np.ceil((center_hz - bandwidth / 2) / resolution)), int(np.floor((center_hz + bandwidth / 2) / resolution))
+
+
+def in_band(size, tone_hz, center_hz, bandwidth=BANDWIDTH, fs=FS):
+    """Whether the tone's main lobe lies within bandwidth around center_hz."""
+    low, high = band_bins(size, center_hz, bandwidth, fs)
+    index = tone_bin(size, tone_hz, fs)
+    return low <= index - 1 and index + 1 <= high
+
+
+def tone_level(codes, tone_hz, fs=FS):
+    """Tone level in dBFS wherever the tone lies: its three bins, less the mean of the four bins beyond the
+    main lobe on each side."""
+    power = power_spectrum(levels(codes))
+    index = tone_bin(len(codes), tone_hz, fs)
+    if index < 6 or index + 6 > len(power):
+        raise ValueError(f"the tone at {tone_hz / 1e6:g} MHz is too near the edge of the spectrum")
+    sides = np.r_[index - 5:index - 1, index + 2:index + 6]
+    tone = power[index - 1:index + 2].sum() - power[sides].mean() * 3
+    if tone <= 0:
+        raise ValueError("no tone stands above the noise around it")
+    return 10 * np.log10(tone)
+
+
 def analyse(codes, tone_hz, center_hz, bandwidth=BANDWIDTH, fs=FS):
     """SNDR in dB and tone level in dBFS within bandwidth around center_hz.
 
@@ -33,16 +68,12 @@ def analyse(codes, tone_hz, center_hz, bandwidth=BANDWIDTH, fs=FS):
     three bins is taken as the mean of the other in-band bins."""
     power = power_spectrum(levels(codes))
     size = len(codes)
-    resolution = fs / size
-    tone_bin = int(round(tone_hz / resolution))
-    if abs(tone_bin * resolution - tone_hz) > 1e-6 * resolution:
-        raise ValueError(f"the tone at {tone_hz} Hz is not coherent with {size} samples at {fs} Hz")
-    low = int(np.ceil((center_hz - bandwidth / 2) / resolution))
-    high = int(np.floor((center_hz + bandwidth / 2) / resolution))
-    if not low <= tone_bin - 1 < tone_bin + 1 <= high:
+    index = tone_bin(size, tone_hz, fs)
+    if not in_band(size, tone_hz, center_hz, bandwidth, fs):
         raise ValueError(f"the tone at {tone_hz / 1e6:g} MHz lies outside the band around {center_hz / 1e6:g} MHz")
+    low, high = band_bins(size, center_hz, bandwidth, fs)
     band = np.arange(low, high + 1)
-    tone_bins = np.arange(tone_bin - 1, tone_bin + 2)
+    tone_bins = np.arange(index - 1, index + 2)
     noise_bins = np.setdiff1d(band, tone_bins)
     noise = power[noise_bins].mean() * band.size
     tone = power[tone_bins].sum() - power[noise_bins].mean() * tone_bins.size

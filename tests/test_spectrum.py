@@ -64,3 +64,26 @@ def test_incoherent_tone_fails():
 def test_garbled_record_fails(codes):
     with pytest.raises(ValueError):
         spectrum.analyse(codes, TONE, 40e6)
+
+
+def test_tone_level_agrees_with_the_in_band_figure():
+    codes = quantized(1.75, 0.05)
+    assert spectrum.tone_level(codes, TONE) == pytest.approx(spectrum.analyse(codes, TONE, 40e6)["tone_dbfs"], abs=0.05)
+
+
+def test_tone_level_outside_the_band():
+    codes = quantized(1.75, 1e-3)
+    assert not spectrum.in_band(SIZE, TONE, 39.19e6)
+    assert spectrum.in_band(SIZE, TONE, 40e6)
+    assert spectrum.tone_level(codes, TONE) == pytest.approx(-6.02, abs=0.1)
+
+
+@pytest.mark.parametrize("codes", [np.full(800, np.nan), np.zeros(10)])
+def test_tone_level_of_a_garbled_record_fails(codes):
+    with pytest.raises(ValueError):
+        spectrum.tone_level(codes, TONE)
+
+
+def test_tone_level_without_a_tone_fails():
+    with pytest.raises(ValueError):
+        spectrum.tone_level(np.full(SIZE, 3.5), TONE)
