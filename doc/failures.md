@@ -38,8 +38,11 @@ Each entry is a failure seen in simulation, with its cause and the fix that went
 - **Output tone about 3 dB above the input level** (loop bench, -3.0 dBFS at tt for -6 dBFS in). An AC run of the resonator with its loads at code 6 and tt needs 80.8 uA of differential DAC current per volt of differential input at the centre, against sqrt(2)/Rin = 70.7 uA/V for the ideal network, because RQ across R1 changes the high-pass branch. With the 0.9 dB of the NRZ hold this predicts -4.0 dBFS, and the loop shows about 1 dB more. Not fixed yet. Raising Rin by about 1.35 times against the stated full scale is the likely fix, with its noise cost checked.
 - **Time step too small at the IREF pin.** With the new resonator and DAC together, the whole-IP transient stopped at 1.22 us, at a rising clock edge, with gear and with trapezoidal integration alike, and one flash offset sample stopped the same way. IREF is also the gate of every nMOS cascode, and the ladder sink's cascode carried the comparators' kickback into it at high impedance. A 0.6 pF MIM on IREF inside the bias block fixed both.
 - **Loop coefficient 0.38.** With the thresholds 100 mV apart, the A-to-OUT scale at 0.80 R2 and a buffer gain of 0.97, the loop ran far below k = 0.6 and gave 38.6 dB (loop bench, tt). The buffer's first-stage load was cut to 0.6 of its driver for a gain of 1.23, and the loop now runs at k = 0.62.
-- **SNDR 42.4 to 42.8 dB at tt with the rebuilt blocks.** The tone lands at -6.0 dBFS, but the bin at 39.4 MHz, where the third harmonic of 40.2 MHz folds, sits at -52.9 dBFS and costs about 3 dB. The tone's envelope is steady over the record, so no slow settling explains it. A scratch estimate from the loop's own bit edges puts the comparators' decision-time spread at -74.6 dBFS in that bin, and the DAC alone put -68 dBFS there with the first build's codes. Not fixed yet.
-- **SNDR 42.4 dB at tt against 44 dB.** The in-band noise is only 5 to 10 dB below the noise outside the band, and the third harmonic of the tone folds into the band at 39.4 MHz. The 0.64 ns loop delay, the threshold growth from kickback and the inverter's swing of 0.3 V per side are the suspects. Not fixed yet.
+- **SNDR 42.4 to 42.8 dB at tt with the rebuilt blocks.** The tone lands at -6.0 dBFS, but the bin at 39.4 MHz, where the third harmonic of 40.2 MHz folds, sits at -52.9 dBFS and costs about 3 dB. The tone's envelope is steady over the record, so no slow settling explains it. A scratch estimate from the loop's own bit edges puts the comparators' decision-time spread at -74.6 dBFS in that bin, and the DAC alone put -68 dBFS there with the first build's codes. Most of it came from the trapezoidal integration of the whole-IP deck, and with gear the bin sits at -63.4 dBFS (below).
+- **SNDR 42.4 dB at tt against 44 dB.** The in-band noise is only 5 to 10 dB below the noise outside the band, and the third harmonic of the tone folds into the band at 39.4 MHz. The 0.64 ns loop delay, the threshold growth from kickback and the inverter's swing of 0.3 V per side were the suspects. With gear integration the same build gives 50.5 dB (below).
+
+- **Time step too small at the IREF pin again, at three corners.** With trapezoidal integration, the loop at slow_hot, slow_cold and fast_cold stopped at 3.28, 4.14 and 1.06 us (clean-clone CI run). The fast_cold stop falls exactly on a rising clock edge, and it came back with KLU off, with rshunt off and with ten Newton iterations raised to forty (scratch runs to 1.3 us). Gear integration, a damped trapezoidal rule (xmu 0.4) and a tighter trtol each ran through it, so the ringing of the trapezoidal rule at the clock edge is the likely cause, and the node named in the message is only where Newton gave up. The whole-IP decks now use gear, which costs about a quarter more time per simulated microsecond (fast_cold, scratch runs). With gear the loop ran to the end at all four corners (scratch runs with `signoff sim`).
+- **A spur at 39.4 MHz that was the integrator's.** The same tt record with gear instead of trapezoidal integration gave 50.5 dB against 44.1 dB, and the bin at 39.4 MHz, which had been taken for the folded third harmonic of the tone, fell from -54.6 to -63.4 dBFS (loop bench at tt, same build and trim code). The trapezoidal rule does not damp the ringing that each DAC and clock edge starts, and that error folded into the band.
 
 ## Test mode and edge counter
 
