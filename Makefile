@@ -64,7 +64,7 @@ KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CORE_GDS     := build/layout/resonator.gds
 
 core: $(CORE_GDS) setup
-	$(SIGNOFF) run -j $(JOBS) -D core_layout=$(CORE_GDS) signoff/resonator.toml
+	$(SIGNOFF) run -j $(JOBS) signoff/resonator.toml
 
 $(CORE_GDS): layout/resonator.py ip/resonator.spice
 	mkdir -p $(@D)
@@ -74,7 +74,7 @@ doc/resonator_layout.png: layout/resonator.py ip/resonator.spice
 	KLAYOUT_PATH=$(KLAYOUT_PATH) RESONATOR_PNG=$@ klayout -zz -r layout/resonator.py
 
 # SIGN-OFF
-test: rtl unit
+test: rtl unit $(CORE_GDS)
 	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 clean:

@@ -11,15 +11,18 @@ GRID = 0.005
 WIRE = 0.3            # routing width on Metal2 and Metal3
 PITCH = 0.6           # routing pitch on Metal2, Metal3 and Metal4
 BLOCK_GAP = 1.2
-CAP_GAP = 2.0
+CAP_GAP = 3.2
 CHANNEL_MARGIN = 1.2
 SEGMENT = 25.0        # target stripe length of a bent rppd
 TAP_SPACING = 12.0    # largest run of devices between two taps
+STRAP_X, STRAP_Y = 1.0, -2.7    # bottom plate's stack to TopMetal2, from the plate's corner
+TRUNK_CLEARANCE = 3.0     # between the trunk of a resonator node and any other
+PLATE_CLEARANCE = 0.8     # from a trunk's centre to the Metal5 of a plate
 
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0),
-    "Metal2": (10, 0), "Metal3": (30, 0), "Metal4": (50, 0), "TopMetal1": (126, 0), "NWell": (31, 0),
-    "Metal3.pin": (30, 2), "Metal3.text": (30, 25),
+    "Metal2": (10, 0), "Metal3": (30, 0), "Metal4": (50, 0), "Metal5": (67, 0), "TopMetal1": (126, 0), "NWell": (31, 0),
+    "TopMetal2": (134, 0), "Metal3.pin": (30, 2), "Metal3.text": (30, 25),
 }
 
 
@@ -226,7 +229,7 @@ def resistor_block(canvas, name, device):
     return Block(name, right - left, top - bottom, draw, pins)
 
 
-def cap_block(canvas, name, device):
+def cap_block(canvas, name, device, strap=None):
     top_net, bottom_net = device["nets"][:2]
     width, length = um(device["params"]["w"]), um(device["params"]["l"])
     cell = canvas.pcell("cmim", {"w": param(width), "l": param(length)})
@@ -234,9 +237,10 @@ def cap_block(canvas, name, device):
     bottom_x = 0.3
     top_x = snap(plate.right * 0.001 - 0.82)
     top_y = -1.25
+    base = 3.8 if strap else 2.1
 
     def draw(x, y):
-        ox, oy = x + 0.6, y + 2.1
+        ox, oy = x + 0.6, y + base
         canvas.place(cell, ox, oy)
         canvas.box("TopMetal1", ox + top_x - 0.82, oy + top_y - 0.82, ox + top_x + 0.82,
                    oy + plate.bottom * 0.001 + 1.0)
@@ -247,13 +251,22 @@ def cap_block(canvas, name, device):
                 canvas.box(layer, ox + cx - 0.2, oy + cy - 0.2, ox + cx + 0.2, oy + cy + 0.2)
         canvas.box("Metal2", ox + 0.15, oy - 0.45, ox + width / 2 - 0.4, oy - 0.15)
         canvas.box("Metal2", ox + width / 2 + 0.4, oy + top_y - 0.15, ox + width - 0.15, oy + top_y + 0.15)
+        if strap == "top":
+            canvas.via("TopMetal1", "TopMetal2", ox + width / 2, oy + length / 2)
+        elif strap == "bottom":
+            # The bottom plate reaches TopMetal2 below its corner, clear of the top plate
+            canvas.box("Metal5", ox + STRAP_X - 0.31, oy + STRAP_Y - 0.31, ox + STRAP_X + 0.31, oy - 0.3)
+            canvas.via("Metal5", "TopMetal2", ox + STRAP_X, oy + STRAP_Y)
 
     pins = [
-        Pin(bottom_net, 0.75, width / 2 + 0.2, 2.1 - 0.3, "down", "Metal2"),
-        Pin(top_net, width / 2 + 1.0, width + 0.45, 2.1 + top_y, "down", "Metal2"),
+        Pin(bottom_net, 0.75, width / 2 + 0.2, base - 0.3, "down", "Metal2"),
+        Pin(top_net, width / 2 + 1.0, width + 0.45, base + top_y, "down", "Metal2"),
     ]
-    block = Block(name, width + 1.2, length + 2.7, draw, pins)
+    block = Block(name, width + 1.2, length + base + 0.6, draw, pins)
     block.stacks = [bottom_x + 0.6, top_x + 0.6]
+    block.strap = strap
+    block.strap_x = 0.6 + (width / 2 if strap == "top" else STRAP_X)
+    block.strap_y = base + (length / 2 if strap == "top" else STRAP_Y)
     return block
 
 
@@ -281,23 +294,31 @@ def mirrored(name):
     if name in ("ptap", "ntap") or name.startswith("dummy"):
         return name
     name, slash, part = name.partition("/")
+    if name in CROSSED:
+        return CROSSED[name] + slash + part
     return re.sub(r"p(x?(_\d)?)$", r"n\1", name) + slash + part
+
+
+# The RT switch of each half drives the other half's output, so it is drawn on
+# that output's side and its RT node crosses over instead
+CROSSED = {"xtsn": "xtsp"}
 
 
 def trim_units(bit):
     return ("1_%dap" % bit, "2_%dp" % bit, "1_%dbp" % bit)
 
 
-def trim_nmos(bit):
-    names = []
-    for unit in trim_units(bit):
-        switch = "xsc" + unit.replace("_", "")
-        names += [switch, "xdnmc%s" % unit, "xdnmc%sx" % unit, "xpdmc%sx" % unit]
-    return names
+def unit_nmos(unit):
+    switch = "xsc" + unit.replace("_", "")
+    return [switch, "xdnmc%s" % unit, "xdnmc%sx" % unit, "xpdmc%sx" % unit]
 
 
-def trim_pmos(bit):
-    return [name for unit in trim_units(bit) for name in ("xdpmc%s" % unit, "xdpmc%sx" % unit)]
+def unit_pmos(unit):
+    return ["xdpmc%s" % unit, "xdpmc%sx" % unit]
+
+
+def unit_plates(unit):
+    return ["xuc%s_1" % unit.replace("_", ""), "xuc%s_2" % unit.replace("_", "")]
 
 
 def trim_plates(bit):
@@ -313,35 +334,46 @@ LOGIC_P = [name for bit in range(4) for name in
            ("xmb%dp" % bit, "xmc%dp" % bit, "xmp%da" % bit, "xmp%db" % bit)] + ["xmtip"]
 
 ROWS = [
-    # kind, half P, centre
+    # kind, half P, centre; a unit row gives its bit instead
     ("nmos", [], LOGIC_N),
     ("pmos", [], LOGIC_P),
-    ("res", [], ["xrs1", "xrd0", "xrd1", "xrcp", "xrsn", "xrg", "xrsp", "xrcn", "xrd2", "xrd3", "xrs2"]),
-    ("nmos", ["xtsp", "xtgnp", "xmnp", "xmncp"],
+    ("res", [], ["xrd0", "xrd1", "xrcp", "xrsn", "xrg", "xrsp", "xrcn", "xrd2", "xrd3"]),
+    ("nmos", ["xtsn", "xtgnp", "xmnp", "xmncp"],
      ["xmb0", "xmb1", "xmb2", "xmb4", "xmtn", "xmsd", "xmnd", "xmndc", "xmrn", "xmcnd"]),
     ("pmos", ["xmpcp"], ["xmpl", "xmb3", "xmb5", "xmsu", "xmrp", "xmpd", "xmpdc", "xmcpd"]),
     ("pmos", ["xtgpp", "xmpp"], ["xmtp"]),
-    ("res", ["xrbnp", "xrbpp", "xrinp", "xrtp", "xrqp"], ["xr2ap", "xr1n", "xr2bp", "xr2bn", "xr1p", "xr2an"]),
-    ("cap", ["dummy:5.6u:21.75u", "xc1ap", "xc2p", "xc1bp"], []),
+    ("res", ["xrbnp", "xrbpp", "xrinp", "xrtp", "xrqp"], ["xrs1", "xr2ap", "xr1n", "xr2bp", "xr2bn", "xr1p", "xr2an", "xrs2"]),
+    ("cap", ["dummy:xc2p", "xc1ap", "xc2p", "xc1bp"], []),
 ]
 # Each trim bit: its switches, diodes and pull-downs just below its plates
-for bit, length in enumerate(("6.3u", "12.6u", "25.2u", "50.4u")):
+for bit in range(4):
     ROWS += [
-        ("nmos", trim_nmos(bit), []),
-        ("pmos", trim_pmos(bit), []),
-        ("cap", ["dummy:5.6u:" + length] + trim_plates(bit), []),
+        ("nmos", [], [], bit),
+        ("pmos", [], [], bit),
+        ("cap", ["dummy:xuc2%dp_1" % bit] + trim_plates(bit), []),
     ]
-ROWS += [
+# The coupling capacitors go below everything else, so that X and the gate
+# nodes reach them without crossing the trim banks
+ROWS[0:0] = [
     ("cap", ["xccnp"], []),
     ("cap", ["xccpp"], []),
 ]
+
+
+# Trim plates of one column are joined on TopMetal2, from the top plate of the
+# plate next to A or OUT and from the bottom plate of the plate next to X
+STRAPS = {"_1": "top", "_2": "bottom"}
+
+
+def column(name):
+    return re.sub(r"^xuc(\d)\d", r"xuc\1", name)
 
 
 SPLIT = {"xmpp": 2, "xmpn": 2, "xmpcp": 2, "xmpcn": 2}    # halves with a tap between, for LU.a
 
 
 def build_rows(canvas, devices):
-    rows = []
+    rows, unit_groups = [], {}
     counter = [0]
 
     def make(entry):
@@ -350,12 +382,13 @@ def build_rows(canvas, devices):
             net = "VSS" if entry == "ptap" else "VDD"
             return tap_block(canvas, "%s%d" % (entry, counter[0]), entry + "1", net)
         if entry.startswith("dummy"):
-            _, width, length = entry.split(":")
-            return dummy_block(canvas, "dummy%d" % counter[0], width, length)
+            # An end dummy as long as the plates of its row, 5.6 um wide
+            length = devices[entry.split(":")[1]]["params"]["l"]
+            return dummy_block(canvas, "dummy%d" % counter[0], "5.6u", length)
         name, _, part = entry.partition("/")
         device = devices[name]
         if device["model"] == "cap_cmim":
-            return cap_block(canvas, name, device)
+            return cap_block(canvas, name, device, STRAPS.get(name[-2:]) if name.startswith("xuc") else None)
         if device["model"] == "rppd":
             return resistor_block(canvas, name, device)
         return mos_block(canvas, name, device, SPLIT.get(name, 1))
@@ -381,7 +414,32 @@ def build_rows(canvas, devices):
             run += width + BLOCK_GAP
         return entries + [tap]
 
-    for kind, half, centre in ROWS:
+    def unit_row(kind, bit):
+        # One group for each unit, drawn under that unit's two plates
+        groups = []
+        for unit in trim_units(bit):
+            if kind == "nmos":
+                first, second, third, fourth = unit_nmos(unit)
+                entries = ["ptap", first, second, "ptap", third, fourth]
+            else:
+                entries = ["ntap"] + unit_pmos(unit)
+            groups.append((entries, unit_plates(unit)))
+        groups += [([mirrored(name) for name in reversed(entries)], [mirrored(name) for name in plates])
+                   for entries, plates in reversed(groups)]
+        placed = []
+        for entries, plates in groups:
+            blocks = [make(entry) for entry in entries]
+            placed.append((blocks, plates))
+            for entry in entries:
+                devices.get(entry, {})["placed"] = True
+        return placed
+
+    for kind, half, centre, *unit in ROWS:
+        if unit:
+            groups = unit_row(kind, unit[0])
+            rows.append((kind, [block for blocks, _ in groups for block in blocks]))
+            unit_groups[len(rows) - 1] = groups
+            continue
         half = tapped(kind, expand(half))
         centre = tapped(kind, expand(centre))
         entries = half + centre + [mirrored(name) for name in reversed(half)]
@@ -393,10 +451,15 @@ def build_rows(canvas, devices):
     missing = sorted(name for name, device in devices.items() if "placed" not in device)
     if missing:
         raise RuntimeError("devices left out of the floorplan: %s" % " ".join(missing))
-    return rows
+    return rows, unit_groups
 
 
 # ROUTING
+def quiet(net):
+    """Resonator nodes, whose wiring sets the trim range and Q."""
+    return bool(re.fullmatch(r"(X|A|OUT|GP|GN)[PN]|MC\w+", net))
+
+
 class Vertical:
     def __init__(self, net, x, y0, y1):
         self.net, self.x = net, x
@@ -428,24 +491,48 @@ def pack(intervals):
 def main():
     ports, devices = read_schematic(SCHEMATIC)
     canvas = Canvas()
-    rows = build_rows(canvas, devices)
+    rows, unit_groups = build_rows(canvas, devices)
 
     # Columns: every row centred on the same line
     gaps = {"cap": CAP_GAP}
     widths = [sum(block.width for block in blocks) + gaps.get(kind, BLOCK_GAP) * (len(blocks) - 1)
               for kind, blocks in rows]
     centre_x = snap(max(widths) / 2 + 1.0)
-    for (kind, blocks), width in zip(rows, widths):
+    for index, ((kind, blocks), width) in enumerate(zip(rows, widths)):
+        if index in unit_groups:
+            continue
         x = snap(centre_x - width / 2)
         for block in blocks:
             block.x = x
             x = snap(x + block.width + gaps.get(kind, BLOCK_GAP))
 
+    # Unit rows: each group centred under its plates, pushed right where groups would touch
+    plates = {block.name: block for kind, blocks in rows if kind == "cap" for block in blocks}
+    for index, groups in unit_groups.items():
+        end = -1e9
+        for blocks, names in groups:
+            width = sum(block.width for block in blocks) + BLOCK_GAP * (len(blocks) - 1)
+            left = min(plates[name].x for name in names)
+            right = max(plates[name].x + plates[name].width for name in names)
+            x = snap(max((left + right - width) / 2, end + BLOCK_GAP))
+            for block in blocks:
+                block.x = x
+                x = snap(x + block.width + BLOCK_GAP)
+            end = x - BLOCK_GAP
+
     # Pins by channel; channel i lies below row i, the last one above the top row
+    lowest = {}
+    for kind, blocks in rows:
+        for block in blocks:
+            if getattr(block, "strap", None):
+                lowest.setdefault(column(block.name), block)
     pins = []
     for index, (kind, blocks) in enumerate(rows):
         for block in blocks:
             for pin in block.pins:
+                strap = getattr(block, "strap", None)
+                if strap and lowest[column(block.name)] is not block and pin is block.pins[strap == "top"]:
+                    continue
                 channel = index if pin.side == "down" else index + 1
                 if pin.x0 == pin.x1:
                     low = high = block.x + pin.x0
@@ -456,27 +543,32 @@ def main():
     for channel, block, pin, low, high in pins:
         channels.setdefault(pin.net, set()).add(channel)
 
-    # Trunks on Metal4 for nets in more than one channel, kept clear of each other
-    # and of the Metal4 patches under the capacitor pins
+    # Trunks on Metal4 for nets in more than one channel, kept clear of each other,
+    # of the Metal4 patches under the capacitor pins and of the plates themselves
     obstacles = []
     for index, (kind, blocks) in enumerate(rows):
         for block in blocks:
             for stack in block.stacks:
-                obstacles.append((block.x + stack, index + 0.5, index + 0.5))
+                obstacles.append((block.x + stack, block.x + stack, index + 0.5, index + 0.5, PITCH, ()))
+            if kind == "cap":
+                obstacles.append((block.x, block.x + block.width, index + 0.5, index + 0.5, PLATE_CLEARANCE,
+                                  {pin.net for pin in block.pins}))
     trunk_x = {}
-    for net in sorted(channels, key=lambda net: -len(channels[net])):
+    for net in sorted(channels, key=lambda net: (not quiet(net), -len(channels[net]))):
         if len(channels[net]) < 2:
             continue
         first, last = min(channels[net]), max(channels[net])
         centres = sorted((low + high) / 2 for _, _, pin, low, high in pins if pin.net == net)
         target = centres[len(centres) // 2]
+        own = TRUNK_CLEARANCE if quiet(net) else PITCH
         for step in range(4000):
-            x = snap(target + (step + 1) // 2 * PITCH * (1 if step % 2 else -1))
-            if all(abs(x - other) >= PITCH or high < first or low > last
-                   for other, low, high in obstacles):
+            x = snap(target + (step + 1) // 2 * 0.1 * (1 if step % 2 else -1))
+            # A trunk may pass under a plate of its own net, where it only adds to that plate
+            if all(x < left - need or x > right + need or high < first or low > last or net in nets
+                   for left, right, low, high, need, nets in obstacles):
                 break
         trunk_x[net] = x
-        obstacles.append((x, first, last))
+        obstacles.append((x, x, first, last, own, ()))
 
     # Tracks
     spans = {}
@@ -516,6 +608,17 @@ def main():
     for kind, blocks in rows:
         for block in blocks:
             block.draw(block.x, block.y)
+
+    # Column straps
+    columns = {}
+    for kind, blocks in rows:
+        for block in blocks:
+            if getattr(block, "strap", None):
+                columns.setdefault(column(block.name), []).append(block)
+    for blocks in columns.values():
+        x = blocks[0].x + blocks[0].strap_x
+        ys = [block.y + block.strap_y for block in blocks]
+        canvas.box("TopMetal2", x - 1.0, min(ys) - 1.0, x + 1.0, max(ys) + 1.0)
 
     # Pins to tracks, the narrowest first
     verticals = []
