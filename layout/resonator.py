@@ -680,6 +680,14 @@ def main():
         canvas.label("Metal3.pin", port, x, track)
         canvas.label("Metal3.text", port, x, track)
 
+    # Middle nodes of the trim units are named too: the two C1 units of a bit
+    # are alike, so LVS alone can't tell which is which
+    named = set(ports)
+    for (channel, net), (low_x, _) in sorted(reach.items()):
+        if net.startswith("MC") and net not in named:
+            canvas.label("Metal3.text", net, low_x, tracks[(channel, net)])
+            named.add(net)
+
     output = os.environ.get("RESONATOR_GDS", OUTPUT)
     os.makedirs(os.path.dirname(output), exist_ok=True)
     canvas.layout.write(output)
@@ -700,6 +708,7 @@ def picture(gds, png):
     if os.path.exists(properties):
         view.load_layer_props(properties)
     view.set_config("background-color", "#ffffff")
+    view.set_config("text-visible", "false")
     view.max_hier()
     view.zoom_fit()
     box = view.active_cellview().cell.dbbox()
