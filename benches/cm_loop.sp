@@ -1,7 +1,8 @@
 Resonator common-mode loop gain, Tian's method
 * The loop is broken between the output sense (xdut.cms) and the level shifts
-* (xdut.cmd). xdut.xrg, the only link between them, is opened by alter after
-* the operating point, and the probe takes its place.
+* (xdut.cmd). The probe's voltage source sits across xdut.xrg, the only link
+* between them, so that resistor carries no current into either node and needs
+* no opening. The extracted netlist renames the resistor but keeps both nets.
 
 * SUPPLY AND BIAS
 vdd vdd 0 {vdd}
@@ -37,7 +38,6 @@ iinj 0 xdut.cmd dc 0 ac 0
 .control
 set num_threads=1
 op
-alter @n.xdut.xrg.nr1[m] = 1e-9
 ac dec 40 1k 1g
 let tv = -v(xdut.cms)/v(xdut.cmd)
 alter @vinj[acmag] = 0

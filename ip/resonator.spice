@@ -263,7 +263,7 @@ xpdmc1_3bnx MC1_3BNX P3 VSS VSS sg13_lv_nmos w=1u l=0.13u        ; empties both 
 * The shift currents meet at CMD, so only their mismatch reaches the sense.
 xrs1 OUTP CMS VSS rppd w=0.5u l=97u                              ; sense, 50 kohm per output
 xrs2 OUTN CMS VSS rppd w=0.5u l=97u                              ; sense, 50 kohm per output
-xrg CMS CMD VSS rppd w=1u l=4u                                   ; link that cm_loop opens to insert its probe
+xrg CMS CMD VSS rppd w=1u l=4u                                   ; link across which cm_loop inserts its probe
 xmsu GTN VBL VDD VDD sg13_lv_pmos w=4u l=1u ng=1                 ; 10 uA shift current
 xrsn GTN CMD VSS rppd w=0.5u l=45.6u                             ; 235 mV up for the nMOS gate
 xrsp CMD GTP VSS rppd w=0.5u l=51.4u                             ; 265 mV down for the pMOS gate
