@@ -63,8 +63,13 @@ crossed: setup
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CORE_GDS     := build/layout/resonator.gds
 
-core: $(CORE_GDS) setup
-	$(SIGNOFF) run -j $(JOBS) signoff/resonator.toml
+# DRC, LVS, extraction and the trim sweep of every code at every corner, then
+# the loop at tt with the extracted resonator.
+core: $(CORE_GDS) rtl setup
+	@status=0; $(SIGNOFF) run -j $(JOBS) signoff/resonator.toml || status=1; \
+	$(SIGNOFF) sim $(CONFIG) loop --corner tt --out build/core; \
+	grep -q '^sndr_db = ' build/core/spec/loop/tt/command.log || { echo "error: the loop run failed, see build/core/spec/loop/tt" >&2; status=1; }; \
+	exit $$status
 
 $(CORE_GDS): layout/resonator.py ip/resonator.spice
 	mkdir -p $(@D)
@@ -74,8 +79,18 @@ doc/resonator_layout.png: layout/resonator.py ip/resonator.spice
 	KLAYOUT_PATH=$(KLAYOUT_PATH) RESONATOR_PNG=$@ klayout -zz -r layout/resonator.py
 
 # SIGN-OFF
+# The configurations run side by side, each into its own log, which is printed
+# when both are done.
 test: rtl unit $(CORE_GDS)
-	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
+	@mkdir -p build/test; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  ( $(SIGNOFF) run $$config > build/test/$$name.log 2>&1; echo $$? > build/test/$$name.status ) & \
+	done; wait; \
+	status=0; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); cat build/test/$$name.log; \
+	  [ "$$(cat build/test/$$name.status)" = 0 ] || status=1; \
+	done; exit $$status
 
 clean:
 	rm -rf build/rtl build/typical build/testmode build/corners build/crossed build/layout build/signoff
