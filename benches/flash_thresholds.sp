@@ -99,6 +99,7 @@ let decision_down = vector(7)
 let at_flash = vector(7)
 let flash_power_mw = 0
 let buffer_power_mw = 0
+let stopped = 0
 let step = 0
 while step < 11
   let trial_up = (low_up + high_up)/2
@@ -133,6 +134,10 @@ while step < 11
   alterparam d6 = $&level
   reset
   tran 20p 137.50n 0 250p
+  let last = length(time) - 1
+  if time[last] < 137.4e-9
+    let stopped = stopped + 1
+  end
   meas tran supply find v(vdd) at=1n
   meas tran flash_current avg i(vdd_flash) from=50n to=137.5n
   meas tran buffer_current avg i(vdd_buffers) from=50n to=137.5n
@@ -223,6 +228,13 @@ while step < 11
     let k = k + 1
   end
   let step = step + 1
+end
+
+* A failed meas keeps its old value, so a transient that stopped early
+* prints no thresholds at all.
+if stopped > 0
+  echo "transients stopped early: $&stopped"
+  quit
 end
 
 * THRESHOLDS

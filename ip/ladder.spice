@@ -11,6 +11,13 @@ xmpb NBIAS IBIAS VDD VDD sg13_lv_pmos w=8u l=4u ng=2 m=1   ; 20 uA for the sink 
 xmnd NBIAS NBIAS VSS VSS sg13_lv_nmos w=6u l=6u ng=2 m=1   ; sink reference, 36 um2
 xmnb REF0 NBIAS VSS VSS sg13_lv_nmos w=12u l=6u ng=4 m=1   ; 40 uA out of the bottom
 
+* MIRROR GATE DECOUPLING
+* The kicked top and bottom taps reach the mirror gates through the drain
+* overlap. Undecoupled, IBIAS stopped a crossed-corner transient (ff, 1.32 V,
+* -40 C, slow passives) with a time step too small.
+xcgp IBIAS VDD cap_cmim w=14u l=14u   ; about 0.3 pF
+xcgn NBIAS VSS cap_cmim w=14u l=14u
+
 * RESISTOR STRING
 xr65 REF6 REF5 VSS rppd w=1u l=3.6u b=0 m=1   ; 1 kohm at 40 uA gives the 40 mV step
 xr54 REF5 REF4 VSS rppd w=1u l=3.6u b=0 m=1
