@@ -79,7 +79,7 @@ cl_db0 db0 0 15f
 
 .control
 set num_threads=1
-save qp qn d0 d1 d2 d3 d4 d5 d6 i(vdd_buffers) i(vdd_flash)
+save qp qn d0 d1 d2 d3 d4 d5 d6 i(vdd_buffers) i(vdd_flash) xflash.ref6 xflash.ref0
 
 * BISECTION
 * Each search runs on the level at the buffer input, within 100 mV of its
@@ -101,6 +101,16 @@ let flash_power_mw = 0
 let buffer_power_mw = 0
 let stopped = 0
 let step = 0
+let ladder_step = 0
+
+* LADDER AT REST
+* The operating point has the clock low and every comparator in reset, so
+* the ladder carries its mirrored current alone. Its step moves with the rppd
+* corner, as R2 and the DAC current set the loop coefficient.
+op
+let ladder_step = (v(xflash.ref6) - v(xflash.ref0))/3
+
+* SEARCH
 while step < 11
   let trial_up = (low_up + high_up)/2
   let trial_down = (low_down + high_down)/2
@@ -244,6 +254,7 @@ let at_flash = (flash_up + flash_down)/2
 echo "flash_power_mw = $&flash_power_mw"
 echo "buffer_power_mw = $&buffer_power_mw"
 let error_mv = (at_flash - nominal)*1000
+let kickback_mv = (at_flash - (vector(7) - 3)*ladder_step)*1000
 let memory_mv = abs(flash_up - flash_down)/2*1000
 let at_bound = 0
 let k = 0
@@ -278,6 +289,10 @@ let value = at_flash[6]*1000
 echo "threshold6_mv = $&value"
 let worst = vecmax(abs(error_mv))
 echo "threshold_error_max_mv = $&worst"
+let value = ladder_step*1000
+echo "ladder_step_mv = $&value"
+let worst = vecmax(abs(kickback_mv))
+echo "kickback_error_max_mv = $&worst"
 let worst = vecmax(memory_mv)
 echo "memory_max_mv = $&worst"
 echo "search_at_bound = $&at_bound"

@@ -5,9 +5,11 @@
 * inputs, because an outer comparator turns any difference between the input
 * and reference common modes into about the same offset. The top and bottom
 * currents must still match, as their difference flows out through those taps.
-xmpd IBIAS IBIAS VDD VDD sg13_lv_pmos w=8u l=4u ng=2 m=1   ; 20 uA diode, 32 um2
-xmpt REF6 IBIAS VDD VDD sg13_lv_pmos w=16u l=4u ng=4 m=1   ; 40 uA into the top
-xmpb NBIAS IBIAS VDD VDD sg13_lv_pmos w=8u l=4u ng=2 m=1   ; 20 uA for the sink diode
+* At W/L 2 the diode left the bias block's cascoded ladder sink 0.19 V at
+* slow_hot, and the step came out 10% short there.
+xmpd IBIAS IBIAS VDD VDD sg13_lv_pmos w=16u l=2u ng=4 m=1  ; 20 uA diode, W/L 8
+xmpt REF6 IBIAS VDD VDD sg13_lv_pmos w=32u l=2u ng=8 m=1   ; 40 uA into the top
+xmpb NBIAS IBIAS VDD VDD sg13_lv_pmos w=16u l=2u ng=4 m=1  ; 20 uA for the sink diode
 xmnd NBIAS NBIAS VSS VSS sg13_lv_nmos w=6u l=6u ng=2 m=1   ; sink reference, 36 um2
 xmnb REF0 NBIAS VSS VSS sg13_lv_nmos w=12u l=6u ng=4 m=1   ; 40 uA out of the bottom
 
