@@ -53,21 +53,33 @@ set num_threads=1
 save qp qn d6 vdd
 
 * BISECTION
-let low = 0.15
-let high = 0.4
+* Six steps over 160 to 400 mV at the source leave a 3.75 mV interval, read
+* at its midpoint. The window holds 4 sigma of 12 mV either side of any
+* systematic threshold from 208 to 352 mV. A search whose final interval
+* touches either end of the window may have its threshold outside, so it
+* prints no figure.
+let window_low = 0.16
+let window_high = 0.40
+let low = window_low
+let high = window_high
 let trial = 0
-let threshold = 0
+let at_trial = 0
+let stopped = 0
 let step = 0
-while step < 8
+while step < 6
   let trial = (low + high)/2
   alterparam level = $&trial
   reset
   tran 20p 35.5n 0 250p
+  let last = length(time) - 1
+  if time[last] < 35.4e-9
+    let stopped = stopped + 1
+  end
   meas tran supply find v(vdd) at=1n
   meas tran decision find v(d6) at=35.4n
   meas tran flash_p find v(qp) at=33.22n
   meas tran flash_n find v(qn) at=33.22n
-  let threshold = flash_p - flash_n
+  let at_trial = flash_p - flash_n
   if decision > supply/2
     let high = trial
   else
@@ -77,14 +89,18 @@ while step < 8
 end
 
 * THRESHOLD
-* The last step ran within 1 mV of the final midpoint. A search that ends
-* within 1 mV of its window reports the window, so it prints no figure.
-let threshold_mv = threshold*1000
+* The flash input is the source level less the sag through 300 ohm, so the
+* midpoint of the final interval is scaled by their ratio at the last step.
+let threshold_mv = at_trial/trial*(low + high)/2*1000
 let offset_mv = threshold_mv - 240
 echo "threshold_mv = $&threshold_mv"
-if trial - 0.15 > 0.001
-  if 0.4 - trial > 0.001
-    echo "offset_mv = $&offset_mv"
+if stopped > 0
+  echo "transients stopped early: $&stopped"
+else
+  if low > window_low
+    if high < window_high
+      echo "offset_mv = $&offset_mv"
+    end
   end
 end
 .endc

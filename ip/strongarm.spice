@@ -6,8 +6,7 @@ xmt TAIL CLK VSS VSS sg13_lv_nmos w=6u l=0.13u ng=2 m=1   ; scaled with the inpu
 * INPUT PAIRS
 * Side A (INP, REFN) falls first when (INP - INN) - (REFP - REFN) > 0.
 * The outer comparators see one device of each pair near cut-off, which
-* raises their offset about 1.5 times over the middle one. 3 um2 each keeps
-* them under 10 mV at slow_cold.
+* raises their offset about 1.5 times over the middle one.
 xmia XA GIA TAIL VSS sg13_lv_nmos w=4.8u l=0.63u ng=2 m=1
 xmra XA GRA TAIL VSS sg13_lv_nmos w=4.8u l=0.63u ng=2 m=1
 xmib XB GIB TAIL VSS sg13_lv_nmos w=4.8u l=0.63u ng=2 m=1
@@ -17,7 +16,8 @@ xmrb XB GRB TAIL VSS sg13_lv_nmos w=4.8u l=0.63u ng=2 m=1
 * Each gate has its own resistor, so the channel charge drawn as the tail
 * falls comes mostly from that gate and compresses the input and reference
 * pairs alike. The shared lines see the other comparators' kicks only
-* through these resistors. About 45 ps with the gate, counted in loop_delay.
+* through these resistors. They add about 50 ps of lag at tt, which
+* loop_delay counts.
 xgia INP GIA VSS rppd w=0.5u l=3.3u b=0 m=1   ; 1.8 kohm
 xgra REFN GRA VSS rppd w=0.5u l=3.3u b=0 m=1
 xgib INN GIB VSS rppd w=0.5u l=3.3u b=0 m=1
@@ -34,8 +34,8 @@ xnib GIB XA cap_cmim w=1u l=1u
 xnrb GRB XA cap_cmim w=1u l=1u
 
 * LATCH
-xmna OA OB XA VSS sg13_lv_nmos w=4u l=0.5u ng=2 m=1      ; 2 um2, its offset reaches the outer inputs almost whole
-xmnb OB OA XB VSS sg13_lv_nmos w=4u l=0.5u ng=2 m=1
+xmna OA OB XA VSS sg13_lv_nmos w=8u l=0.25u ng=4 m=1     ; 2 um2 as before, at L 0.25 for faster regeneration
+xmnb OB OA XB VSS sg13_lv_nmos w=8u l=0.25u ng=4 m=1
 xmpa OA OB VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 m=1
 xmpb OB OA VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 m=1
 
@@ -49,14 +49,14 @@ xmxb XB CLK VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 * OA and OB see only these inverters, whose load does not depend on the held
 * state. Latches driven from OA and OB directly loaded them by a channel that
 * depended on Q and gave 3 to 16 mV of hysteresis.
-xian IA OA VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
-xiap IA OA VDD VDD sg13_lv_pmos w=1.5u l=0.13u ng=1 m=1
-xibn IB OB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
-xibp IB OB VDD VDD sg13_lv_pmos w=1.5u l=0.13u ng=1 m=1
+xian IA OA VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 m=1
+xiap IA OA VDD VDD sg13_lv_pmos w=2.5u l=0.13u ng=1 m=1
+xibn IB OB VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 m=1
+xibp IB OB VDD VDD sg13_lv_pmos w=2.5u l=0.13u ng=1 m=1
 
 * SR LATCH
-xsqb QB IA VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1     ; set, overpowers the latch pMOS
-xsq Q IB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1       ; reset
+xsqb QB IA VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 m=1     ; set, overpowers the latch pMOS
+xsq Q IB VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 m=1       ; reset
 xlqn Q QB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 xlqp Q QB VDD VDD sg13_lv_pmos w=1.5u l=0.13u ng=1 m=1    ; drives the DAC switch load
 xlbn QB Q VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
