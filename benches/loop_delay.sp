@@ -67,7 +67,7 @@ xflash_load qp_load qn_load clk_load l6 l5 l4 l3 l2 l1 l0 lb6 lb5 lb4 lb3 lb2 lb
 
 .control
 set num_threads=1
-save v(clk) i(vmap) i(vman) v(qp) v(qn) v(outp) v(outn) v(vdd) v(xflash.xcmp3.gia) v(xflash.xcmp3.gib)
+save v(clk) i(vmap) i(vman) v(qp) v(qn) v(outp) v(outn) v(vdd)
 
 * SWEEP VECTORS
 * Vectors made before the first analysis outlive the plots of each run.
@@ -83,10 +83,8 @@ let run = 0
 let index = 0
 
 * BUFFER LAG AT 40 MHZ
-* Taken at the MSB comparator's input gates, behind their isolation
-* resistors, so the lag of the gate RC counts.
 ac lin 1 40meg 40meg
-let buffer_ns = -cph((v(xflash.xcmp3.gia) - v(xflash.xcmp3.gib))/(v(outp) - v(outn)))/(2*pi*40e6)*1e9
+let buffer_ns = -cph((v(qp) - v(qn))/(v(outp) - v(outn)))/(2*pi*40e6)*1e9
 echo "buffer_ns = $&buffer_ns"
 
 * OVERDRIVE SWEEP

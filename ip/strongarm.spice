@@ -7,31 +7,20 @@ xmt TAIL CLK VSS VSS sg13_lv_nmos w=6u l=0.13u ng=2 m=1   ; scaled with the inpu
 * Side A (INP, REFN) falls first when (INP - INN) - (REFP - REFN) > 0.
 * The outer comparators see one device of each pair near cut-off, which
 * raises their offset about 1.5 times over the middle one.
-xmia XA GIA TAIL VSS sg13_lv_nmos w=4.8u l=0.63u ng=2 m=1
-xmra XA GRA TAIL VSS sg13_lv_nmos w=4.8u l=0.63u ng=2 m=1
-xmib XB GIB TAIL VSS sg13_lv_nmos w=4.8u l=0.63u ng=2 m=1
-xmrb XB GRB TAIL VSS sg13_lv_nmos w=4.8u l=0.63u ng=2 m=1
-
-* GATE ISOLATION
-* Each gate has its own resistor, so the channel charge drawn as the tail
-* falls comes mostly from that gate and compresses the input and reference
-* pairs alike. The shared lines see the other comparators' kicks only
-* through these resistors. They add about 50 ps of lag at tt, which
-* loop_delay counts.
-xgia INP GIA VSS rppd w=0.5u l=3.3u b=0 m=1   ; 1.8 kohm
-xgra REFN GRA VSS rppd w=0.5u l=3.3u b=0 m=1
-xgib INN GIB VSS rppd w=0.5u l=3.3u b=0 m=1
-xgrb REFP GRB VSS rppd w=0.5u l=3.3u b=0 m=1
+xmia XA INP TAIL VSS sg13_lv_nmos w=4.8u l=0.63u ng=2 m=1
+xmra XA REFN TAIL VSS sg13_lv_nmos w=4.8u l=0.63u ng=2 m=1
+xmib XB INN TAIL VSS sg13_lv_nmos w=4.8u l=0.63u ng=2 m=1
+xmrb XB REFP TAIL VSS sg13_lv_nmos w=4.8u l=0.63u ng=2 m=1
 
 * NEUTRALIZATION
 * A capacitor from each gate to the opposite drain node balances the drain
 * overlap, so the drain that falls on a decision kicks both gates of its side
-* alike. Without them the outer thresholds sat 12 to 15 mV further out
+* alike. Without them the outer thresholds sat 12 to 14 mV further out
 * (flash_thresholds, tt).
-xnia GIA XB cap_cmim w=1u l=1u   ; about 1.7 fF
-xnra GRA XB cap_cmim w=1u l=1u
-xnib GIB XA cap_cmim w=1u l=1u
-xnrb GRB XA cap_cmim w=1u l=1u
+xnia INP XB cap_cmim w=1u l=1u   ; about 1.7 fF
+xnra REFN XB cap_cmim w=1u l=1u
+xnib INN XA cap_cmim w=1u l=1u
+xnrb REFP XA cap_cmim w=1u l=1u
 
 * LATCH
 xmna OA OB XA VSS sg13_lv_nmos w=8u l=0.25u ng=4 m=1     ; 2 um2 as before, at L 0.25 for faster regeneration
