@@ -7,6 +7,8 @@ CODE    ?=
 JOBS    ?= $(shell nproc)
 VENV    := build/venv
 COUNTER := build/rtl/edge_counter_cosim.vvp
+CORE_GDS := build/layout/resonator.gds
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 # The command benches run python3 from PATH, so the venv comes first.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
@@ -41,28 +43,25 @@ arguments:
 
 # signoff sim exits 1 whenever a row misses, so these targets judge their own
 # run by what it printed, and keep their results either way.
-typical: rtl setup
+typical: rtl $(CORE_GDS) setup
 	-$(SIGNOFF) sim $(CONFIG) loop --corner tt --out build/typical
 	@grep -q '^sndr_db = ' build/typical/spec/loop/tt/command.log || { echo "error: the loop run failed, see build/typical/spec/loop/tt" >&2; exit 1; }
 	cp build/typical/spec/loop/tt/codes.txt build/typical/codes.txt
 	@echo "codes: build/typical/codes.txt"
 
-testmode: arguments rtl setup
+testmode: arguments rtl $(CORE_GDS) setup
 	-TRIM_CODE=$(CODE) $(SIGNOFF) sim $(CONFIG) testmode --corner $(CORNER) --out build/testmode
 	@grep '^count = ' build/testmode/spec/testmode/$(CORNER)/command.log || { echo "error: the test-mode run failed, see build/testmode/spec/testmode/$(CORNER)" >&2; exit 1; }
 
-corners: rtl setup
+corners: rtl $(CORE_GDS) setup
 	-$(SIGNOFF) sim $(CONFIG) -j $(JOBS) loop testmode trim resonator_cm cm_loop startup flash_offset flash_thresholds loop_delay dac_error dac_mismatch --out build/corners
 	@echo "figures: build/corners/spec/table.md"
 
-crossed: setup
+crossed: $(CORE_GDS) setup
 	-$(SIGNOFF) sim benches/crossed.toml -j $(JOBS) resonator_cm cm_loop startup flash_thresholds loop_delay dac_mismatch --samples 0 --out build/crossed
 	@echo "figures: build/crossed/spec/table.md"
 
 # RESONATOR LAYOUT
-KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
-CORE_GDS     := build/layout/resonator.gds
-
 # DRC, LVS, extraction and the trim sweep of every code at every corner, then
 # the loop at tt with the extracted resonator.
 core: $(CORE_GDS) rtl setup
