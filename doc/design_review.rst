@@ -113,7 +113,8 @@ The first build was taken apart at tt by swapping one block at a time for an ide
 resonator held the notch (57.6 dB with an ideal quantizer and DAC), the DAC alone filled the band (41.0 dB with
 a linear resonator and an ideal quantizer) and the flash cost the rest (45.3 dB behind an ideal DAC). The
 findings below are the ones that changed the design. The figures in the fix column are from block benches at tt
-unless a corner is named.
+unless a corner is named. X1 and X2 come from the crossed corners, where each block's shortest bench ran once
+outside CI.
 
 .. list-table::
    :header-rows: 1
@@ -137,14 +138,17 @@ unless a corner is named.
        A-to-OUT scale 0.81 R2 because of RQ, 4.6 uA per DAC cell.
      - serious
      - Flash centre taps at 3 kohm, DAC cells at 5.0 uA, buffer gain raised to 1.23 to make up the A-to-OUT
-       scale. The loop bench measures each factor and prints k.
+       scale. The loop bench measures each factor and prints k. The ladder mirror now holds its step at
+       slow_hot, and gate-to-opposite-drain capacitors balance the kickback of each side, but the running
+       thresholds still miss by 21 to 58 mV over the corners.
      - loop bench prints loop_k, the thresholds it saw, buffer_gain, scale_kohm and cell_ua; flash_thresholds
        at every corner
    * - L3
      - The SR latches hand their decision time to the DAC, 32 ps rms of edge spread at node A.
      - serious
      - Not fixed. The loop_delay bench now sweeps the overdrive from 2 to 80 mV of both signs with the
-       resonator as load and prints the spread, which is 42 ps rms at tt in the clean-clone run.
+       resonator as load and prints the spread. A latch at L 0.25 with larger output inverters and SR
+       pull-downs left it at 41 ps rms at tt and 120 at slow_cold (loop_delay, scratch runs).
      - loop_delay prints edge_spread_ps at every corner; open item edge_spread
    * - L4
      - The output common mode was set by an error amplifier against a VDD/4 divider, not by the self-biased
@@ -203,13 +207,30 @@ unless a corner is named.
    * - L13
      - CI took 52 minutes on 8 cores and the whole-IP transient was capped at 100 ps steps.
      - serious
-     - Whole-IP runs with a 1 ns step ceiling, KLU and trapezoidal integration at reltol 1e-3, with 10 Gohm
-       from every node to ground, which let a test-mode run past a singular ladder-resistor node. The trim
-       bench sweeps coarse and then 8 MHz around the peak, the trim search runs the normal mode alone, and the
-       DAC error row is held at tt. Half the summed simulation time is not yet under 100 minutes.
+     - Whole-IP runs with a 1 ns step ceiling, KLU and gear integration at reltol 1e-3, with 10 Gohm from
+       every node to ground, which let a test-mode run past a singular ladder-resistor node. On the full
+       800-sample record at tt this gave 50.51 dB against 50.56 dB with gear at reltol 1e-4 and a 100 ps
+       ceiling (same build, scratch runs with signoff sim). Trapezoidal integration, tried first, gave 44.06 dB
+       there with a spur at 39.4 MHz and stopped at the three other corners. The trim search sweeps fewer
+       points, and the DAC error row is held at tt. Half the summed simulation time is not yet under 100
+       minutes.
      - CI wall time and the summed simulation time in the README
    * - L14
      - The output tone sat about 3 dB above a -6 dBFS input.
      - moderate
      - Rin set from the trim bench's ratio of input path to DAC path at the centre with the NRZ hold, 25.5 kohm.
      - trim prints tone_pred_dbfs; function_corners at every corner
+   * - X1
+     - Crossed corners (ss, 1.32 V, -40 C with slow passives; ff, 1.08 V, 85 C with fast passives; ss,
+       1.08 V, -40 C with fast passives; ff, 1.32 V, -40 C with slow passives): at the last the flash
+       seemed broken, four comparators reading the same threshold.
+     - serious
+     - The transient had stopped on the ladder mirror gate and the bench printed stale measurements. The
+       mirror gates are decoupled, and flash_thresholds prints nothing after a stop.
+     - make crossed (benches/crossed.toml), once by hand on this build
+   * - X2
+     - Running thresholds at the crossed corners.
+     - moderate
+     - Not fixed: 31 to 44 mV off at all four crossings, 18 to 33 mV of it kickback. CM, phase margin,
+       start-up, loop delay and DAC current hold at all four.
+     - rows thresholds and thresholds_kickback of benches/crossed.toml

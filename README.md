@@ -45,7 +45,7 @@ Bold figures miss their limit. At tt the loop ran at a realised loop coefficient
 
 Rows that are not met, and every part that is not built, are listed in `signoff/pending`, which CI prints.
 
-The resonator layout (`layout/resonator.py`, `make core`) is DRC clean in the kit's deck and matched the schematic in LVS once the schematic's four estimated wire-load capacitors were taken out, on a core of 81,245 um2 (154.8 x 524.8 um). Its drawn wiring still puts 347 fF on X and 138 fF on node A, which pulls the extracted trim range at tt to 30.5 to 43.4 MHz, so it does not yet replace the schematic in the benches.
+The resonator is drawn by `layout/resonator.py` from the kit's PCells, on a core of 88,987 um2 (167.2 x 532.1 um). Both configurations simulate its extracted netlist, and the schematic carries no estimated wire loads of its own any more. The drawn wiring still puts about 310 fF on each X node, about 105 fF on each node A and 19 fF on the average trim middle node (Magic's extraction), so the extracted resonator's |Q| is lower than the schematic's (see `signoff/pending`).
 
 ![Resonator layout](doc/resonator_layout.png)
 
@@ -65,7 +65,7 @@ The edge counter (`rtl/edge_counter.sv`) takes CLK, RST_N, TEST and D3 and gives
 
 ## Sign-off
 
-The project needs the `signoff` command, which is installed on the machine and is the project's sign-off. `make test` runs `signoff run` on every configuration in `signoff/`. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list. `signoff/putlock.limits.toml` and `signoff/resonator.limits.toml` are exact copies of the locked limits. `signoff/putlock.toml` includes the first and lists the leaf blocks, the benches, the project's own rows and the planted fault; `signoff/resonator.toml` includes the second and judges the trim step of the resonator alone, on the schematic until the drawn resonator enters it.
+The project needs the `signoff` command, which is installed on the machine and is the project's sign-off. `make test` runs `signoff run` on every configuration in `signoff/`, side by side, and prints their logs in turn. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list. `signoff/putlock.limits.toml` and `signoff/resonator.limits.toml` are exact copies of the locked limits. `signoff/putlock.toml` includes the first and lists the leaf blocks, the drawn resonator, the benches, the project's own rows and the planted circuit fault; `signoff/resonator.toml` includes the second, runs DRC, LVS and extraction on the drawn resonator and judges its trim step on the extracted netlist, with the planted layout fault.
 
 ## Layout of the repository
 
@@ -87,7 +87,7 @@ make typical               # the whole loop at tt; codes in build/typical/codes.
 make testmode CODE=9       # test mode at trim code 9 (CORNER=slow_cold for another corner); prints COUNT
 make corners               # every bench at every corner, with the fixed-seed mismatch runs
 make crossed               # the shortest bench of each block at the crossed corners (not part of CI)
-make core                  # draws the resonator and runs DRC, LVS, extraction and the trim sweep on it
+make core                  # draws the resonator, runs DRC, LVS, extraction and the trim sweep on it, then the loop at tt
 make test                  # what CI runs: the counter, the measurement tests, then signoff run on each configuration
 ```
 
@@ -95,11 +95,11 @@ make test                  # what CI runs: the counter, the measurement tests, t
 
 ## Measurement
 
-- **Loop bench.** Each run first searches the trim code nearest 40 MHz from an AC run of the resonator with its loads at all 16 codes in the normal mode, at its own corner, and measures the DAC cell current with node A held at VDD/2. It then runs the whole IP with a 40.2 MHz tone at -6 dBFS through 50 ohm (0 dBFS is 0.495 V differential peak, the input that the DAC's 7 Iu cancels; Rin is sized for it from the trim bench's ratio of input path to DAC path with the NRZ hold), 64 clocks to settle and 800 coherent samples taken at the falling clock edges. SNDR is taken in 2 MHz around the trimmed centre with a Hann window; the three tone bins are excluded and the noise in them is filled in with the mean of the other in-band bins. The bench also prints the thresholds that the running comparators showed (from the flash input at each rising edge against each decision), the buffer gain, the A-to-OUT scale from the AC run and the realised loop coefficient k = G R2 2 Iu / Dq. The codes are written to `codes.txt` in the run folder.
+- **Loop bench.** Each run first searches the trim code nearest 40 MHz from an AC run of the resonator with its loads at all 16 codes in the normal mode, at its own corner (the trim bench with a 0.5 MHz coarse sweep and 4 MHz at 20 kHz around the peak), and measures the DAC cell current with node A held at VDD/2. It then runs the whole IP with a 40.2 MHz tone at -6 dBFS through 50 ohm (0 dBFS is 0.495 V differential peak, the input that the DAC's 7 Iu cancels; Rin is sized for it from the trim bench's ratio of input path to DAC path with the NRZ hold), 64 clocks to settle and 800 coherent samples taken at the falling clock edges. SNDR is taken in 2 MHz around the trimmed centre with a Hann window; the three tone bins are excluded and the noise in them is filled in with the mean of the other in-band bins. The tone level is read wherever the tone lies, and where the tone's three bins do not fit in the 2 MHz around the trimmed centre (slow_hot, where the highest code gives about 39.3 MHz) the bench prints no SNDR and says so. The bench also prints the thresholds that the running comparators showed (from the flash input at each rising edge against each decision), the buffer gain, the A-to-OUT scale from the AC run and the realised loop coefficient k = G R2 2 Iu / Dq. The codes are written to `codes.txt` in the run folder.
 - **Test mode.** The trim code starts at its complement and changes to the code under test after 8 clocks, as the tester changes it. TEST is asserted 40 clocks after start with the input quiet, the counter waits 64 clocks and counts both edges of D3 over 256 clocks, so f = COUNT x fs / 512.
 - **DAC error.** The DAC level with its bias and the real SR-latch output stage is driven by the loop's recorded codes (`tests/cases/loop_codes_tt.txt`), node A loaded by R1 and C1 to VDD/2. The charge of each period is fitted against its code and the code before, and the residual's mean power per bin within 1 MHz of 40 MHz is printed.
-- **Flash offset.** The outer comparator (k = 6) is searched in eight bisection steps, each holding its level for six clocks at the flash input through 300 ohm and 50 fF (the buffer's output), and the sixth decision counts. flash_thresholds finds all seven thresholds in the running state through the buffers.
-- **Simulator settings.** Whole-IP decks run at reltol 1e-3 with KLU, trapezoidal integration and a 1 ns step ceiling; block decks at reltol 1e-4 with gear. Every deck carries rshunt = 10 Gohm from each node to ground, because a test-mode run stopped on a singular internal node of a ladder resistor without it.
+- **Flash offset.** The outer comparator (k = 6) is searched in six bisection steps over 160 to 400 mV at the source, each holding its level for six clocks at the flash input through 300 ohm and 50 fF (the buffer's output). The sixth decision counts, the threshold is read at the middle of the final 3.75 mV interval, and a search whose interval reaches either end of the window prints no figure. flash_thresholds finds all seven thresholds in the running state through the buffers.
+- **Simulator settings.** Whole-IP decks run at reltol 1e-3 with KLU, gear integration and a 1 ns step ceiling; block decks at reltol 1e-4 with gear. On the full loop record at tt these settings gave 50.51 dB, against 50.56 dB with gear at reltol 1e-4 and a 100 ps ceiling (scratch runs of the same build with `signoff sim`). Trapezoidal integration gave 44.06 dB there, with a spur at 39.4 MHz, and stopped with a time step too small at the three other corners. Every deck carries rshunt = 10 Gohm from each node to ground, because a test-mode run stopped on a singular internal node of a ladder resistor without it.
 
 ## Simulation speed and CI time
 
