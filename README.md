@@ -17,31 +17,32 @@ Putlock-Band is the IF digitizer of a low-IF receiver on IHP SG13G2. It is a sec
 
 ## Results
 
-Figures from one run of `.ci/run` on a clean clone (2026-12-20, 8 cores, 42 minutes), on the transistor schematics with estimated wire loads. The resonator is drawn (see below) but its layout does not yet enter the benches, and the model is not built, so every row stated after extraction is judged on the schematic, and SNDR at every corner, dynamic range and IM3 stay open.
+Figures from one run of `.ci/run` on a clean clone of the build before the last pending-list change (2026-12-20, 8 cores), with the resonator simulated from its extracted layout (Magic, capacitance only) and every other block from its schematic with estimated wire loads. The model is not built, so SNDR at every corner, dynamic range and IM3 stay open.
 
 | Figure | Specification | tt | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|
-| Loop SNDR, 800 samples (dB) | at least 44 at tt | 44.06 | no figure | no figure | no figure |
-| Loop tone for a -6 dBFS input (dBFS) | -7.5 to -4.5 | -6.00 | no figure | no figure | no figure |
-| Power (mW) | at most 4.5 at tt | 3.76 | | | |
-| Trim range over 16 codes (MHz) | 32 to 48 covered | 31.81 to 48.08 | **25.92 to 39.19** | **26.62 to 40.33** | **39.48 to 59.48** |
-| Largest trim step (%) | at most 3.5 | 3.35 | 3.35 | 3.36 | 3.30 |
-| Resonator CM error (mV) | at most 40 | 4.5 | 2.1 | 5.5 | 9.6 |
-| CM loop phase margin (deg) | at least 45 | 113 | 149 | 153 | 103 |
-| CM start-up after VDD at 90% (ns) | at most 500 | 18 | 47 | 135 | 0 |
-| Outer comparator offset sigma, 30 seeds, running state (mV) | at most 10 | **11.7** | **11.0** | **12.1** (one step stopped) | **11.6** |
-| Trimmed code and centre (MHz) | | 6, 39.95 | 0, 39.19 | 0, 40.33 | 14, 40.37 |
-| Test-mode COUNT (oscillation, MHz) | model within 2% | 130 (40.63) | 129 (40.31) | 131 (40.94) | 131 (40.94) |
-| Loop delay, buffer lag plus clock to DAC current (ns) | at most 0.6 (project row) | 0.45 | **0.77** | **0.71** | 0.23 |
-| DAC edge spread over overdrive (ps rms) | well under 32 (plan) | **42** | **68** | **123** | 33 |
-| Largest running threshold error (mV) | at most 10 (project row) | **17.7** | **84.3** | **100.6** | **43.5** |
-| DAC error alone, in band (dBFS per bin) | at most -75 (project row) | -81.9 | | | |
-| DAC cell spread, mean of 30 seeds (%) | at most 1 (project row) | 0.50 | 0.45 | 0.59 | 0.58 |
-| Inverter gain at 40 MHz | 50 at tt, 40 at slow_hot (plan) | **33.2** | **27.6** | 31.3 | 35.4 |
-| Smallest resonator \|Q\| over the codes | 50 (plan) | 129 | **31.1** | 62.2 | 78.5 |
-| Predicted tone at the code nearest 40 MHz (dBFS) | -6 | -5.94 | -6.87 | -6.86 | -4.90 |
+| Loop SNDR, 800 samples (dB) | at least 44 at tt | 51.71 | no figure (tone outside the band) | no figure (stopped) | 50.52 |
+| Loop tone for a -6 dBFS input (dBFS) | -7.5 to -4.5 | -4.93 | -5.78 | **no figure** (stopped at 1.50 us) | **-4.11** |
+| Power (mW) | at most 4.5 at tt | 3.78 | | | |
+| Realised loop coefficient k | 0.6 to 0.7 (plan) | 0.70 | 0.51 | | 0.76 |
+| Trim range over 16 codes (MHz) | 32 to 48 covered | 31.90 to 48.10 | **26.00 to 39.33** | **26.73 to 40.58** | **39.52 to 59.17** |
+| Largest trim step (%) | at most 3.5 | 3.44 | 3.45 | 3.49 | 3.32 |
+| Resonator CM error (mV) | at most 40 | 6.2 | 3.0 | 4.9 | 12.5 |
+| CM loop phase margin (deg) | at least 45 | 114 | 153 | 148 | 104 |
+| CM start-up after VDD at 90% (ns) | at most 500 | 7 | 34 | 129 | 0 |
+| Outer comparator offset sigma, 30 seeds, running state (mV) | at most 10 | 9.07 | 8.55 | 8.75 | 9.78 |
+| Trimmed code and centre (MHz) | | 6, 39.96 | 0, 39.34 | 0, 40.58 | 14, 40.42 |
+| Test-mode COUNT (oscillation, MHz) | model within 2% | 129 (40.31) | 129 (40.31) | no figure (stopped) | 131 (40.94) |
+| Loop delay, buffer lag plus clock to DAC current (ns) | at most 0.6 (project row) | 0.45 | **0.74** | **0.68** | 0.25 |
+| DAC edge spread over overdrive (ps rms) | well under 32 (plan) | **41** | **61** | **120** | **35** |
+| Largest running threshold error (mV) | at most 10 (project row) | **21.4** | **44.6** | **54.0** | **58.3** |
+| Ladder step at rest (mV) | 80 | 80.4 | 86.5 | 85.1 | 74.0 |
+| DAC error alone, in band (dBFS per bin) | at most -75 (project row) | -83.8 | | | |
+| DAC cell spread, mean of 30 seeds (%) | at most 1 (project row) | 0.43 | 0.38 | 0.51 | 0.51 |
+| Inverter gain at 40 MHz | 50 at tt, 40 at slow_hot (plan) | **32.0** | **28.6** | 32.8 | 33.3 |
+| Smallest resonator \|Q\| over the codes | 50 (plan) | **39.5** | **20.2** | **26.8** | **37.3** |
 
-Bold figures miss their limit. At tt the loop ran at a realised loop coefficient of 0.62 (buffer gain 1.20, A-to-OUT scale 3.83 kohm, 5.08 uA per DAC cell, running thresholds at -151, -73, -1, 73 and 151 mV). The SNDR of 44.06 dB passes by a small margin: earlier records of the same build at tt, before the IREF node was decoupled and rshunt went in, gave 42.8 and 42.4 dB, and the folded third harmonic at 39.4 MHz is the largest in-band error in all of them. At the other three corners the whole-IP transient stopped with a time step too small, so the loop gave no figure there.
+Bold figures miss their limit. The trim figures are those of `signoff/putlock.toml`; `signoff/resonator.toml` ran the same sweep on the same extracted netlist and gave the same steps. At slow_cold the whole-IP transient stopped with a time step too small at a rising clock edge, in the loop at 1.50 us and in test mode at 1.55 us, so that corner gave no loop or test-mode figure. At slow_hot the highest code puts the centre at 39.34 MHz, so the 40.2 MHz tone does not fit in the 2 MHz around it and no SNDR is printed. The tone sits about 1 dB above the input at tt because RQ was retuned for the drawn resonator after Rin was set (see `signoff/pending`).
 
 Rows that are not met, and every part that is not built, are listed in `signoff/pending`, which CI prints.
 
@@ -103,9 +104,9 @@ make test                  # what CI runs: the counter, the measurement tests, t
 
 ## Simulation speed and CI time
 
-- In that CI run the loop at tt took 1,246 s (148 s of trim search, then 1,098 s for the 864-clock transient, about 200 s per simulated us), and the four test-mode runs took 950 to 1,160 s each, one thread a run with all eight cores busy.
-- `.ci/run` took 42 minutes on 8 cores. Its simulation runs summed to about 304 minutes (the 120 flash offset samples 79, test mode 70, the loop 61 with three corners stopped early, the trim sweeps of both configurations 39, everything else 55). Half of that sum is about 152 minutes, above the 100 minutes that keeps a 2-core machine inside CI's 120-minute limit, so this is listed as open in `signoff/pending`.
-
+- `.ci/run` took 70 minutes (4,197 s) on 8 cores in the clean-clone run above, with the two configurations side by side: `signoff/resonator.toml` ended with SIGNOFF PASS after 19 minutes and `signoff/putlock.toml` with SIGNOFF OPEN after 70.
+- Its simulation runs summed to about 580 minutes with more runs than cores most of the time: the loop 156 (three full records of about 45 minutes each on the extracted resonator with gear integration, and slow_cold stopped at 1.50 us), test mode 139, the 120 flash offset samples 84, the trim sweeps 65 in each configuration, the loop delay sweeps 26 and everything else 46. Half of that sum is about 290 minutes, far above the 100 minutes that keeps a 2-core machine inside CI's 120-minute limit, so this is listed as open in `signoff/pending`.
+- Magic writes every finger of the resonator as its own device (577 transistors against 215 instances in the schematic), which makes each bench that holds the extracted resonator about 2.4 times slower in its AC runs than the schematic was. Gear integration costs about a quarter more time per simulated microsecond than trapezoidal integration did. The edge counter's ngspice bridges add about 70% more time points to a test-mode run (scratch runs with and without them).
 
 ## Tools and packages
 

@@ -12,6 +12,10 @@ Each entry is a failure seen in simulation, with its cause and the fix that went
 - **Start-up peak of 37.6 mV at fast_cold.** The nMOS gates settled through 20 kohm and the pMOS gates through 100 kohm, so for a while only one side of each inverter was biased. The nMOS gate-bias resistor was raised to match the pMOS time constant, which cut the peak to 11.1 mV (startup bench).
 - **Damping over-cancelled with the AC-coupled buffers.** RQ was set against the first buffers' input. The new buffers load the outputs with 36 fF and their own phase, and at tt the resonator's Q is now +510 to +1800 at codes 0 to 2 and negative from code 3 (trim bench). The loop still runs, but RQ must be set again against the final buffer. Not fixed yet.
 
+- **Trim range 30.5 to 43.4 MHz and |Q| of 21.5 on the first drawn resonator.** The drawn wiring put 347 fF on X, 138 fF on node A and 23 fF on each trim middle node. Each unit's switch and diodes now sit under its own plates, each column of plates is strapped on TopMetal2, and trunks keep 3 um from each other and stay out from under other nets' plates, which cut X to about 315 fF, A to about 107 fF and the middle nodes to 18.8 fF. The unit plates were made 6.69 um times 2^bit plus 0.91 um, because the small extracted units came out up to 13% weaker than binary, and RQ was retuned to balance the damping of codes 0 and 15. The range at tt is back to 31.90 to 48.10 MHz with steps of at most 3.44%, but the smallest |Q| is 39.5 at tt and 20.2 at slow_hot (trim bench on the extracted resonator). The middle-node capacitance sets most of the loss, so the wiring is not finished.
+- **Benches lost their nets on the extracted resonator.** LVS cannot tell the two C1 units of a bit apart, so their middle nodes came out unnamed and startup failed on a missing vector, and cm_loop opened the sense link by its device name, which extraction renumbers. The middle nodes are labelled in the layout, and cm_loop puts its probe across the link instead of opening it, which gives the same loop gain because the probe's source carries the link's current.
+- **Output tone 1.1 dB above the input on the extracted resonator.** With the retuned RQ, a -6 dBFS input gave -4.91 dBFS at tt and -4.09 dBFS at fast_cold (loop bench on the extracted resonator). Rin was set against the schematic's ratio of input path to DAC path and must be set again. Not fixed yet.
+
 ## Flash
 
 - **Outer comparator offset sigma 14.3 mV against 10 mV, middle one 7.4 mV.** REF3 was held by a small replica inverter that shares nothing with the buffers, and the difference between the two common modes had a sigma near 10 mV. The outer comparators, with two of their four gates near cut-off, turn that difference into offset. The replica was removed, REF3 now follows the input midpoint through 20 kohm from each input, the ladder mirrors were made about four times larger, and the input devices grew to 3 um2. The outer sigma fell to 8.1 mV at tt (30 samples, flash_offset).
@@ -21,7 +25,11 @@ Each entry is a failure seen in simulation, with its cause and the fix that went
 - **Threshold collapse from kickback.** Without tap capacitors every evaluation pulled the taps down 300 mV. 60 fF per tap balances the sag of taps and inputs at tt, but the thresholds still grow at slow_cold, where the buffer is weak. This stays open.
 
 - **Running thresholds 100 mV apart after the centre-tap change.** In the whole loop at tt with the first flash and the new resonator, the thresholds sat at -202, -92, 4, 95 and 202 mV (loop bench), so the loop coefficient was 0.38. Centre taps of 3 kohm brought the steps to 76 mV at tt (flash_thresholds).
-- **Offset sigma of about 20 mV in the running state.** Holding the input for six clocks through the buffer's output impedance, the outer comparator's threshold has a sigma near 20 mV at tt and one of 30 seeds ends beyond the search window (flash_offset). The first-edge figure of the first build did not see the kickback that moves each threshold. Not fixed yet.
+- **Offset sigma of about 20 mV in the running state.** Holding the input for six clocks through the buffer's output impedance, the outer comparator's threshold has a sigma near 20 mV at tt and one of 30 seeds ends beyond the search window (flash_offset). The first-edge figure of the first build did not see the kickback that moves each threshold. The ladder and centre-tap changes brought it to 11.0 to 12.1 mV over the corners, and with the gate-to-opposite-drain neutralization and the latch at L 0.25 it is 8.6 to 9.8 mV (flash_offset, 30 seeds, clean-clone CI run).
+
+- **Four comparators on one threshold at fast_slow_rc.** The crossed corner at ff, 1.32 V, -40 C with slow passives showed comparators 3 to 6 at 4.9 mV. The transient had stopped with a time step too small on the ladder's sink line, and a failed measurement kept its old value, so the bench printed stale numbers. The ladder mirror gates now carry 0.3 pF, and flash_thresholds prints nothing after a stopped transient.
+- **Ladder step 10% short at slow_hot.** The ladder sink's cascode needs about 0.3 V of drain and the old ladder diode left it 0.19 V. The pMOS mirror at W/L 8 leaves it room, and the step now follows rppd at every corner (80.4 mV at tt, 86.5 at slow_hot, flash_thresholds).
+- **Gate isolation cost 70 ps of loop delay.** 1.8 kohm in series with each comparator gate cut the tt threshold error to 12.7 mV, but the gate RC and slower integration added about 70 ps at tt and at both slow corners, so it was taken out again.
 
 ## DAC and bias
 
@@ -43,6 +51,7 @@ Each entry is a failure seen in simulation, with its cause and the fix that went
 
 - **Time step too small at the IREF pin again, at three corners.** With trapezoidal integration, the loop at slow_hot, slow_cold and fast_cold stopped at 3.28, 4.14 and 1.06 us (clean-clone CI run). The fast_cold stop falls exactly on a rising clock edge, and it came back with KLU off, with rshunt off and with ten Newton iterations raised to forty (scratch runs to 1.3 us). Gear integration, a damped trapezoidal rule (xmu 0.4) and a tighter trtol each ran through it, so the ringing of the trapezoidal rule at the clock edge is the likely cause, and the node named in the message is only where Newton gave up. The whole-IP decks now use gear, which costs about a quarter more time per simulated microsecond (fast_cold, scratch runs). With gear the loop ran to the end at all four corners (scratch runs with `signoff sim`).
 - **A spur at 39.4 MHz that was the integrator's.** The same tt record with gear instead of trapezoidal integration gave 50.5 dB against 44.1 dB, and the bin at 39.4 MHz, which had been taken for the folded third harmonic of the tone, fell from -54.6 to -63.4 dBFS (loop bench at tt, same build and trim code). The trapezoidal rule does not damp the ringing that each DAC and clock edge starts, and that error folded into the band.
+- **Time step too small on the extracted resonator at slow_cold.** With gear integration the loop on the extracted resonator stopped at 4.35 us at slow_cold, again reported at the IREF pin, while tt, slow_hot and fast_cold ran through (scratch runs with the previous flash). Not fixed yet.
 
 ## Test mode and edge counter
 
