@@ -49,7 +49,7 @@ Each entry is a failure seen in simulation, with its cause and the fix that went
 - **SNDR 42.4 to 42.8 dB at tt with the rebuilt blocks.** The tone lands at -6.0 dBFS, but the bin at 39.4 MHz, where the third harmonic of 40.2 MHz folds, sits at -52.9 dBFS and costs about 3 dB. The tone's envelope is steady over the record, so no slow settling explains it. A scratch estimate from the loop's own bit edges puts the comparators' decision-time spread at -74.6 dBFS in that bin, and the DAC alone put -68 dBFS there with the first build's codes. Most of it came from the trapezoidal integration of the whole-IP deck, and with gear the bin sits at -63.4 dBFS (below).
 - **SNDR 42.4 dB at tt against 44 dB.** The in-band noise is only 5 to 10 dB below the noise outside the band, and the third harmonic of the tone folds into the band at 39.4 MHz. The 0.64 ns loop delay, the threshold growth from kickback and the inverter's swing of 0.3 V per side were the suspects. With gear integration the same build gives 50.5 dB (below).
 
-- **Time step too small at the IREF pin again, at three corners.** With trapezoidal integration, the loop at slow_hot, slow_cold and fast_cold stopped at 3.28, 4.14 and 1.06 us (clean-clone CI run). The fast_cold stop falls exactly on a rising clock edge, and it came back with KLU off, with rshunt off and with ten Newton iterations raised to forty (scratch runs to 1.3 us). Gear integration, a damped trapezoidal rule (xmu 0.4) and a tighter trtol each ran through it, so the ringing of the trapezoidal rule at the clock edge is the likely cause, and the node named in the message is only where Newton gave up. The whole-IP decks now use gear, which costs about a quarter more time per simulated microsecond (fast_cold, scratch runs). With gear the loop ran to the end at all four corners (scratch runs with `signoff sim`).
+- **Time step too small at the IREF pin again, at three corners.** With trapezoidal integration, the loop at slow_hot, slow_cold and fast_cold stopped at 3.28, 4.14 and 1.06 us (clean-clone CI run). The fast_cold stop falls exactly on a rising clock edge, and it came back with rshunt off and with ten Newton iterations raised to forty (scratch runs to 1.3 us; a run without KLU was stopped before it reached that time). Gear integration, a damped trapezoidal rule (xmu 0.4) and a tighter trtol each ran through it, so the ringing of the trapezoidal rule at the clock edge is the likely cause, and the node named in the message is only where Newton gave up. The whole-IP decks now use gear, which costs about a quarter more time per simulated microsecond (fast_cold, scratch runs). With gear the loop ran to the end at all four corners (scratch runs with `signoff sim`).
 - **A spur at 39.4 MHz that was the integrator's.** The same tt record with gear instead of trapezoidal integration gave 50.5 dB against 44.1 dB, and the bin at 39.4 MHz, which had been taken for the folded third harmonic of the tone, fell from -54.6 to -63.4 dBFS (loop bench at tt, same build and trim code). The trapezoidal rule does not damp the ringing that each DAC and clock edge starts, and that error folded into the band.
 - **Time step too small on the extracted resonator at slow_cold.** With gear integration the loop on the extracted resonator stopped at 4.35 us at slow_cold, again reported at the IREF pin, while tt, slow_hot and fast_cold ran through (scratch runs with the previous flash). In CI it stopped at 1.50 us, exactly on a rising clock edge. The same deck cut to 1.7 us stopped there again with a Newton limit of 100, and ran through without KLU or with 10 pF at the bench's IREF pin (scratch runs), so the solver and the impedance at the IREF node both play a part. Not fixed yet: the default solver has not yet run full records.
 
