@@ -66,7 +66,7 @@ foreach mode $modes
     reset
 
     * A coarse sweep finds the peak and the gain at 40 MHz, and a fine one
-    * 8 MHz wide around the peak gives f0 and Q at 20 kHz resolution.
+    * around the peak (8 MHz wide at 20 kHz here) gives f0 and Q.
     ac lin $coarse_points 20meg 75meg
     let g = mag(v(outp)/v(xdut.xp))
     meas ac gain_coarse find g at=40e6
