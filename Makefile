@@ -8,6 +8,7 @@ JOBS    ?= $(shell nproc)
 VENV    := build/venv
 COUNTER := build/rtl/edge_counter_cosim.vvp
 CORE_GDS := build/layout/resonator.gds
+CORE_SPICE := build/layout/resonator_extracted.spice
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 # The command benches run python3 from PATH, so the venv comes first.
@@ -43,28 +44,28 @@ arguments:
 
 # signoff sim exits 1 whenever a row misses, so these targets judge their own
 # run by what it printed, and keep their results either way.
-typical: rtl $(CORE_GDS) setup
+typical: rtl $(CORE_SPICE) setup
 	-$(SIGNOFF) sim $(CONFIG) loop --corner tt --out build/typical
 	@grep -q '^sndr_db = ' build/typical/spec/loop/tt/command.log || { echo "error: the loop run failed, see build/typical/spec/loop/tt" >&2; exit 1; }
 	cp build/typical/spec/loop/tt/codes.txt build/typical/codes.txt
 	@echo "codes: build/typical/codes.txt"
 
-testmode: arguments rtl $(CORE_GDS) setup
+testmode: arguments rtl $(CORE_SPICE) setup
 	-TRIM_CODE=$(CODE) $(SIGNOFF) sim $(CONFIG) testmode --corner $(CORNER) --out build/testmode
 	@grep '^count = ' build/testmode/spec/testmode/$(CORNER)/command.log || { echo "error: the test-mode run failed, see build/testmode/spec/testmode/$(CORNER)" >&2; exit 1; }
 
-corners: rtl $(CORE_GDS) setup
+corners: rtl $(CORE_SPICE) setup
 	-$(SIGNOFF) sim $(CONFIG) -j $(JOBS) loop testmode trim resonator_cm cm_loop startup flash_offset flash_thresholds loop_delay dac_error dac_mismatch --out build/corners
 	@echo "figures: build/corners/spec/table.md"
 
-crossed: $(CORE_GDS) setup
+crossed: $(CORE_SPICE) setup
 	-$(SIGNOFF) sim benches/crossed.toml -j $(JOBS) resonator_cm cm_loop startup flash_thresholds loop_delay dac_mismatch --samples 0 --out build/crossed
 	@echo "figures: build/crossed/spec/table.md"
 
 # RESONATOR LAYOUT
 # DRC, LVS, extraction and the trim sweep of every code at every corner, then
 # the loop at tt with the extracted resonator.
-core: $(CORE_GDS) rtl setup
+core: $(CORE_SPICE) rtl setup
 	@status=0; $(SIGNOFF) run -j $(JOBS) signoff/resonator.toml || status=1; \
 	$(SIGNOFF) sim $(CONFIG) loop --corner tt --out build/core; \
 	grep -q '^sndr_db = ' build/core/spec/loop/tt/command.log || { echo "error: the loop run failed, see build/core/spec/loop/tt" >&2; status=1; }; \
@@ -74,13 +75,19 @@ $(CORE_GDS): layout/resonator.py ip/resonator.spice
 	mkdir -p $(@D)
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/resonator.py
 
+# The netlist that every bench simulates: Magic's extraction (signoff extract,
+# with the configuration's own netlist taken away) and its fingers merged
+$(CORE_SPICE): $(CORE_GDS) layout/merge_fingers.py
+	$(SIGNOFF) extract signoff/resonator.toml -D extracted= resonator
+	python3 layout/merge_fingers.py build/extracted/resonator.spice $@
+
 doc/resonator_layout.png: layout/resonator.py ip/resonator.spice
 	KLAYOUT_PATH=$(KLAYOUT_PATH) RESONATOR_PNG=$@ klayout -zz -r layout/resonator.py
 
 # SIGN-OFF
 # The configurations run side by side, each into its own log, which is printed
 # when both are done.
-test: rtl unit $(CORE_GDS)
+test: rtl unit $(CORE_SPICE)
 	@mkdir -p build/test; \
 	for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
@@ -92,4 +99,4 @@ test: rtl unit $(CORE_GDS)
 	done; exit $$status
 
 clean:
-	rm -rf build/rtl build/typical build/testmode build/corners build/crossed build/layout build/signoff
+	rm -rf build/rtl build/typical build/testmode build/corners build/crossed build/layout build/extracted build/signoff

@@ -1,5 +1,4 @@
 Resonator trim sweep, all 16 codes in normal and test mode
-.param b3=0 b2=0 b1=0 b0=0 tst=0
 
 * SUPPLY AND BIAS
 vdd vdd 0 {vdd}
@@ -13,12 +12,14 @@ vsn sn cm dc 0 ac 0 180
 rsp sp inp 50
 rsn sn inn 50
 
-* CONTROLS
-vt3 t3 0 {b3*vdd}
-vt2 t2 0 {b2*vdd}
-vt1 t1 0 {b1*vdd}
-vt0 t0 0 {b0*vdd}
-vts ts 0 {tst*vdd}
+* CONTROLS, SET FROM THE CONTROL SECTION
+* Altering the sources needs no reset, which would parse the netlist again
+* (about 2.7 s a code on the extracted resonator).
+vt3 t3 0 0
+vt2 t2 0 0
+vt1 t1 0 0
+vt0 t0 0 0
+vts ts 0 0
 
 * DAC CURRENT, AND THE DAC AT CODE 4, BUFFERS AND FLASH AS LOADS
 iap 0 ap dc 0 ac 0.5
@@ -36,6 +37,10 @@ xdut inp inn ap an outp outn t3 t2 t1 t0 ts ibr vdd 0 resonator
 
 .control
 set num_threads=1
+* Every operating point of this circuit needs gmin stepping (414 Newton
+* iterations at tt against 315 when the first plain attempt is left out).
+option noopiter
+let supply = @vdd[dc]
 
 * SWEEP SIZES
 * The whole-IP benches' trim search takes the normal mode alone, with fewer
@@ -52,18 +57,22 @@ let fnear_mhz = 40
 let distance = 1e9
 echo "mode code f_mhz q gain_40mhz zpk_ohm" > trim_data.txt
 foreach mode $modes
-  alterparam tst = $mode
+  let level = $mode*supply
+  alter @vts[dc] = level
   let code = 0
   while code < 16
     let bit0 = code - 2*floor(code/2)
     let bit1 = floor(code/2) - 2*floor(code/4)
     let bit2 = floor(code/4) - 2*floor(code/8)
     let bit3 = floor(code/8)
-    alterparam b0 = $&bit0
-    alterparam b1 = $&bit1
-    alterparam b2 = $&bit2
-    alterparam b3 = $&bit3
-    reset
+    let level = bit0*supply
+    alter @vt0[dc] = level
+    let level = bit1*supply
+    alter @vt1[dc] = level
+    let level = bit2*supply
+    alter @vt2[dc] = level
+    let level = bit3*supply
+    alter @vt3[dc] = level
 
     * A coarse sweep finds the peak and the gain at 40 MHz, and a fine one
     * around the peak (8 MHz wide at 20 kHz here) gives f0 and Q.
@@ -118,16 +127,19 @@ end
 * At the centre the loop makes the DAC current cancel the input, so the tone
 * is the input times the ratio of the input path to the DAC path, over the
 * NRZ hold at fs/4, against the DAC full scale of 7 Iu (5 uA).
-alterparam tst = 0
+alter @vts[dc] = 0
 let bit0 = nearest - 2*floor(nearest/2)
 let bit1 = floor(nearest/2) - 2*floor(nearest/4)
 let bit2 = floor(nearest/4) - 2*floor(nearest/8)
 let bit3 = floor(nearest/8)
-alterparam b0 = $&bit0
-alterparam b1 = $&bit1
-alterparam b2 = $&bit2
-alterparam b3 = $&bit3
-reset
+let level = bit0*supply
+alter @vt0[dc] = level
+let level = bit1*supply
+alter @vt1[dc] = level
+let level = bit2*supply
+alter @vt2[dc] = level
+let level = bit3*supply
+alter @vt3[dc] = level
 let fnear = fnear_mhz*1e6 - 4e6
 let ffar = fnear_mhz*1e6 + 4e6
 set window = "$&fnear $&ffar"

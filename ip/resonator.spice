@@ -32,7 +32,7 @@ xccpp GPP XP cap_cmim w=75u l=75u                                ; about 8.4 pF,
 xrbpp VBP GPP VSS rppd w=0.5u l=194u                             ; 100 kohm, about 0.9 us with the coupling capacitor
 xccnp GNP XP cap_cmim w=55u l=55u                                ; about 4.5 pF, keeps 85% of X on the nMOS gate
 xrbnp VBN GNP VSS rppd w=0.5u l=362u                             ; about 190 kohm, the time constant of the pMOS gate, so both gates settle together after power-up
-xrinp INP RIP VSS rppd w=1u l=99u                                ; Rin, from the input-to-DAC ratio of the trim bench at tt
+xrinp INP RIP VSS rppd w=1u l=113u                               ; Rin, from the input-to-DAC ratio of the trim bench on the extracted resonator at tt
 xtgnp RIP TESTB XP VSS sg13_lv_nmos w=80u l=0.13u ng=8           ; input switch, about 0.9 kohm at slow_cold
 xtgpp RIP TEST XP VDD sg13_lv_pmos w=40u l=0.13u ng=4            ; input switch, pMOS half
 xr2ap OUTP R2P VSS rppd w=2u l=18.5u                             ; R2 is two R1 units in series
@@ -150,7 +150,7 @@ xccpn GPN XN cap_cmim w=75u l=75u                                ; about 8.4 pF,
 xrbpn VBP GPN VSS rppd w=0.5u l=194u                             ; 100 kohm, about 0.9 us with the coupling capacitor
 xccnn GNN XN cap_cmim w=55u l=55u                                ; about 4.5 pF, keeps 85% of X on the nMOS gate
 xrbnn VBN GNN VSS rppd w=0.5u l=362u                             ; about 190 kohm, the time constant of the pMOS gate, so both gates settle together after power-up
-xrinn INN RIN VSS rppd w=1u l=99u                                ; Rin, from the input-to-DAC ratio of the trim bench at tt
+xrinn INN RIN VSS rppd w=1u l=113u                               ; Rin, from the input-to-DAC ratio of the trim bench on the extracted resonator at tt
 xtgnn RIN TESTB XN VSS sg13_lv_nmos w=80u l=0.13u ng=8           ; input switch, about 0.9 kohm at slow_cold
 xtgpn RIN TEST XN VDD sg13_lv_pmos w=40u l=0.13u ng=4            ; input switch, pMOS half
 xr2an OUTN R2N VSS rppd w=2u l=18.5u                             ; R2 is two R1 units in series
