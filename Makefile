@@ -6,7 +6,7 @@ CORNER  ?= tt
 CODE    ?=
 JOBS    ?= $(shell nproc)
 VENV    := build/venv
-COUNTER := build/rtl/edge_counter_cosim.vvp
+COUNTER := build/rtl/edge_counter_replay.vvp
 CORE_GDS := build/layout/resonator.gds
 CORE_SPICE := build/layout/resonator_extracted.spice
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
@@ -29,12 +29,12 @@ $(VENV)/.installed:
 # RTL
 rtl: $(COUNTER)
 
-$(COUNTER): rtl/edge_counter.sv benches/edge_counter_cosim.sv
+$(COUNTER): rtl/edge_counter.sv benches/edge_counter_replay.sv
 	mkdir -p $(@D)
-	iverilog -g2012 -Wall -o $@ -s edge_counter_cosim benches/edge_counter_cosim.sv rtl/edge_counter.sv
+	iverilog -g2012 -Wall -o $@ -s edge_counter_replay benches/edge_counter_replay.sv rtl/edge_counter.sv
 
 # MEASUREMENT CODE
-unit: setup
+unit: setup rtl
 	python3 -m pytest -q tests
 
 # RUNS WHILE DESIGNING

@@ -1,16 +1,20 @@
-"""Test mode on the whole IP: trim search, loop start, TEST, and the edge counter run in Icarus through d_cosim."""
+"""Test mode on the whole IP: trim search, loop start and TEST on transistors, then the edge counter in Icarus
+on the MSB and TEST that the run recorded at each falling clock edge."""
 
 import os
+import subprocess
+
+import numpy as np
 
 from . import sim, trim_search
 from .design import FS, PERIOD
-from .loop import FIRST_EDGE, stimulus
+from .loop import FIRST_EDGE, read_columns, sample_times, stimulus
 
 CODE_CLOCKS = 8         # the trim code is changed from its complement after these, as by the tester
 LOOP_CLOCKS = 40        # loop runs before TEST, so that the resonator holds a seed
 WAIT_CLOCKS = 64
 COUNT_CLOCKS = 256
-COUNTER = sim.ROOT / "build/rtl/edge_counter_cosim.vvp"
+COUNTER = sim.ROOT / "build/rtl/edge_counter_replay.vvp"
 
 
 def oscillation_hz(count):
@@ -18,20 +22,27 @@ def oscillation_hz(count):
     return count / 2 / (COUNT_CLOCKS / FS)
 
 
-def counter_lines(vdd):
-    """d_cosim maps each vector most significant bit first. The bridge has one threshold: with two, an edge
-    that spans time steps passes through x, and Icarus takes 1-x-0 as two falling edges."""
-    return "\n".join([
-        "* EDGE COUNTER",
-        f"vrst rst_src 0 pwl(0 0 {FIRST_EDGE:.4e} 0 {FIRST_EDGE + 50e-12:.4e} {vdd})",
-        "rrst rst_src rst_n 1k",
-        "aclock [d3 test rst_n clk] [msb_d test_d rst_d clk_d] to_digital",
-        f".model to_digital adc_bridge(in_low={vdd / 2:.4f} in_high={vdd / 2:.4f} rise_delay=1p fall_delay=1p)",
-        "acount [msb_d test_d rst_d clk_d] [done_d c8 c7 c6 c5 c4 c3 c2 c1 c0] counter",
-        f'.model counter d_cosim simulation="ivlng" sim_args=["{COUNTER}"]',
-        "aread [done_d c8 c7 c6 c5 c4 c3 c2 c1 c0] [done a8 a7 a6 a5 a4 a3 a2 a1 a0] to_analog",
-        ".model to_analog dac_bridge(out_low=0 out_high=1 t_rise=10p t_fall=10p)",
-    ])
+def msb_samples(path, count, vdd):
+    """MSB and TEST at the first count falling clock edges of the run, as logic levels, and the number of
+    MSB samples within 30% of VDD/2 of the threshold."""
+    levels = read_columns(path, 2, sample_times(count, 0))
+    unsettled = int(np.sum(np.abs(levels[0] - vdd / 2) < 0.3 * vdd))
+    return (levels > vdd / 2).astype(int).T, unsettled
+
+
+def replay(samples, folder):
+    """Run the SystemVerilog counter on the recorded samples in Icarus; returns its count and done."""
+    path = folder / "msb_samples.txt"
+    np.savetxt(path, samples, fmt="%d")
+    done = subprocess.run(["vvp", "-n", str(COUNTER), f"+samples={path}"], cwd=folder, capture_output=True,
+                          text=True, timeout=600)
+    (folder / "counter.log").write_text(done.stdout + done.stderr)
+    found = sim.values(done.stdout)
+    if done.returncode != 0 or not {"samples", "count", "done"} <= found.keys():
+        raise sim.SimulationFailed(f"the counter run failed; see {folder / 'counter.log'}")
+    if found["samples"] != len(samples):
+        raise sim.SimulationFailed(f"the counter read {found['samples']:.0f} of {len(samples)} samples")
+    return round(found["count"]), round(found["done"])
 
 
 def main():
@@ -52,22 +63,22 @@ def main():
     code_at = FIRST_EDGE + CODE_CLOCKS * PERIOD + PERIOD / 4
     test_at = FIRST_EDGE + LOOP_CLOCKS * PERIOD + PERIOD / 4
     stop = test_at + (WAIT_CLOCKS + COUNT_CLOCKS + 6) * PERIOD
+    samples = int((stop - FIRST_EDGE - PERIOD / 2) // PERIOD) + 1
     body = "\n".join([
         sim.level_includes(),
         stimulus(vdd, code, 0.0, test_at=test_at, previous_code=15 - code, code_at=code_at),
-        counter_lines(vdd),
         ".control",
-        "save v(d3) done a0 a1 a2 a3 a4 a5 a6 a7 a8",
+        "save v(d3) v(test)",
         f"tran 100p {stop:.6e} 0 {sim.STEP_CEILING}",
-        "let count = a0 + 2*a1 + 4*a2 + 8*a3 + 16*a4 + 32*a5 + 64*a6 + 128*a7 + 256*a8",
-        f"meas tran counted find count at={stop - PERIOD:.6e}",
-        f"meas tran finished find done at={stop - PERIOD:.6e}",
+        "wrdata msb.txt v(d3) v(test)",
         ".endc",
     ])
-    found = sim.values(sim.run(body, folder, "testmode_tran", env["header"], env["netlist"]))
-    if found.get("finished") != 1:
+    sim.run(body, folder, "testmode_tran", env["header"], env["netlist"])
+    recorded, unsettled = msb_samples(folder / "msb.txt", samples, vdd)
+    print(f"unsettled_msb = {unsettled}")
+    count, done = replay(recorded, folder)
+    if done != 1:
         raise sim.SimulationFailed("the counter did not finish its window")
-    count = round(found["counted"])
     print(f"count = {count}")
     print(f"f_osc_mhz = {oscillation_hz(count) / 1e6:.4f}")
 
