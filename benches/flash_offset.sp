@@ -4,27 +4,27 @@ vdd vdd 0 {vdd}
 iref vdd iref 20u
 xbias iref ibr vbp vbc vbn ibl vdd 0 bias
 
-* CLOCK, RISING EVERY 6.25 NS FROM 2 NS
-vclk clk_src 0 pulse(0 {vdd} 1.975n 50p 50p 3.075n 6.25n)
+* CLOCK, RISING EVERY 6.25 NS FROM 0.5 NS
+vclk clk_src 0 pulse(0 {vdd} 0.475n 50p 50p 3.075n 6.25n)
 rclk clk_src clk 50
 
 * FLASH INPUTS
-* The level steps from zero at 0.5 ns and is held over six clocks, and the
-* sixth decision counts. It is driven at the flash input through 300 ohm and
-* 50 fF, about the buffer's output impedance at 40 MHz and its output node,
-* so the kickback moves the inputs as in the loop. The buffers are AC-coupled, so their own mismatch
-* only shifts the loop's common offset and stays out of this figure.
-.param level=0.24
-vop op_src 0 pwl(0 {vdd/2} 0.5n {vdd/2} 0.55n {vdd/2+level/2})
-von on_src 0 pwl(0 {vdd/2} 0.5n {vdd/2} 0.55n {vdd/2-level/2})
+* The level is driven at the flash input through 300 ohm and 50 fF, about the
+* buffer's output impedance at 40 MHz and its output node, so the kickback
+* moves the inputs as in the loop. The buffers are AC-coupled, so their own
+* mismatch only shifts the loop's common offset and stays out of this figure.
+* The control section replaces both sources at each step.
+vop op_src 0 pwl(0 {vdd/2+0.12} 1 {vdd/2+0.12})
+von on_src 0 pwl(0 {vdd/2-0.12} 1 {vdd/2-0.12})
 rop op_src qp 300
 ron on_src qn 300
 
 * SIMULATOR
-* At reltol 1e-3 the flash inputs at the decision edges moved by less than
-* 10 uV against 1e-4 (a scratch run of the threshold search, tt), and the
-* run takes half the time.
-.options reltol=1e-3
+* The threshold moves with the integration error. Against reltol 1e-4 and a
+* 250 ps step ceiling it read 1.2 mV higher at reltol 1e-3, 0.9 to 1.2 mV
+* higher at 2e-3 with a 500 ps ceiling, and 4.6 to 4.9 mV lower with gear at
+* a 1 ns ceiling (scratch runs of this search in 11 steps, tt, seeds 1 and 29).
+.options reltol=2e-3
 
 * FLASH
 .include ../ip/flash.spice
@@ -53,45 +53,99 @@ set num_threads=1
 save qp qn d6 vdd
 
 * BISECTION
-* Six steps over 160 to 400 mV at the source leave a 3.75 mV interval, read
-* at its midpoint. The window holds 4 sigma of 12 mV either side of any
-* systematic threshold from 208 to 352 mV. A search whose final interval
-* touches either end of the window may have its threshold outside, so it
-* prints no figure.
-let window_low = 0.16
-let window_high = 0.40
+* Five steps over 180 to 300 mV at the flash input leave a 3.75 mV interval,
+* read at its midpoint. The window holds 4 sigma of a 10 mV offset on top of
+* a 10 mV systematic threshold error (both rows' limits) on either side. A
+* search whose final interval touches either end of the window may have its
+* threshold outside, so it prints no figure.
+let steps = 5
+let window_low = 0.18
+let window_high = 0.30
 let low = window_low
 let high = window_high
-let trial = 0
-let at_trial = 0
+let trial = (low + high)/2
 let stopped = 0
+
+* RUNNING FLASH
+* One transient runs all steps. It stops 2.2 ns after the sixth edge of each
+* step, where the decision is read, and resumes with the next level. The
+* level moves by a 50 ps ramp 3.5 ns after that edge, in the reset phase, so
+* the first decision at the new level comes 2.75 ns later. The first stop
+* reports 'Too many iterations without convergence' although the operating
+* point converged by gmin stepping, and the later stops report a pause.
+let clock = 6.25e-9
+let edge = 0.475e-9 + 5*clock
+let read_time = edge + 2.2e-9
+let end_time = edge + (steps - 1)*6*clock + 2.4e-9
+
+* INPUT DIVIDER
+* The search runs on the level at the flash input. The sources are set from
+* it through the DC divider of 300 ohm against the centre taps, so the window
+* stays centred if the taps change. Every vector the transient uses is made
+* before this operating point, which would otherwise hold it.
+let supply = 0
+let divider = 0
+let level = 0
+let plus = 0
+let minus = 0
+op
+let supply = v(vdd)
+let divider = (v(qp) - v(qn))/0.24
+let level = trial/divider
+let plus = supply/2 + level/2
+let minus = supply/2 - level/2
+alter @vop[pwl] = [ 0 $&plus 1 $&plus ]
+alter @von[pwl] = [ 0 $&minus 1 $&minus ]
+stop when time > $&read_time
+tran 20p $&end_time 0 500p
 let step = 0
-while step < 6
-  let trial = (low + high)/2
-  alterparam level = $&trial
-  reset
-  tran 20p 35.5n 0 250p
+while step < steps
   let last = length(time) - 1
-  if time[last] < 35.4e-9
+  let reached = time[last]
+  let ramp_start = edge + 3.5e-9
+  if reached < read_time
     let stopped = stopped + 1
   end
-  meas tran supply find v(vdd) at=1n
-  meas tran decision find v(d6) at=35.4n
-  meas tran flash_p find v(qp) at=33.22n
-  meas tran flash_n find v(qn) at=33.22n
-  let at_trial = flash_p - flash_n
+  if reached > ramp_start
+    let stopped = stopped + 1
+  end
+  meas tran decision find v(d6) at=$&read_time
   if decision > supply/2
     let high = trial
   else
     let low = trial
   end
   let step = step + 1
+  if step < steps
+    let trial = (low + high)/2
+    let old_level = level
+    let level = trial/divider
+    let ramp_end = ramp_start + 50e-12
+    let plus_old = supply/2 + old_level/2
+    let minus_old = supply/2 - old_level/2
+    let plus = supply/2 + level/2
+    let minus = supply/2 - level/2
+    alter @vop[pwl] = [ 0 $&plus_old $&ramp_start $&plus_old $&ramp_end $&plus ]
+    alter @von[pwl] = [ 0 $&minus_old $&ramp_start $&minus_old $&ramp_end $&minus ]
+    let edge = edge + 6*clock
+    let read_time = edge + 2.2e-9
+    delete all
+    if step < steps - 1
+      stop when time > $&read_time
+    end
+    resume
+  end
 end
 
 * THRESHOLD
 * The flash input is the source level less the sag through 300 ohm, so the
-* midpoint of the final interval is scaled by their ratio at the last step.
-let threshold_mv = at_trial/trial*(low + high)/2*1000
+* midpoint of the final interval is scaled by their ratio just before the
+* last edge.
+let before_edge = edge - 5e-12
+meas tran flash_p find v(qp) at=$&before_edge
+meas tran flash_n find v(qn) at=$&before_edge
+let ratio = (flash_p - flash_n)/level
+let threshold_mv = ratio*(low + high)/2/divider*1000
 let offset_mv = threshold_mv - 240
 echo "threshold_mv = $&threshold_mv"
 if stopped > 0
