@@ -20,11 +20,12 @@ rop op_src qp 300
 ron on_src qn 300
 
 * SIMULATOR
-* The threshold moves with the integration error. Against reltol 1e-4 and a
-* 250 ps step ceiling it read 1.2 mV higher at reltol 1e-3, 0.9 to 1.2 mV
-* higher at 2e-3 with a 500 ps ceiling, and 4.6 to 4.9 mV lower with gear at
-* a 1 ns ceiling (scratch runs of this search in 11 steps, tt, seeds 1 and 29).
-.options reltol=2e-3
+* The threshold moves with the integration error, so the step ceiling stays
+* at 250 ps. Against reltol 1e-4 it read 1.2 mV higher at reltol 1e-3 (tt,
+* seeds 1 and 29). At 500 ps it moved by a further 3.1 to 3.9 mV at
+* fast_cold (seed 23), and at 1 ns by 6 mV at tt (scratch runs of this
+* search in 11 steps).
+.options reltol=1e-3
 
 * FLASH
 .include ../ip/flash.spice
@@ -97,7 +98,7 @@ let minus = supply/2 - level/2
 alter @vop[pwl] = [ 0 $&plus 1 $&plus ]
 alter @von[pwl] = [ 0 $&minus 1 $&minus ]
 stop when time > $&read_time
-tran 20p $&end_time 0 500p
+tran 20p $&end_time 0 250p
 let step = 0
 while step < steps
   let last = length(time) - 1
