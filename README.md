@@ -74,8 +74,9 @@ The project needs the `signoff` command, which is installed on the machine and i
 |---|---|
 | `ip/` | one SPICE subcircuit per block: `resonator`, `buffer`, `strongarm`, `ladder`, `dac_cell`, `bias`, and the levels `flash`, `dac` and `putlock_band` |
 | `layout/resonator.py` | klayout.db script that draws the resonator and its trim banks from the kit's PCells |
+| `layout/merge_fingers.py` | merges the fingers of each transistor in Magic's extracted resonator into one device |
 | `rtl/edge_counter.sv` | test-mode edge counter |
-| `benches/` | ngspice benches of the blocks, the d_cosim wrapper of the counter, and the crossed-corner configuration |
+| `benches/` | ngspice benches of the blocks, the Icarus bench that runs the counter on a test-mode record, and the crossed-corner configuration |
 | `putlock/` | whole-IP benches (`loop`, `testmode`), the DAC error bench, trim search, and the spectrum, threshold and trim measurement code |
 | `tests/` | tests of the measurement code; `tests/cases/` holds the recorded code stream, `tests/faults/` the planted faults |
 | `doc/` | design review, design failures, layout picture |
@@ -97,9 +98,9 @@ make test                  # what CI runs: the counter, the measurement tests, t
 ## Measurement
 
 - **Loop bench.** Each run first searches the trim code nearest 40 MHz from an AC run of the resonator with its loads at all 16 codes in the normal mode, at its own corner (the trim bench with a 0.5 MHz coarse sweep and 4 MHz at 20 kHz around the peak), and measures the DAC cell current with node A held at VDD/2. It then runs the whole IP with a 40.2 MHz tone at -6 dBFS through 50 ohm (0 dBFS is 0.495 V differential peak, the input that the DAC's 7 Iu cancels; Rin is sized for it from the trim bench's ratio of input path to DAC path with the NRZ hold), 64 clocks to settle and 800 coherent samples taken at the falling clock edges. SNDR is taken in 2 MHz around the trimmed centre with a Hann window; the three tone bins are excluded and the noise in them is filled in with the mean of the other in-band bins. The tone level is read wherever the tone lies, and where the tone's three bins do not fit in the 2 MHz around the trimmed centre (slow_hot, where the highest code gives about 39.3 MHz) the bench prints no SNDR and says so. The bench also prints the thresholds that the running comparators showed (from the flash input at each rising edge against each decision), the buffer gain, the A-to-OUT scale from the AC run and the realised loop coefficient k = G R2 2 Iu / Dq. The codes are written to `codes.txt` in the run folder.
-- **Test mode.** The trim code starts at its complement and changes to the code under test after 8 clocks, as the tester changes it. TEST is asserted 40 clocks after start with the input quiet, the counter waits 64 clocks and counts both edges of D3 over 256 clocks, so f = COUNT x fs / 512.
+- **Test mode.** The trim code starts at its complement and changes to the code under test after 8 clocks, as the tester changes it. TEST is asserted 40 clocks after start with the input quiet. The transistor run records D3 and TEST, and their levels at every falling clock edge, where the counter samples, drive `rtl/edge_counter.sv` in Icarus afterwards (`benches/edge_counter_replay.sv`). The counter waits 64 clocks and counts both edges of D3 over 256 clocks, so f = COUNT x fs / 512. The counter drives nothing in the IP, so running it after the transient changes no figure. The bench prints how many D3 samples lay within 30% of VDD/2 of the threshold (unsettled_msb).
 - **DAC error.** The DAC level with its bias and the real SR-latch output stage is driven by the loop's recorded codes (`tests/cases/loop_codes_tt.txt`), node A loaded by R1 and C1 to VDD/2. The charge of each period is fitted against its code and the code before, and the residual's mean power per bin within 1 MHz of 40 MHz is printed.
-- **Flash offset.** The outer comparator (k = 6) is searched in six bisection steps over 160 to 400 mV at the source, each holding its level for six clocks at the flash input through 300 ohm and 50 fF (the buffer's output). The sixth decision counts, the threshold is read at the middle of the final 3.75 mV interval, and a search whose interval reaches either end of the window prints no figure. flash_thresholds finds all seven thresholds in the running state through the buffers.
+- **Flash offset.** The outer comparator (k = 6) is searched in five bisection steps over 180 to 300 mV at the flash input, in one transient, each step holding its level for six clocks through 300 ohm and 50 fF (the buffer's output). The sixth decision counts, the threshold is read at the middle of the final 3.75 mV interval, and a search whose interval reaches either end of the window prints no figure. flash_thresholds finds all seven thresholds in the running state through the buffers.
 - **Simulator settings.** Whole-IP decks run at reltol 1e-3 with KLU, gear integration and a 1 ns step ceiling; block decks at reltol 1e-4 with gear. On the full loop record at tt these settings gave 50.51 dB, against 50.56 dB with gear at reltol 1e-4 and a 100 ps ceiling (scratch runs of the same build with `signoff sim`). Trapezoidal integration gave 44.06 dB there, with a spur at 39.4 MHz, and stopped with a time step too small at the three other corners. Every deck carries rshunt = 10 Gohm from each node to ground, because a test-mode run stopped on a singular internal node of a ladder resistor without it.
 
 ## Simulation speed and CI time
