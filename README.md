@@ -46,7 +46,7 @@ Bold figures miss their limit. The trim figures are those of `signoff/putlock.to
 
 Rows that are not met, and every part that is not built, are listed in `signoff/pending`, which CI prints.
 
-The resonator is drawn by `layout/resonator.py` from the kit's PCells, on a core of 88,987 um2 (167.2 x 532.1 um). Both configurations simulate its extracted netlist, and the schematic carries no estimated wire loads of its own any more. The drawn wiring still puts about 310 fF on each X node, about 105 fF on each node A and 19 fF on the average trim middle node (Magic's extraction), so the extracted resonator's |Q| is lower than the schematic's (see `signoff/pending`).
+The resonator is drawn by `layout/resonator.py` from the kit's PCells, on a core of 88,987 um2 (167.2 x 532.1 um). Both configurations simulate its extracted netlist, and the schematic carries no estimated wire loads of its own any more. Magic writes every finger of a drawn transistor as its own device (577 against the schematic's 215), so `make` merges the fingers of each transistor into one device of m fingers (`layout/merge_fingers.py`), keeping every wiring capacitor. signoff takes such a netlist only if it matches the schematic and holds at least half of Magic's capacitance. The drawn wiring still puts about 310 fF on each X node, about 105 fF on each node A and 19 fF on the average trim middle node (Magic's extraction), so the extracted resonator's |Q| is lower than the schematic's (see `signoff/pending`).
 
 ![Resonator layout](doc/resonator_layout.png)
 
