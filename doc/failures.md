@@ -15,6 +15,7 @@ Each entry is a failure seen in simulation, with its cause and the fix that went
 - **Trim range 30.5 to 43.4 MHz and |Q| of 21.5 on the first drawn resonator.** The drawn wiring put 347 fF on X, 138 fF on node A and 23 fF on each trim middle node. Each unit's switch and diodes now sit under its own plates, each column of plates is strapped on TopMetal2, and trunks keep 3 um from each other and stay out from under other nets' plates, which cut X to about 315 fF, A to about 107 fF and the middle nodes to 18.8 fF. The unit plates were made 6.69 um times 2^bit plus 0.91 um, because the small extracted units came out up to 13% weaker than binary, and RQ was retuned to balance the damping of codes 0 and 15. The range at tt is back to 31.90 to 48.10 MHz with steps of at most 3.44%, but the smallest |Q| is 39.5 at tt and 20.2 at slow_hot (trim bench on the extracted resonator). The middle-node capacitance sets most of the loss, so the wiring is not finished.
 - **Benches lost their nets on the extracted resonator.** LVS cannot tell the two C1 units of a bit apart, so their middle nodes came out unnamed and startup failed on a missing vector, and cm_loop opened the sense link by its device name, which extraction renumbers. The middle nodes are labelled in the layout, and cm_loop puts its probe across the link instead of opening it, which gives the same loop gain because the probe's source carries the link's current.
 - **Output tone 1.1 dB above the input on the extracted resonator.** With the retuned RQ, a -6 dBFS input gave -4.91 dBFS at tt and -4.09 dBFS at fast_cold (loop bench on the extracted resonator). Rin was set against the schematic's ratio of input path to DAC path and must be set again. Not fixed yet.
+- **Shorter middle nodes did not raise Q.** Trim switches turned so that both middle nodes leave towards the plates cut the average middle node from 18.8 to 15.6 fF, and the smallest |Q| went from 39.5 to 37.4 at tt after the banks were retuned (trim bench, branch not merged). The damping falls by 0.052 from code 0 to code 15, and RQ cancels only its constant part. Scratch AC runs that removed groups of wiring capacitors left a slope of 0.043 without the middle nodes' capacitance to ground and 0.029 with no wiring at all, so most of it is not wiring.
 
 ## Flash
 
@@ -30,6 +31,7 @@ Each entry is a failure seen in simulation, with its cause and the fix that went
 - **Four comparators on one threshold at fast_slow_rc.** The crossed corner at ff, 1.32 V, -40 C with slow passives showed comparators 3 to 6 at 4.9 mV. The transient had stopped with a time step too small on the ladder's sink line, and a failed measurement kept its old value, so the bench printed stale numbers. The ladder mirror gates now carry 0.3 pF, and flash_thresholds prints nothing after a stopped transient.
 - **Ladder step 10% short at slow_hot.** The ladder sink's cascode needs about 0.3 V of drain and the old ladder diode left it 0.19 V. The pMOS mirror at W/L 8 leaves it room, and the step now follows rppd at every corner (80.4 mV at tt, 86.5 at slow_hot, flash_thresholds).
 - **Gate isolation cost 70 ps of loop delay.** 1.8 kohm in series with each comparator gate cut the tt threshold error to 12.7 mV, but the gate RC and slower integration added about 70 ps at tt and at both slow corners, so it was taken out again.
+- **A faster comparator spread the thresholds.** Input pairs at L 0.315 with the same gate area, a 16u tail and 1 kohm centre taps took the loop delay to 0.379, 0.597, 0.604 and 0.199 ns and the offset sigma at tt to 7.88 mV, but the comparator now decides inside the kickback transient, and the largest running threshold error grew to 66.9, 60.6 and 66.5 mV at slow_hot, slow_cold and fast_cold (10.9 mV at tt). With it the whole loop at tt stopped at 1.29 us with a time step too small at the IREF pin. It was not merged (flash_thresholds, loop_delay and loop benches, scratch runs on a branch).
 
 ## DAC and bias
 
