@@ -213,13 +213,19 @@ outside CI.
        800-sample record at tt this gave 50.51 dB against 50.56 dB with gear at reltol 1e-4 and a 100 ps
        ceiling (same build, scratch runs with signoff sim). Trapezoidal integration, tried first, gave 44.06 dB
        there with a spur at 39.4 MHz and stopped at the three other corners. The trim search sweeps fewer
-       points, and the DAC error row is held at tt. Half the summed simulation time is not yet under 100
-       minutes.
+       points, and the DAC error row is held at tt. The extracted resonator's fingers are merged, the trim
+       bench alters its sources instead of resetting the netlist for each code, the edge counter runs in
+       Icarus on the recorded MSB after the transient, and the offset search runs in one transient: CI took
+       45 minutes on 8 cores and its runs summed to about 352 minutes (clean-clone run), so half the sum is
+       still about 176 minutes against 100.
      - CI wall time and the summed simulation time in the README
    * - L14
      - The output tone sat about 3 dB above a -6 dBFS input.
      - moderate
-     - Rin set from the trim bench's ratio of input path to DAC path at the centre with the NRZ hold, 25.5 kohm.
+     - Rin set from the trim bench's ratio of input path to DAC path at the centre with the NRZ hold, and set
+       again for the drawn resonator, whose retuned RQ had lifted the tone to -4.93 dBFS: 113 um of rppd, about
+       29 kohm. The loop now gives -5.95 dBFS at tt and -6.86 to -5.13 dBFS over the corners (loop bench,
+       scratch runs with signoff sim).
      - trim prints tone_pred_dbfs; function_corners at every corner
    * - X1
      - Crossed corners (ss, 1.32 V, -40 C with slow passives; ff, 1.08 V, 85 C with fast passives; ss,

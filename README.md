@@ -17,36 +17,36 @@ Putlock-Band is the IF digitizer of a low-IF receiver on IHP SG13G2. It is a sec
 
 ## Results
 
-Figures from one run of `.ci/run` on a clean clone of the build before the last pending-list change (2026-12-20, 8 cores), with the resonator simulated from its extracted layout (Magic, capacitance only) and every other block from its schematic with estimated wire loads. The model is not built, so SNDR at every corner, dynamic range and IM3 stay open.
+Figures from one run of `.ci/run` on a clean clone of commit 3c4f39a (2026-12-20, 8 cores), with the resonator simulated from its extracted layout (Magic, capacitance only, fingers merged) and every other block from its schematic with estimated wire loads. The model is not built, so SNDR at every corner, dynamic range and IM3 stay open.
 
 | Figure | Specification | tt | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|
-| Loop SNDR, 800 samples (dB) | at least 44 at tt | 51.71 | no figure (tone outside the band) | no figure (stopped) | 50.52 |
-| Loop tone for a -6 dBFS input (dBFS) | -7.5 to -4.5 | -4.93 | -5.78 | **no figure** (stopped at 1.50 us) | **-4.11** |
-| Power (mW) | at most 4.5 at tt | 3.78 | | | |
-| Realised loop coefficient k | 0.6 to 0.7 (plan) | 0.70 | 0.51 | | 0.76 |
-| Trim range over 16 codes (MHz) | 32 to 48 covered | 31.90 to 48.10 | **26.00 to 39.33** | **26.73 to 40.58** | **39.52 to 59.17** |
-| Largest trim step (%) | at most 3.5 | 3.44 | 3.45 | 3.49 | 3.32 |
-| Resonator CM error (mV) | at most 40 | 6.2 | 3.0 | 4.9 | 12.5 |
-| CM loop phase margin (deg) | at least 45 | 114 | 153 | 148 | 104 |
-| CM start-up after VDD at 90% (ns) | at most 500 | 7 | 34 | 129 | 0 |
-| Outer comparator offset sigma, 30 seeds, running state (mV) | at most 10 | 9.07 | 8.55 | 8.75 | 9.78 |
-| Trimmed code and centre (MHz) | | 6, 39.96 | 0, 39.34 | 0, 40.58 | 14, 40.42 |
-| Test-mode COUNT (oscillation, MHz) | model within 2% | 129 (40.31) | 129 (40.31) | no figure (stopped) | 131 (40.94) |
+| Loop SNDR, 800 samples (dB) | at least 44 at tt | 46.52 | no figure (tone outside the band) | 41.74 | 53.58 |
+| Loop tone for a -6 dBFS input (dBFS) | -7.5 to -4.5 | -5.95 | -6.86 | -6.99 | -5.13 |
+| Power (mW) | at most 4.5 at tt | 3.76 | 2.89 | 2.41 | 4.64 |
+| Realised loop coefficient k | 0.6 to 0.7 (plan) | 0.87 | 0.52 | 0.52 | 0.76 |
+| Trim range over 16 codes (MHz) | 32 to 48 covered | 31.90 to 48.10 | **26.02 to 39.35** | **26.75 to 40.58** | **39.54 to 59.19** |
+| Largest trim step (%) | at most 3.5 | 3.40 | 3.44 | 3.49 | 3.32 |
+| Resonator CM error (mV) | at most 40 | 4.9 | 2.4 | 5.3 | 10.0 |
+| CM loop phase margin (deg) | at least 45 | 113 | 151 | 149 | 103 |
+| CM start-up after VDD at 90% (ns) | at most 500 | 7 | 35 | 131 | 0 |
+| Outer comparator offset sigma, 30 seeds, running state (mV) | at most 10 | 8.94 | 8.05 | 8.92 | 9.28 |
+| Trimmed code and centre (MHz) | | 6, 39.98 | 0, 39.34 | 0, 40.58 | 14, 40.42 |
+| Test-mode COUNT (oscillation, MHz) | model within 2% | 129 (40.31) | 129 (40.31) | 131 (40.94) | 130 (40.63) |
 | Loop delay, buffer lag plus clock to DAC current (ns) | at most 0.6 (project row) | 0.45 | **0.74** | **0.68** | 0.25 |
 | DAC edge spread over overdrive (ps rms) | well under 32 (plan) | **41** | **61** | **120** | **35** |
 | Largest running threshold error (mV) | at most 10 (project row) | **21.4** | **44.6** | **54.0** | **58.3** |
 | Ladder step at rest (mV) | 80 | 80.4 | 86.5 | 85.1 | 74.0 |
 | DAC error alone, in band (dBFS per bin) | at most -75 (project row) | -83.8 | | | |
 | DAC cell spread, mean of 30 seeds (%) | at most 1 (project row) | 0.43 | 0.38 | 0.51 | 0.51 |
-| Inverter gain at 40 MHz | 50 at tt, 40 at slow_hot (plan) | **32.0** | **28.6** | 32.8 | 33.3 |
-| Smallest resonator \|Q\| over the codes | 50 (plan) | **39.5** | **20.2** | **26.8** | **37.3** |
+| Inverter gain at 40 MHz | 50 at tt, 40 at slow_hot (plan) | **32.0** | **28.7** | 32.9 | 33.3 |
+| Smallest resonator \|Q\| over the codes | 50 (plan) | **37.7** | **20.9** | **25.9** | **35.9** |
 
-Bold figures miss their limit. The trim figures are those of `signoff/putlock.toml`; `signoff/resonator.toml` ran the same sweep on the same extracted netlist and gave the same steps. At slow_cold the whole-IP transient stopped with a time step too small at a rising clock edge, in the loop at 1.50 us and in test mode at 1.55 us, so that corner gave no loop or test-mode figure. At slow_hot the highest code puts the centre at 39.34 MHz, so the 40.2 MHz tone does not fit in the 2 MHz around it and no SNDR is printed. The tone sits about 1 dB above the input at tt because RQ was retuned for the drawn resonator after Rin was set (see `signoff/pending`).
+Bold figures miss their limit. The trim figures are those of `signoff/putlock.toml`; `signoff/resonator.toml` ran the same sweep on the same extracted netlist in the same CI run and met its one row, the trim step. At slow_hot the highest code puts the centre at 39.34 MHz, so the 40.2 MHz tone does not fit in the 2 MHz around it and no SNDR is printed. The SNDR at tt fell from 51.7 dB in the previous CI run when Rin was set again for full scale (Design failures, Whole IP).
 
 Rows that are not met, and every part that is not built, are listed in `signoff/pending`, which CI prints.
 
-The resonator is drawn by `layout/resonator.py` from the kit's PCells, on a core of 88,987 um2 (167.2 x 532.1 um). Both configurations simulate its extracted netlist, and the schematic carries no estimated wire loads of its own any more. Magic writes every finger of a drawn transistor as its own device (577 against the schematic's 215), so `make` merges the fingers of each transistor into one device of m fingers (`layout/merge_fingers.py`), keeping every wiring capacitor. signoff takes such a netlist only if it matches the schematic and holds at least half of Magic's capacitance. The drawn wiring still puts about 310 fF on each X node, about 105 fF on each node A and 19 fF on the average trim middle node (Magic's extraction), so the extracted resonator's |Q| is lower than the schematic's (see `signoff/pending`).
+The resonator is drawn by `layout/resonator.py` from the kit's PCells, on a core of 88,987 um2 (167.2 x 532.1 um). Both configurations simulate its extracted netlist, and the schematic carries no estimated wire loads of its own any more. Magic writes every finger of a drawn transistor as its own device (577 against the schematic's 215), so `make` merges the fingers of each transistor into one device of m fingers (`layout/merge_fingers.py`), keeping every wiring capacitor. signoff takes such a netlist only if it matches the schematic and holds at least half of Magic's capacitance. The drawn wiring still puts about 310 fF on each X node, about 105 fF on each node A and 19 fF on the average trim middle node (Magic's extraction), and the extracted resonator's |Q| is lower than the schematic's (see `signoff/pending`).
 
 ![Resonator layout](doc/resonator_layout.png)
 
@@ -105,9 +105,10 @@ make test                  # what CI runs: the counter, the measurement tests, t
 
 ## Simulation speed and CI time
 
-- `.ci/run` took 70 minutes (4,197 s) on 8 cores in the clean-clone run above, with the two configurations side by side: `signoff/resonator.toml` ended with SIGNOFF PASS after 19 minutes and `signoff/putlock.toml` with SIGNOFF OPEN after 70.
-- Its simulation runs summed to about 580 minutes with more runs than cores most of the time: the loop 156 (three full records of about 45 minutes each on the extracted resonator with gear integration, and slow_cold stopped at 1.50 us), test mode 139, the 120 flash offset samples 84, the trim sweeps 65 in each configuration, the loop delay sweeps 26 and everything else 46. Half of that sum is about 290 minutes, far above the 100 minutes that keeps a 2-core machine inside CI's 120-minute limit, so this is listed as open in `signoff/pending`.
-- Magic writes every finger of the resonator as its own device (577 transistors against 215 instances in the schematic), which makes each bench that holds the extracted resonator about 2.4 times slower in its AC runs than the schematic was. Gear integration costs about a quarter more time per simulated microsecond than trapezoidal integration did. The edge counter's ngspice bridges add about 70% more time points to a test-mode run (scratch runs with and without them).
+- `.ci/run` took 45 minutes (2,668 s) on 8 cores in the clean-clone run above, with the two configurations side by side: `signoff/resonator.toml` ended with SIGNOFF PASS and `signoff/putlock.toml` with SIGNOFF OPEN.
+- Its simulation runs summed to about 352 minutes, with more runs than cores most of the time: the loop 126 (four full records of about 31 minutes each), test mode 65, the 120 flash offset samples 57, the trim sweeps 21 in each configuration, the loop delay sweeps 19, the DAC mismatch samples 14, flash_thresholds 13, the DAC error 9 and everything else 8. Half of that sum is about 176 minutes, still far above the 100 minutes that keeps a 2-core machine inside CI's 120-minute limit, so this stays open in `signoff/pending`. The previous clean-clone run summed to about 580 minutes.
+- What brought it down: the merged fingers of the extracted resonator (a 1.2 us loop deck ran in 316 s against 480 s side by side, and an AC sweep of four trim codes in 28 s against 56 s), the trim bench without a netlist reset per code and with its operating points straight into gmin stepping (2.5 minutes at tt against 7), the edge counter run in Icarus after the transient instead of through ngspice bridges (a 1 us test-mode deck took 415 s against 747 s, with half the time points), and the flash offset search in one transient (27 s a sample against 41 s). All are scratch runs on this machine.
+- What still costs: each clock period of a whole-IP run takes about 48 time points (scratch loop deck at tt). The pulse clock sets four breakpoints a period, after each of which ngspice restarts from a small step; a clock without breakpoints stopped the run at a clock edge (Design failures, Whole IP), so how much of the 48 they cost is not known yet.
 
 ## Tools and packages
 
