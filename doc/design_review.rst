@@ -162,9 +162,9 @@ outside CI.
      - The offset bench took the first clock edge after an operating point.
      - serious
      - Each bisection step holds its level for six clocks and takes the sixth decision, at the flash input
-       through the buffer's output impedance. With the neutralized latch at L 0.25 the running comparator
-       shows a sigma of 8.6 to 9.8 mV over the corners (30 seeds, clean-clone CI run), so the offset row is
-       met; it was 11.0 to 12.1 mV before.
+       through the buffer's output impedance, and the five steps run in one transient. With the neutralized
+       latch at L 0.25 the running comparator shows a sigma of 8.1 to 9.3 mV over the corners (30 seeds,
+       clean-clone CI run), so the offset row is met; it was 11.0 to 12.1 mV before.
      - flash_offset, 30 seeds at every corner; flash_thresholds prints the systematic error of all seven
    * - L6
      - The RT switch was 2.9 kohm at slow_cold.
