@@ -217,7 +217,8 @@ outside CI.
        bench alters its sources instead of resetting the netlist for each code, the edge counter runs in
        Icarus on the recorded MSB after the transient, and the offset search runs in one transient: CI took
        45 minutes on 8 cores and its runs summed to about 352 minutes (clean-clone run), so half the sum is
-       still about 176 minutes against 100.
+       still about 176 minutes against 100. On this build the tt record gives 46.52 dB at reltol 1e-3 and
+       51.88 dB at reltol 5e-4 (scratch run), so the tolerance must be chosen again.
      - CI wall time and the summed simulation time in the README
    * - L14
      - The output tone sat about 3 dB above a -6 dBFS input.
