@@ -55,7 +55,7 @@ Each entry is a failure seen in simulation, with its cause and the fix that went
 - **A spur at 39.4 MHz that was the integrator's.** The same tt record with gear instead of trapezoidal integration gave 50.5 dB against 44.1 dB, and the bin at 39.4 MHz, which had been taken for the folded third harmonic of the tone, fell from -54.6 to -63.4 dBFS (loop bench at tt, same build and trim code). The trapezoidal rule does not damp the ringing that each DAC and clock edge starts, and that error folded into the band.
 - **Time step too small on the extracted resonator at slow_cold.** With gear integration the loop on the extracted resonator stopped at 4.35 us at slow_cold, again reported at the IREF pin, while tt, slow_hot and fast_cold ran through (scratch runs with the previous flash). In CI it stopped at 1.50 us, exactly on a rising clock edge. The same deck cut to 1.7 us stopped there again with a Newton limit of 100, and ran through without KLU or with 10 pF at the bench's IREF pin (scratch runs), so the solver and the impedance at the IREF node both play a part. With each transistor's fingers merged into one device (215 transistors against 577, the same circuit with a smaller matrix) the full loop and test-mode runs at slow_cold ran through with KLU (scratch runs with `signoff sim`), so the solver stayed as it was. Why the larger matrix stopped is still not known. A clock from a smooth tanh source with the same 50 ps edges, which sets no breakpoints, stops the same deck at tt within 13 to 101 ns, always as the step crosses a rising clock edge: with gear or trapezoidal integration, with or without KLU, at reltol 1e-4, with 10 pF at the pin, with an ideal resistor for R_REF, and on the unmerged netlist too. With IREF held by a voltage source the trouble moves to the clock node (scratch runs of the loop deck cut to 1.2 us). A sine clock stops it as well (at 153 ns). It stops with ideal resistors for every rppd and ideal capacitors for every MIM, and without the DAC, but runs through with the flash taken out and the codes held (scratch runs), so it lies in the flash as it switches at the clock edge, not in the IREF pin. One comparator alone on a sine clock, with a 40 mV input through 300 ohm, stops the same way within 9 ns, and with the pulse clock it runs through 1.2 us. It needs the latch nMOS together with the tail and input pairs (without the latch pMOS it still stops, without the latch nMOS or without the input stage it runs), and it moves or goes away when the latch nMOS change fingers or length (ng=1 or L 0.13 ran through, 2u ng=1 stopped at 1.0 us). All of these are scratch runs at tt. The breakpoints of the pulse clock hide it most of the time. Not fixed yet.
 - **Tone 1 dB high after the resonator was drawn.** RQ was retuned against the extracted wiring after Rin had been set, which lowered the damping that Rin sees, and a -6 dBFS input gave -4.93 dBFS at tt and -4.11 dBFS at fast_cold (clean-clone CI run). Rin was set again from the trim bench's tone prediction on the extracted resonator, 113 um of rppd against 99 um, and the loop now gives -5.95 dBFS at tt and -6.99 dBFS at slow_cold (loop bench, scratch runs).
-- **SNDR at tt moved 5 dB with the simulator's tolerance.** After Rin was set again and the fingers merged, the loop at tt gave 46.52 dB at reltol 1e-3 (CI) against 51.71 dB before, with the bins below the tone about 10 dB higher. The same build at reltol 5e-4 gives 51.88 dB with the same tone level (-5.95 dBFS), and a larger trtol at reltol 1e-3 gives 47.15 dB (scratch runs with signoff sim). So the drop was the integration error at reltol 1e-3, not the new Rin. On an earlier build, reltol 1e-3 had given 50.51 dB against 50.56 dB at reltol 1e-4, which is why it was chosen. At reltol 2e-3 the loop stops with a time step too small. Not fixed yet: the whole-IP tolerance must be chosen again against a reltol 1e-4 reference.
+- **SNDR at tt moved 5 dB with the simulator's tolerance.** After Rin was set again and the fingers merged, the loop at tt gave 46.52 dB at reltol 1e-3 (CI) against 51.71 dB before, with the bins below the tone about 10 dB higher. The same build at reltol 5e-4 gives 51.88 dB with the same tone level (-5.95 dBFS), and a larger trtol at reltol 1e-3 gives 47.15 dB (scratch runs with signoff sim). So the drop was the integration error at reltol 1e-3, not the new Rin. On an earlier build, reltol 1e-3 had given 50.51 dB against 50.56 dB at reltol 1e-4, which is why it was chosen. At reltol 2e-3 the loop stops with a time step too small. At reltol 1e-4 the same record gives 53.29 dB, so even 5e-4 is 1.4 dB short. Not fixed yet: the whole-IP tolerance must be chosen again.
 
 ## Test mode and edge counter
 
