@@ -82,13 +82,18 @@ def read_columns(path, count, times):
     return np.array([np.interp(times, data[:, 2 * column], data[:, 2 * column + 1]) for column in range(count)])
 
 
+def unsettled(levels, vdd):
+    """Samples within 30% of VDD/2 of the logic threshold."""
+    return int(np.sum(np.abs(levels - vdd / 2) < 0.3 * vdd))
+
+
 def read_bits(path, times, vdd):
     """Thermometer bits D0..D6 at the given times, with the number of bit samples within 30% of VDD/2 of the
     threshold and of samples whose code has a bubble."""
     bits = read_columns(path, 7, times)
     thermometer = bits > vdd / 2
     faults = {
-        "unsettled_bits": int(np.sum(np.abs(bits - vdd / 2) < 0.3 * vdd)),
+        "unsettled_bits": unsettled(bits, vdd),
         "bubbles": int(np.sum(np.any(thermometer[1:] & ~thermometer[:-1], axis=0))),
     }
     return thermometer, faults

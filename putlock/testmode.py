@@ -8,7 +8,7 @@ import numpy as np
 
 from . import sim, trim_search
 from .design import FS, PERIOD
-from .loop import FIRST_EDGE, read_columns, sample_times, stimulus
+from .loop import FIRST_EDGE, read_columns, sample_times, stimulus, unsettled
 
 CODE_CLOCKS = 8         # the trim code is changed from its complement after these, as by the tester
 LOOP_CLOCKS = 40        # loop runs before TEST, so that the resonator holds a seed
@@ -26,8 +26,7 @@ def msb_samples(path, count, vdd):
     """MSB and TEST at the first count falling clock edges of the run, as logic levels, and the number of
     MSB samples within 30% of VDD/2 of the threshold."""
     levels = read_columns(path, 2, sample_times(count, 0))
-    unsettled = int(np.sum(np.abs(levels[0] - vdd / 2) < 0.3 * vdd))
-    return (levels > vdd / 2).astype(int).T, unsettled
+    return (levels > vdd / 2).astype(int).T, unsettled(levels[0], vdd)
 
 
 def replay(samples, folder):
@@ -74,8 +73,8 @@ def main():
         ".endc",
     ])
     sim.run(body, folder, "testmode_tran", env["header"], env["netlist"])
-    recorded, unsettled = msb_samples(folder / "msb.txt", samples, vdd)
-    print(f"unsettled_msb = {unsettled}")
+    recorded, unsettled_msb = msb_samples(folder / "msb.txt", samples, vdd)
+    print(f"unsettled_msb = {unsettled_msb}")
     count, done = replay(recorded, folder)
     if done != 1:
         raise sim.SimulationFailed("the counter did not finish its window")
