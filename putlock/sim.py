@@ -21,7 +21,8 @@ VALUE = re.compile(r"^\s*(\w+)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)(?:\s+\w+
 # node of a ladder resistor, and with it the same run finished; 0.1 nA per volt is far below any current in
 # the IP. They run their analysis from .control alone: with a .tran card as well, batch mode runs the
 # transient a second time after the control block.
-WHOLE_IP_OPTIONS = ".options reltol=1e-3 method=gear klu rshunt=1e10"
+RELTOL = os.environ.get("PUTLOCK_RELTOL", "1e-3")   # tighter for the converged records (make converged)
+WHOLE_IP_OPTIONS = f".options reltol={float(RELTOL):g} method=gear klu rshunt=1e10"
 STEP_CEILING = "1n"
 
 
