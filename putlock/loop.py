@@ -1,15 +1,19 @@
 """Whole-IP transient at one corner: trim search, a -6 dBFS tone at 40.2 MHz, power, SNDR and tone level."""
 
+import os
 import sys
 
 import numpy as np
 
 from . import sim, spectrum, thresholds, trim_search
-from .design import BANDWIDTH, PERIOD, VFS
+from .design import BANDWIDTH, FS, PERIOD, VFS
 
 SETTLE_CLOCKS = 64
 RECORD = 800
-TONE_HZ = 40.2e6
+SHORT_SETTLE_CLOCKS = 32
+SHORT_RECORD = 128
+TONE_HZ = 40.2e6        # tt, as make typical runs it
+TONE_OFFSET = 0.2e6     # above the trimmed centre at the other corners
 LEVEL_DBFS = -6.0
 FIRST_EDGE = 1e-9       # first rising clock edge
 EDGE = 50e-12           # clock, TEST and input source edges
@@ -123,6 +127,26 @@ def unit_current(env):
     return found["cell_ua"] * 1e-6
 
 
+def record_length(corner):
+    """Settling clocks and samples. tt runs the 800-sample record that SNDR is judged on; the other corners
+    run 128 samples, where only the tone level is judged, unless PUTLOCK_LOOP_RECORD asks for 800."""
+    asked = os.environ.get("PUTLOCK_LOOP_RECORD", "")
+    if asked not in ("", str(RECORD)):
+        raise ValueError(f"PUTLOCK_LOOP_RECORD={asked} is not {RECORD}")
+    if corner == "tt" or asked:
+        return SETTLE_CLOCKS, RECORD
+    return SHORT_SETTLE_CLOCKS, SHORT_RECORD
+
+
+def tone_frequency(corner, f_trim):
+    """40.2 MHz at tt. Elsewhere 0.2 MHz above the trimmed centre, on the grid of the 800-sample record, so
+    that the tone lies in the band however far the trim leaves the centre from 40 MHz."""
+    if corner == "tt":
+        return TONE_HZ
+    grid = FS / RECORD
+    return round((f_trim + TONE_OFFSET) / grid) * grid
+
+
 def main():
     env = sim.environment()
     sim.require_transistors(env["netlist"], sim.CELLS)
@@ -134,13 +158,15 @@ def main():
     print(f"scale_kohm = {r2_eff / 1e3:.4f}")
     cell = unit_current(env)
 
-    clocks = SETTLE_CLOCKS + RECORD
-    stop = FIRST_EDGE + clocks * PERIOD
-    start = FIRST_EDGE + SETTLE_CLOCKS * PERIOD
+    settle, record = record_length(env["corner"])
+    tone_hz = tone_frequency(env["corner"], f_trim)
+    print(f"tone_mhz = {tone_hz / 1e6:.4f}")
+    stop = FIRST_EDGE + (settle + record) * PERIOD
+    start = FIRST_EDGE + settle * PERIOD
     amplitude = VFS * 10 ** (LEVEL_DBFS / 20)
     body = "\n".join([
         sim.level_includes(),
-        stimulus(vdd, code, amplitude),
+        stimulus(vdd, code, amplitude, tone_hz),
         ".control",
         "save v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) i(vdd) v(xdut.qp) v(xdut.qn) v(xdut.outp) v(xdut.outn)",
         f"tran 100p {stop:.6e} 0 {sim.STEP_CEILING}",
@@ -154,13 +180,13 @@ def main():
     if current is None:
         raise sim.SimulationFailed("the supply current was not measured")
 
-    bits, faults = read_bits(folder / "bits.txt", sample_times(RECORD, SETTLE_CLOCKS), vdd)
+    bits, faults = read_bits(folder / "bits.txt", sample_times(record, settle), vdd)
     codes = bits.sum(axis=0)
     np.savetxt(folder / "codes.txt", codes, fmt="%d")
     for name, number in faults.items():
         print(f"{name} = {number}")
 
-    flash_input, resonator_output = read_columns(folder / "stages.txt", 2, decision_times(RECORD, SETTLE_CLOCKS))
+    flash_input, resonator_output = read_columns(folder / "stages.txt", 2, decision_times(record, settle))
     levels = thresholds.thresholds(flash_input, bits)
     buffer_gain = thresholds.gain(flash_input, resonator_output)
     for index in range(len(bits)):
@@ -172,13 +198,17 @@ def main():
     print(f"cell_ua = {cell * 1e6:.4f}")
     print(f"loop_k = {thresholds.loop_coefficient(r2_eff, cell, buffer_gain, thresholds.step(levels)):.4f}")
     print(f"power_mw = {-current * vdd * 1e3:.4f}")
-    print(f"tone_dbfs = {spectrum.tone_level(codes, TONE_HZ):.3f}")
+    if record < RECORD:
+        print(f"tone_dbfs = {spectrum.tone_level_at(codes, tone_hz):.3f}")
+        print(f"no SNDR: {record} samples give the tone level alone", file=sys.stderr)
+        return
+    print(f"tone_dbfs = {spectrum.tone_level(codes, tone_hz):.3f}")
 
     # Where no code reaches the tone, SNDR in the band around the trimmed centre has no tone to measure.
-    if spectrum.in_band(len(codes), TONE_HZ, f_trim):
-        print(f"sndr_db = {spectrum.analyse(codes, TONE_HZ, f_trim)['sndr_db']:.3f}")
+    if spectrum.in_band(len(codes), tone_hz, f_trim):
+        print(f"sndr_db = {spectrum.analyse(codes, tone_hz, f_trim)['sndr_db']:.3f}")
     else:
-        print(f"no SNDR: the tone at {TONE_HZ / 1e6:g} MHz lies outside {BANDWIDTH / 1e6:g} MHz around the trimmed "
+        print(f"no SNDR: the tone at {tone_hz / 1e6:g} MHz lies outside {BANDWIDTH / 1e6:g} MHz around the trimmed "
               f"centre at {f_trim / 1e6:.2f} MHz", file=sys.stderr)
 
 

@@ -61,6 +61,24 @@ def tone_level(codes, tone_hz, fs=FS):
     return 10 * np.log10(tone)
 
 
+def tone_level_at(codes, tone_hz, fs=FS):
+    """Tone level in dBFS of a record that need not be coherent: the Hann-windowed transform taken at the
+    tone's own frequency, so no scalloping enters. Noise within the main lobe (two bins either side) adds to it,
+    which near the notch is far below the tone."""
+    record = levels(codes)
+    size = record.size
+    if not 0 < tone_hz < fs / 2:
+        raise ValueError(f"the tone at {tone_hz} Hz does not lie between 0 and fs/2")
+    if min(tone_hz, fs / 2 - tone_hz) < 3 * fs / size:
+        raise ValueError(f"the tone at {tone_hz / 1e6:g} MHz is too near the edge of the spectrum")
+    window = np.hanning(size + 1)[:-1]
+    phase = np.exp(-2j * np.pi * tone_hz / fs * np.arange(size))
+    amplitude = 2 * abs(np.sum((record - record.mean()) * window * phase)) / window.sum()
+    if amplitude <= 0:
+        raise ValueError("no tone in the record")
+    return 20 * np.log10(amplitude / FULL_SCALE)
+
+
 def analyse(codes, tone_hz, center_hz, bandwidth=BANDWIDTH, fs=FS):
     """SNDR in dB and tone level in dBFS within bandwidth around center_hz.
 

@@ -78,3 +78,23 @@ def test_stimulus_steps_every_trim_bit_from_the_previous_code():
 def test_stimulus_asserts_test_at_the_given_time():
     assert "vtest test_src 0 pwl(0 0.0 2.0000e-07 0.0 2.0005e-07 1.2)" in loop.stimulus(VDD, 9, 0.1, test_at=200e-9)
     assert "vtest test_src 0 0.0" in loop.stimulus(VDD, 9, 0.1)
+
+
+def test_record_is_full_at_tt_and_short_elsewhere(monkeypatch):
+    monkeypatch.delenv("PUTLOCK_LOOP_RECORD", raising=False)
+    assert loop.record_length("tt") == (loop.SETTLE_CLOCKS, loop.RECORD)
+    assert loop.record_length("slow_cold") == (loop.SHORT_SETTLE_CLOCKS, loop.SHORT_RECORD)
+    monkeypatch.setenv("PUTLOCK_LOOP_RECORD", "800")
+    assert loop.record_length("slow_cold") == (loop.SETTLE_CLOCKS, loop.RECORD)
+    monkeypatch.setenv("PUTLOCK_LOOP_RECORD", "400")
+    with pytest.raises(ValueError):
+        loop.record_length("slow_cold")
+
+
+def test_tone_sits_above_the_trimmed_centre_away_from_tt():
+    assert loop.tone_frequency("tt", 39.34e6) == 40.2e6
+    assert loop.tone_frequency("slow_hot", 39.34e6) == pytest.approx(39.6e6)
+    assert loop.tone_frequency("slow_cold", 40.58e6) == pytest.approx(40.8e6)
+    # coherent with the 800-sample record
+    tone = loop.tone_frequency("fast_cold", 40.42e6)
+    assert abs(tone * loop.RECORD / 160e6 - round(tone * loop.RECORD / 160e6)) < 1e-9

@@ -87,3 +87,28 @@ def test_tone_level_of_a_garbled_record_fails(codes):
 def test_tone_level_without_a_tone_fails():
     with pytest.raises(ValueError):
         spectrum.tone_level(np.full(SIZE, 3.5), TONE)
+
+
+def quantized_tone(size, tone_hz, level_dbfs, seed=1):
+    """An 8-level code record of a sine with uniform dither of one code step, so the quantization is noise."""
+    rng = np.random.default_rng(seed)
+    amplitude = spectrum.FULL_SCALE * 10 ** (level_dbfs / 20)
+    wave = amplitude * np.sin(2 * np.pi * tone_hz / FS * np.arange(size) + 0.3) + spectrum.FULL_SCALE
+    return np.clip(np.round(wave + rng.uniform(-0.5, 0.5, size)), 0, 7)
+
+
+@pytest.mark.parametrize("level", [-6.0, -12.0])
+def test_tone_level_at_reads_a_tone_between_bins(level):
+    # 40.78 MHz lies 0.6 of a bin from the nearest one of a 128-sample record
+    found = spectrum.tone_level_at(quantized_tone(128, 40.78e6, level), 40.78e6)
+    assert found == pytest.approx(level, abs=0.4)
+
+
+def test_tone_level_at_agrees_with_the_coherent_reading():
+    codes = quantized_tone(800, 40.2e6, -6.0, seed=3)
+    assert spectrum.tone_level_at(codes, 40.2e6) == pytest.approx(spectrum.tone_level(codes, 40.2e6), abs=0.1)
+
+
+def test_tone_level_at_refuses_a_tone_at_the_edge():
+    with pytest.raises(ValueError):
+        spectrum.tone_level_at(quantized_tone(128, 40e6, -6.0), 1e6)
