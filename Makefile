@@ -14,7 +14,7 @@ KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 # The command benches run python3 from PATH, so the venv comes first.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup rtl unit arguments typical testmode corners crossed core test clean
+.PHONY: all setup rtl unit arguments typical testmode trim corners crossed core test clean
 
 all: rtl
 
@@ -53,6 +53,12 @@ typical: rtl $(CORE_SPICE) setup
 testmode: arguments rtl $(CORE_SPICE) setup
 	-TRIM_CODE=$(CODE) $(SIGNOFF) sim $(CONFIG) testmode --corner $(CORNER) --out build/testmode
 	@grep '^count = ' build/testmode/spec/testmode/$(CORNER)/command.log || { echo "error: the test-mode run failed, see build/testmode/spec/testmode/$(CORNER)" >&2; exit 1; }
+
+# The tester's procedure: a four-step binary search on the counts that the model
+# predicts, then one transistor test-mode run at the chosen code.
+trim: arguments rtl $(CORE_SPICE) setup
+	-$(SIGNOFF) sim $(CONFIG) testmode --corner $(CORNER) --out build/trim
+	@grep -E '^(large_signal_ratio|trim_code|model_count|model_f_mhz|count|f_osc_mhz|freq_error_pct) = ' build/trim/spec/testmode/$(CORNER)/command.log || { echo "error: the trim run failed, see build/trim/spec/testmode/$(CORNER)" >&2; exit 1; }
 
 corners: rtl $(CORE_SPICE) setup
 	-$(SIGNOFF) sim $(CONFIG) -j $(JOBS) loop testmode trim resonator_cm cm_loop startup flash_offset flash_thresholds loop_delay dac_error dac_mismatch --out build/corners
@@ -99,4 +105,4 @@ test: rtl unit $(CORE_SPICE)
 	done; exit $$status
 
 clean:
-	rm -rf build/rtl build/typical build/testmode build/corners build/crossed build/layout build/extracted build/signoff
+	rm -rf build/rtl build/typical build/testmode build/trim build/corners build/crossed build/layout build/extracted build/signoff

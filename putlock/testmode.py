@@ -1,19 +1,20 @@
-"""Test mode on the whole IP: trim search, loop start and TEST on transistors, then the edge counter in Icarus
-on the MSB and TEST that the run recorded at each falling clock edge."""
+"""Test mode on the whole IP: the tester's trim search on the model's counts, loop start and TEST on transistors,
+then the edge counter in Icarus on the MSB and TEST that the run recorded at each falling clock edge, and the
+model's frequency against the transistors'."""
 
 import os
 import subprocess
 
 import numpy as np
 
-from . import sim, trim_search
+from . import sim, tester
+from .tester import COUNT_CLOCKS
 from .design import FS, PERIOD
 from .loop import FIRST_EDGE, read_columns, sample_times, stimulus, unsettled
 
 CODE_CLOCKS = 8         # the trim code is changed from its complement after these, as by the tester
 LOOP_CLOCKS = 40        # loop runs before TEST, so that the resonator holds a seed
 WAIT_CLOCKS = 64
-COUNT_CLOCKS = 256
 COUNTER = sim.ROOT / "build/rtl/edge_counter_replay.vvp"
 
 
@@ -51,13 +52,18 @@ def main():
         raise sim.SimulationFailed(f"{COUNTER} is missing: run make rtl first")
     folder, vdd = env["folder"], env["vdd"]
 
+    # The tester's search on the counts that the model predicts, unless a code is asked for
+    count_of, frequencies, _ = tester.model_counts(env)
     if os.environ.get("TRIM_CODE"):
         code = int(os.environ["TRIM_CODE"])
         if not 0 <= code <= 15:
             raise ValueError(f"TRIM_CODE {code} is not a 4-bit code")
     else:
-        code, _, _ = trim_search.search(env)
+        code, _ = tester.binary_search(count_of)
+    model_count = count_of(code)
     print(f"trim_code = {code}")
+    print(f"model_count = {model_count}")
+    print(f"model_f_mhz = {frequencies[code] / 1e6:.4f}")
 
     code_at = FIRST_EDGE + CODE_CLOCKS * PERIOD + PERIOD / 4
     test_at = FIRST_EDGE + LOOP_CLOCKS * PERIOD + PERIOD / 4
@@ -80,6 +86,9 @@ def main():
         raise sim.SimulationFailed("the counter did not finish its window")
     print(f"count = {count}")
     print(f"f_osc_mhz = {oscillation_hz(count) / 1e6:.4f}")
+    error = (frequencies[code] - oscillation_hz(count)) / oscillation_hz(count) * 100
+    print(f"freq_error_signed_pct = {error:.3f}")
+    print(f"freq_error_pct = {abs(error):.3f}")
 
 
 if __name__ == "__main__":
