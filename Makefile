@@ -23,7 +23,7 @@ setup: $(VENV)/.installed
 
 $(VENV)/.installed:
 	/usr/bin/python3 -m venv $(VENV)
-	$(VENV)/bin/pip install -q --no-cache-dir --disable-pip-version-check numpy pytest
+	$(VENV)/bin/pip install -q --no-cache-dir --disable-pip-version-check numpy scipy pytest
 	touch $@
 
 # RTL
