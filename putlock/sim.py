@@ -59,11 +59,11 @@ def level_includes():
     return "\n".join(f'.include "{ROOT / path}"' for path in LEVELS)
 
 
-def run(deck_body, folder, name, header, netlist, timeout_minutes=85):
+def run(deck_body, folder, name, header, netlist, timeout_minutes=85, options=WHOLE_IP_OPTIONS):
     """Write NAME.sp in folder and run it in batch mode. Returns the log text; any error raises."""
     folder = Path(folder)
     deck = folder / f"{name}.sp"
-    deck.write_text(f"* {name}\n{header}\n{WHOLE_IP_OPTIONS}\n.include \"{netlist}\"\n{deck_body}\n.end\n")
+    deck.write_text(f"* {name}\n{header}\n{options}\n.include \"{netlist}\"\n{deck_body}\n.end\n")
     log = folder / f"{name}.log"
     try:
         done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True,
