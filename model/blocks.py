@@ -4,6 +4,7 @@ import json
 import math
 import os
 import re
+import resource
 import time
 
 import numpy as np
@@ -34,11 +35,10 @@ READ_AFTER = 2.3e-9             # after a rising edge, the decision settled and 
 FLASH_BEFORE = 30e-12           # flash input read this long before the edge
 
 # EDGE SWEEP
-OVERDRIVES = (0.002, 0.005, 0.01, 0.02, 0.04, 0.08)    # V at the buffer input, each taken up and down
+OVERDRIVES = (0.002, 0.01, 0.04, 0.08)  # V at the buffer input, each taken up and down, as in loop_delay
 SAMPLE_OVERDRIVES = (0.04,)
-SPREAD_OVERDRIVES = (0.002, 0.01, 0.04, 0.08)           # the loop_delay bench's points
 SINGLE_CELL_LIMIT = 0.05        # above this a second comparator may toggle with the third one
-GRID = (0.2e-9, 1.0e-9, 20e-12)  # forced time points after each measured edge: start, stop, spacing
+GRID = (0.15e-9, 1.2e-9, 25e-12)  # forced time points after each measured edge: start, stop, spacing
 
 # COMPRESSION RUN
 CUBIC_CYCLES = 6
@@ -61,6 +61,18 @@ class Measurement:
 
     def document(self):
         return {**self.values, "runs": dict(self.runs)}
+
+
+def timed(name, body, env, options):
+    """Run one deck in its own folder; prints its wall-clock and processor seconds."""
+    folder = env["folder"] / name
+    folder.mkdir(exist_ok=True)
+    started, before = time.monotonic(), resource.getrusage(resource.RUSAGE_CHILDREN)
+    text = sim.run(body, folder, f"model_{name}", env["header"], env["netlist"], options=options)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    show(f"{name}_seconds", time.monotonic() - started)
+    show(f"{name}_cpu_seconds", after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime)
+    return text, folder
 
 
 def show(name, value, run=""):
@@ -317,13 +329,8 @@ def ac_deck(vdd, resistors):
 
 def resonator_block(env, result):
     """Trim search, resonator, input path, buffer and noise from one AC deck."""
-    folder = env["folder"] / "ac"
-    folder.mkdir(exist_ok=True)
     resistors = noise_names(env["netlist"], {"xdut": "resonator", "xbufp": "buffer", "xbufn": "buffer"})
-    started = time.monotonic()
-    text = sim.run(ac_deck(env["vdd"], resistors), folder, "model_ac", env["header"], env["netlist"],
-                   options=AC_OPTIONS)
-    elapsed = time.monotonic() - started
+    text, folder = timed("ac", ac_deck(env["vdd"], resistors), env, AC_OPTIONS)
 
     centres, chosen = read_search(text)
     code = check_search(centres, chosen)
@@ -372,12 +379,11 @@ def resonator_block(env, result):
     show("input_siemens", abs(ratio), result.runs["input_siemens"])
     show("buffer_gain", abs(buffer), result.runs["buffer_gain"])
     show("buffer_lag_s", lag, result.runs["buffer_lag_s"])
-    show("noise_v2_per_hz", noise, result.runs["noise_v2_per_hz"] + " (estimate)")
+    show("noise_v2_per_hz", noise, result.runs["noise_v2_per_hz"])
     show("resonator_excess_phase_deg", math.degrees(phase))
     show("resonator_lag_s", phase / (2 * math.pi * f0))
     show("noise_rppd_share", share)
     show("input_gain_to_flash", gain)
-    show("ac_seconds", elapsed)
     return {"code": code, "f0": f0, "q": q, "scale": scale, "input_siemens": abs(ratio), "buffer_gain": abs(buffer),
             "buffer_lag": lag}
 
@@ -580,12 +586,7 @@ def flash_thresholds(records):
 
 
 def flash_block(env, result, steps, centres):
-    folder = env["folder"] / "flash"
-    folder.mkdir(exist_ok=True)
-    started = time.monotonic()
-    text = sim.run(flash_deck(env["vdd"], centres, steps), folder, "model_flash", env["header"], env["netlist"],
-                   options=TRAN_OPTIONS)
-    elapsed = time.monotonic() - started
+    text, _ = timed("flash", flash_deck(env["vdd"], centres, steps), env, TRAN_OPTIONS)
     if "the transient stopped early" in text:
         raise ValueError("the threshold transient stopped early")
     at_flash, at_buffer, memory = flash_thresholds(read_bisection(text, env["vdd"], steps))
@@ -596,7 +597,6 @@ def flash_block(env, result, steps, centres):
     errors = [abs(value - (index - 3) * 0.08) * 1e3 for index, value in enumerate(at_flash)]
     show("threshold_error_max_mv", max(errors))
     show("memory_max_mv", max(memory) * 1e3)
-    show("flash_seconds", elapsed)
     return at_flash, at_buffer
 
 
@@ -651,19 +651,13 @@ def read_cells(text):
 
 
 def cells_block(env, result):
-    folder = env["folder"] / "cells"
-    folder.mkdir(exist_ok=True)
-    started = time.monotonic()
-    text = sim.run(cells_deck(env["vdd"]), folder, "model_cells", env["header"], env["netlist"],
-                   options=TRAN_OPTIONS)
-    elapsed = time.monotonic() - started
+    text, _ = timed("cells", cells_deck(env["vdd"]), env, TRAN_OPTIONS)
     currents = read_cells(text)
     run = "model_cells.sp: operating points, each cell alone to AP, node A at VDD/2"
     result.put("cell_currents_a", currents, run)
     for index, value in enumerate(currents):
         show(f"cell{index}_ua", value * 1e6, run if index == 0 else "")
     show("cell_mean_ua", float(np.mean(currents)) * 1e6)
-    show("cells_seconds", elapsed)
     return currents
 
 
@@ -723,7 +717,7 @@ def edges_deck(vdd, code, centre, overdrives):
         "",
         "* TIME GRID",
         "* The cell current rings while it steps, so its 50% point is only resolved with",
-        "* time points every 20 ps. The corners of this idle source force them where the",
+        "* time points every 25 ps. The corners of this idle source force them where the",
         "* steps fall, and the 100 ps ceiling holds elsewhere.",
         grid_line(len(levels)),
         "rgrid grid 0 1k",
@@ -805,17 +799,15 @@ def edge_delays(data, levels, threshold, vdd):
             step = edge["step"] if abs(edge["level"]) <= SINGLE_CELL_LIMIT else reference
             middle = edge["before"] + step / 2
             edge["delay"] = crossing(times, current, middle, edge["clock"], direction) - edge["clock"]
+            if not GRID[0] <= edge["delay"] <= GRID[1]:
+                raise ValueError(f"the edge at {edge['level'] * 1e3:+g} mV falls {edge['delay'] * 1e9:.3f} ns after "
+                                 "the clock, outside the forced time grid")
     return edges
 
 
 def edges_block(env, result, code, threshold_flash, centre_buffer, lag, overdrives):
-    folder = env["folder"] / "edges"
-    folder.mkdir(exist_ok=True)
     levels = edge_levels(overdrives)
-    started = time.monotonic()
-    sim.run(edges_deck(env["vdd"], code, centre_buffer, overdrives), folder, "model_edges", env["header"],
-            env["netlist"], options=TRAN_OPTIONS)
-    elapsed = time.monotonic() - started
+    _, folder = timed("edges", edges_deck(env["vdd"], code, centre_buffer, overdrives), env, TRAN_OPTIONS)
     edges = edge_delays(read_table(folder / "edges.txt", 5), levels, threshold_flash, env["vdd"])
     table = sorted([edge["overdrive"], edge["delay"]] for edge in edges)
     run = (f"model_edges.sp: one transient, D3 at {len(edges)} overdrives about its threshold, resonator at "
@@ -825,16 +817,13 @@ def edges_block(env, result, code, threshold_flash, centre_buffer, lag, overdriv
         print(f"overdrive {edge['level'] * 1e3:+g} mV at the buffer input, {edge['overdrive'] * 1e3:+.2f} mV at "
               f"the flash, clock to DAC {edge['delay'] * 1e12:.1f} ps")
     delays = np.array([edge["delay"] for edge in edges])
-    spread = [edge["delay"] for edge in edges if any(abs(abs(edge["level"]) - size) < 1e-6
-                                                     for size in SPREAD_OVERDRIVES)]
     show("eld_ns", (float(delays.mean()) + lag) * 1e9, run)
-    if len(spread) == 2 * len(SPREAD_OVERDRIVES):
-        show("edge_spread_ps", float(np.std(spread)) * 1e12)
+    if len(delays) > 2:
+        show("edge_spread_ps", float(np.std(delays)) * 1e12)
     else:
-        print("edge_spread_ps is not printed: the sweep does not hold the loop_delay bench's overdrives")
+        print("edge_spread_ps is not printed: a mismatch sample takes one overdrive only")
     steps = [abs(edge["step"]) / 2 for edge in edges if abs(edge["level"]) <= SINGLE_CELL_LIMIT]
     show("edge_cell_step_ua", float(np.mean(steps)) * 1e6)
-    show("edges_seconds", elapsed)
     return table
 
 
@@ -898,32 +887,29 @@ def cubic_interpolate(times, values, targets):
 def cubic_fit(small, large, ratio, start):
     """Cubic coefficient c of large = ratio * small + c * (ratio * small)^3 + ..., from two runs whose drives
     differ by ratio alone. The difference holds only what is not linear, so no settling needs to be waited for.
-    With y = a L + a^3 C for drive a, large - ratio * small = (1 - 1/ratio^2) a_large^3 C."""
+    With y = a L + a^3 C for drive a, large - ratio * small = (1 - 1/ratio^2) a_large^3 C. The cube is taken
+    of the swing about the window's mean, since a resonator output sits off its common level."""
     times, signal = large
     reference = ratio * cubic_interpolate(small[0], small[1], times)
     use = times > start
     residual = (signal - reference)[use]
-    basis = reference[use] ** 3
+    swing = reference[use] - np.mean(reference[use])
+    basis = swing ** 3
     if not np.any(basis):
         raise ValueError("the compression run has no signal")
     coefficient = float(np.dot(residual, basis) / np.dot(basis, basis)) / (1 - 1 / ratio ** 2)
     explained = 1 - np.sum((residual - coefficient * (1 - 1 / ratio ** 2) * basis) ** 2) / np.sum(residual ** 2)
-    return coefficient, float(explained), float(np.max(np.abs(reference[use])))
+    return coefficient, float(explained), float(np.max(np.abs(swing)))
 
 
 def cubic_block(env, result, ac):
-    folder = env["folder"] / "cubic"
-    folder.mkdir(exist_ok=True)
     # A tone at w0 into -R' w0 s / (s^2 + w0 s / q + w0^2) grows as R' I q (1 - exp(-w0 t / 2q)), which
     # holds for either sign of q while |q| is well above 1.
     stop = CUBIC_CYCLES / ac["f0"]
     growth = abs(ac["q"] * (1 - math.exp(-math.pi * ac["f0"] * stop / ac["q"])))
     large = CUBIC_TARGET / (ac["scale"] * ac["input_siemens"] * growth)
     amplitudes = (large / CUBIC_RATIO, large)
-    started = time.monotonic()
-    sim.run(cubic_deck(env["vdd"], ac["code"], ac["f0"], amplitudes, stop), folder, "model_cubic", env["header"],
-            env["netlist"], options=CUBIC_OPTIONS)
-    elapsed = time.monotonic() - started
+    _, folder = timed("cubic", cubic_deck(env["vdd"], ac["code"], ac["f0"], amplitudes, stop), env, CUBIC_OPTIONS)
     small = read_table(folder / "small.txt", 2)
     large_run = read_table(folder / "large.txt", 2)
     start = 2 / ac["f0"]
@@ -938,9 +924,8 @@ def cubic_block(env, result, ac):
     show("cubic_fit_explained", explained)
     show("cubic_resonator_per_v2", -resonator)
     show("cubic_resonator_fit_explained", resonator_explained)
-    show("cubic_peak_flash_v", peak)
-    show("cubic_peak_resonator_v", out_peak)
-    show("cubic_seconds", elapsed)
+    show("cubic_amplitude_flash_v", peak)
+    show("cubic_amplitude_resonator_v", out_peak)
     return cubic
 
 
