@@ -897,9 +897,13 @@ def cubic_fit(small, large, ratio, start):
     basis = swing ** 3
     if not np.any(basis):
         raise ValueError("the compression run has no signal")
-    coefficient = float(np.dot(residual, basis) / np.dot(basis, basis)) / (1 - 1 / ratio ** 2)
-    explained = 1 - np.sum((residual - coefficient * (1 - 1 / ratio ** 2) * basis) ** 2) / np.sum(residual ** 2)
-    return coefficient, float(explained), float(np.max(np.abs(swing)))
+
+    # an offset leaves (1 - ratio) times itself in the difference, so it is fitted alongside
+    terms = np.vstack([np.ones_like(basis), basis]).T
+    (constant, slope), *_ = np.linalg.lstsq(terms, residual, rcond=None)
+    varying = residual - constant
+    explained = 1 - np.sum((varying - slope * basis) ** 2) / np.sum(varying ** 2)
+    return float(slope) / (1 - 1 / ratio ** 2), float(explained), float(np.max(np.abs(swing)))
 
 
 def cubic_block(env, result, ac):

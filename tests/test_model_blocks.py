@@ -230,13 +230,14 @@ def test_crossing_is_interpolated_and_a_missing_one_fails():
 
 
 # COMPRESSION
-def drive_runs(cubic, ratio=4.0, gain=1.2, amplitude=0.3, frequency=40e6):
-    """Two made-up runs of a resonator output that grows at the centre, through y = G (v - a3 v^3)."""
+def drive_runs(cubic, ratio=4.0, gain=1.2, amplitude=0.3, frequency=40e6, offset=0.0):
+    """Two made-up runs of a resonator output that grows at the centre, through y = G (v - a3 v^3), seen on
+    top of a fixed offset."""
     def run(scale, step):
         times = np.arange(0, 200e-9, step)
         envelope = amplitude * scale * (1 - np.exp(-times / 300e-9)) / (1 - np.exp(-200e-9 / 300e-9))
         v = envelope * np.sin(2 * np.pi * frequency * times)
-        return np.vstack([times, gain * (v - cubic * v ** 3)])
+        return np.vstack([times, offset + gain * (v - cubic * v ** 3)])
     return run(1 / ratio, 61e-12), run(1.0, 53e-12)
 
 
@@ -246,6 +247,13 @@ def test_cubic_fit_recovers_the_coefficient(cubic):
     coefficient, explained, _ = blocks.cubic_fit(small, large, 4.0, 50e-9)
     assert -coefficient * 1.2 ** 2 == pytest.approx(cubic, rel=0.03)
     assert explained > 0.99
+
+
+def test_cubic_fit_ignores_an_offset():
+    small, large = drive_runs(0.4, offset=-0.03)
+    coefficient, _, swing = blocks.cubic_fit(small, large, 4.0, 50e-9)
+    assert -coefficient * 1.2 ** 2 == pytest.approx(0.4, rel=0.05)
+    assert swing == pytest.approx(0.36, rel=0.05)
 
 
 def test_cubic_fit_of_a_linear_stage_is_near_zero():
