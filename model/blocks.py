@@ -16,6 +16,10 @@ CELLS = ["resonator", "buffer", "strongarm", "ladder", "dac_cell", "bias"]
 COMPARATORS = 7
 IREF = 20e-6
 
+# Every deck places the bias, buffers, flash, DAC and resonator in this order. A mismatch sample draws in
+# instance order, so each block should then be the same draw in every deck; the cell deck has no buffers or
+# flash, so its DAC is a draw of its own.
+
 # Block decks run at reltol 1e-3 with gear and KLU, as the whole IP does. KLU breaks .noise, so the AC deck,
 # which ends with the noise analysis, runs with the default solver.
 TRAN_OPTIONS = ".options reltol=1e-3 method=gear klu rshunt=1e10"
@@ -29,7 +33,8 @@ FINE_HALF_SPAN = 1.5e6
 
 # THRESHOLD SEARCH
 WINDOW_HALF = 0.1               # V at the buffer input, about the ladder tap over the buffer gain
-STEPS = {"nominal": 7, "sample": 5}
+STEPS = {"nominal": 6, "sample": 5}
+BALANCE_LIMIT = 0.3             # V at the buffer input
 LEVEL_CHANGE = 2.5e-9           # after a rising edge, while the latches hold
 READ_AFTER = 2.3e-9             # after a rising edge, the decision settled and the level not yet moved
 FLASH_BEFORE = 30e-12           # flash input read this long before the edge
@@ -38,7 +43,7 @@ FLASH_BEFORE = 30e-12           # flash input read this long before the edge
 OVERDRIVES = (0.002, 0.01, 0.04, 0.08)  # V at the buffer input, each taken up and down, as in loop_delay
 SAMPLE_OVERDRIVES = (0.04,)
 SINGLE_CELL_LIMIT = 0.05        # above this a second comparator may toggle with the third one
-GRID = (0.15e-9, 1.2e-9, 25e-12)  # forced time points after each measured edge: start, stop, spacing
+GRID = (0.2e-9, 1.1e-9, 30e-12)  # forced time points after each measured edge: start, stop, spacing
 
 # COMPRESSION RUN
 CUBIC_CYCLES = 6
@@ -273,10 +278,10 @@ def ac_deck(vdd, resistors):
         sim.level_includes(),
         f"vdhi dhi 0 {vdd}",
         "vclk clk 0 0",
-        "xdac 0 0 0 dhi dhi dhi dhi dhi dhi dhi 0 0 0 0 ts vbp vbc vbn ap an vdd 0 dac",
         "xbufp outp bop vbn vdd 0 buffer",
         "xbufn outn bon vbn vdd 0 buffer",
         "xflash bop bon clk q6 q5 q4 q3 q2 q1 q0 qb6 qb5 qb4 qb3 qb2 qb1 qb0 ibl vdd 0 flash",
+        "xdac 0 0 0 dhi dhi dhi dhi dhi dhi dhi 0 0 0 0 ts vbp vbc vbn ap an vdd 0 dac",
         "xdut inp inn ap an outp outn t3 t2 t1 t0 ts ibr vdd 0 resonator",
         "",
         ".control",
@@ -389,14 +394,20 @@ def resonator_block(env, result):
 
 
 # THRESHOLDS
+STEP_CLOCKS = 2 * COMPARATORS + 2
+
+
 def round_order(steps):
-    """(comparator, direction) of every clock: a first round that brings the flash into its running state,
-    then each step climbs through the comparators and descends again, because a comparator remembers a
-    little of the level one clock before. The threshold is the mean of the two searches."""
+    """(comparator, search) of every clock: a first round that brings the flash into its running state, then
+    each step climbs through the comparators and descends again, because a comparator remembers a little of
+    the level one clock before. The threshold is the mean of the two searches. A balance clock follows each
+    round; its level holds the mean of the step at zero, because the buffers are AC-coupled and the flash
+    input's mean over a few hundred ns is the buffers' own offset whatever the levels. Without it, a sample
+    whose offset differs from the thresholds' mean drove every search the same way and drifted off."""
     order = [(index, "warm") for index in range(COMPARATORS)]
     for _ in range(steps):
-        order += [(index, "up") for index in range(COMPARATORS)]
-        order += [(index, "down") for index in reversed(range(COMPARATORS))]
+        order += [(index, "up") for index in range(COMPARATORS)] + [(None, "balance")]
+        order += [(index, "down") for index in reversed(range(COMPARATORS))] + [(None, "balance")]
     return order
 
 
@@ -414,7 +425,32 @@ def level_points(levels, held):
     return points
 
 
-def flash_deck(vdd, centres, steps):
+def bracket_lines(direction, vdd):
+    """Narrow one search's bracket at the flash input and aim its next trial at the middle, set from the last
+    trial through the buffer gain. The bracket is kept in flash-input terms, since the buffers' offset can
+    move while the search runs. A search that has seen one decision only steps out by the halving width."""
+    trial, flash, decision = f"trial_{direction}[k]", f"flash_{direction}[k]", f"decision_{direction}[k]"
+    low, high = f"low_{direction}[k]", f"high_{direction}[k]"
+    return [f"  if {decision} > {vdd / 2}",
+            f"    if {flash} < {high}",
+            f"      let {high} = {flash}",
+            "    end",
+            f"    let target = {flash} - width",
+            "  else",
+            f"    if {flash} > {low}",
+            f"      let {low} = {flash}",
+            "    end",
+            f"    let target = {flash} + width",
+            "  end",
+            f"  if {low} > -5",
+            f"    if {high} < 5",
+            f"      let target = ({low} + {high})/2",
+            "    end",
+            "  end",
+            f"  let {trial} = {trial} + (target - {flash})/gain"]
+
+
+def flash_deck(vdd, centres, steps, gain):
     """Thresholds of the seven comparators, bisected side by side in one transient through the buffers."""
     order = round_order(steps)
     clocks = len(order)
@@ -425,7 +461,7 @@ def flash_deck(vdd, centres, steps):
         text = " ".join(f"{value:.6g}" for value in points)
         return f"{name} {node} 0 pwl({text})"
 
-    warm = [centres[index] for index, _ in order[:COMPARATORS * 3]]
+    warm = [0.0 if index is None else centres[index] for index, _ in order[:COMPARATORS + STEP_CLOCKS]]
     lines = [
         "* SUPPLY AND BIAS",
         "* The buffers and the flash have their own supply sources.",
@@ -464,10 +500,16 @@ def flash_deck(vdd, centres, steps):
         "save qp qn d0 d1 d2 d3 d4 d5 d6",
         f"let centre = vector({COMPARATORS})",
         *[f"let centre[{index}] = {centres[index]:.6g}" for index in range(COMPARATORS)],
-        f"let low_up = centre - {WINDOW_HALF:g}",
-        f"let high_up = centre + {WINDOW_HALF:g}",
+        "* Brackets at the flash input; beyond 5 V means none yet.",
+        f"let low_up = -9 + 0*vector({COMPARATORS})",
+        f"let high_up = 9 + 0*vector({COMPARATORS})",
         "let low_down = low_up",
         "let high_down = high_up",
+        f"let gain = {gain:.6g}",
+        f"let width = {WINDOW_HALF * gain / 2:.6g}",
+        "let target = 0",
+        f"let deviation = vector({COMPARATORS})",
+        "let offset = 0",
         "let trial_up = centre",
         "let trial_down = centre",
         f"let decision_up = vector({COMPARATORS})",
@@ -476,7 +518,8 @@ def flash_deck(vdd, centres, steps):
         f"let flash_down = vector({COMPARATORS})",
         *[f"let {name} = 0" for name in ("k", "step", "q", "p", "n", "tu", "td", "fu", "fd", "du", "dd", "last",
                                           "hold_vop", "hold_von")],
-        *[f"let l{index} = 0" for index in range(2 * COMPARATORS)],
+        *[f"let l{index} = 0" for index in range(STEP_CLOCKS)],
+        "let balance = 0",
         "",
     ]
 
@@ -484,11 +527,11 @@ def flash_deck(vdd, centres, steps):
     first_step_clock = COMPARATORS
     stops = []
     for step in range(steps):
-        last = first_step_clock + (step + 1) * 2 * COMPARATORS - 1
+        last = first_step_clock + (step + 1) * STEP_CLOCKS - 1
         stops.append(edge_time(last) + READ_AFTER)
     lines += [f"stop when time > {stops[0]:.6e}", f"tran 20p {stop:.6e} 0 250p"]
     for step in range(steps):
-        start = first_step_clock + step * 2 * COMPARATORS
+        start = first_step_clock + step * STEP_CLOCKS
         lines += [f"* STEP {step + 1}"]
         lines += [f"let step = {step + 1}",
                   "let last = length(time) - 1",
@@ -496,16 +539,21 @@ def flash_deck(vdd, centres, steps):
                   '  echo "the transient stopped early"',
                   "  quit",
                   "end"]
-        for offset in range(2 * COMPARATORS):
+        for offset in range(STEP_CLOCKS):
             index, direction = order[start + offset]
+            if index is None:
+                continue
             edge = edge_time(start + offset)
             lines += [f"meas tran q find v(d{index}) at={edge + READ_AFTER - 0.05e-9:.6e}",
                       f"meas tran p find v(qp) at={edge - FLASH_BEFORE:.6e}",
                       f"meas tran n find v(qn) at={edge - FLASH_BEFORE:.6e}",
                       f"let decision_{direction}[{index}] = q",
                       f"let flash_{direction}[{index}] = p - n"]
-        lines += [f"let hold_vop = {vdd / 2}+trial_down[0]/2",
-                  f"let hold_von = {vdd / 2}-trial_down[0]/2",
+        lines += [f"let hold_vop = {vdd / 2}+balance/2",
+                  f"let hold_von = {vdd / 2}-balance/2",
+                  "let deviation = flash_up - gain*trial_up",
+                  "let offset = mean(deviation)",
+                  'echo "offset $&step $&offset"',
                   "let k = 0",
                   f"while k < {COMPARATORS}",
                   "  let tu = trial_up[k]",
@@ -515,28 +563,23 @@ def flash_deck(vdd, centres, steps):
                   "  let du = decision_up[k]",
                   "  let dd = decision_down[k]",
                   '  echo "bisect $&step $&k $&tu $&fu $&du $&td $&fd $&dd"',
-                  f"  if decision_up[k] > {vdd / 2}",
-                  "    let high_up[k] = trial_up[k]",
-                  "  else",
-                  "    let low_up[k] = trial_up[k]",
-                  "  end",
-                  f"  if decision_down[k] > {vdd / 2}",
-                  "    let high_down[k] = trial_down[k]",
-                  "  else",
-                  "    let low_down[k] = trial_down[k]",
-                  "  end",
+                  *bracket_lines("up", vdd), *bracket_lines("down", vdd),
                   "  let k = k + 1",
                   "end",
-                  "let trial_up = (low_up + high_up)/2",
-                  "let trial_down = (low_down + high_down)/2"]
+                  "let width = width/2",
+                  f"let balance = -(mean(trial_up) + mean(trial_down))*{COMPARATORS / 2:g}",
+                  f"if abs(balance) > {BALANCE_LIMIT:g}",
+                  f"  let balance = {BALANCE_LIMIT:g}*balance/abs(balance)",
+                  "end"]
         if step < steps - 1:
-            next_start = start + 2 * COMPARATORS
+            next_start = start + STEP_CLOCKS
             for source, sign in (("vop", "+"), ("von", "-")):
-                for offset in range(2 * COMPARATORS):
+                for offset in range(STEP_CLOCKS):
                     index, direction = order[next_start + offset]
-                    lines.append(f"let l{offset} = {vdd / 2}{sign}trial_{direction}[{index}]/2")
+                    level = "balance" if index is None else f"trial_{direction}[{index}]"
+                    lines.append(f"let l{offset} = {vdd / 2}{sign}{level}/2")
                 points = [f"0 $&hold_{source}"]
-                for offset in range(2 * COMPARATORS):
+                for offset in range(STEP_CLOCKS):
                     change = edge_time(next_start + offset - 1) + LEVEL_CHANGE
                     previous = f"$&hold_{source}" if offset == 0 else f"$&l{offset - 1}"
                     points += [f"{change:.6e} {previous}", f"{change + 50e-12:.6e} $&l{offset}"]
@@ -571,25 +614,38 @@ def threshold_pair(rows, column):
 
 
 def flash_thresholds(records):
-    """Flash-input and buffer-input thresholds of each comparator, each the mean of its two searches."""
-    at_flash, at_buffer, memory = [], [], []
+    """Flash-input threshold of each comparator, the mean of its two searches, and half their difference."""
+    at_flash, memory = [], []
     for index in range(COMPARATORS):
         try:
-            up = [threshold_pair(records[index]["up"], column) for column in (0, 1)]
-            down = [threshold_pair(records[index]["down"], column) for column in (0, 1)]
+            up = threshold_pair(records[index]["up"], 1)
+            down = threshold_pair(records[index]["down"], 1)
         except ValueError as error:
             raise ValueError(f"comparator {index}: {error}") from None
-        at_buffer.append((up[0] + down[0]) / 2)
-        at_flash.append((up[1] + down[1]) / 2)
-        memory.append(abs(up[1] - down[1]) / 2)
-    return at_flash, at_buffer, memory
+        at_flash.append((up + down) / 2)
+        memory.append(abs(up - down) / 2)
+    return at_flash, memory
 
 
-def flash_block(env, result, steps, centres):
-    text, _ = timed("flash", flash_deck(env["vdd"], centres, steps), env, TRAN_OPTIONS)
+def trial_gain(records):
+    """Least-squares slope of the flash input against the trial level of each step's climbing round."""
+    steps = len(records[0]["up"])
+    slopes = [thresholds.gain([records[index]["up"][step][1] for index in range(COMPARATORS)],
+                              [records[index]["up"][step][0] for index in range(COMPARATORS)])
+              for step in range(steps)]
+    return float(np.mean(slopes))
+
+
+def flash_block(env, result, steps, gain):
+    text, _ = timed("flash", flash_deck(env["vdd"], ladder_centres(gain), steps, gain), env, TRAN_OPTIONS)
     if "the transient stopped early" in text:
         raise ValueError("the threshold transient stopped early")
-    at_flash, at_buffer, memory = flash_thresholds(read_bisection(text, env["vdd"], steps))
+    records = read_bisection(text, env["vdd"], steps)
+    offsets = [float(value) for value in re.findall(r"^offset \d+ (\S+)$", text, re.M)]
+    if len(offsets) != steps:
+        raise ValueError("the log does not hold the flash offset of every step")
+    show("flash_offset_drift_mv", (offsets[-1] - offsets[0]) * 1e3)
+    at_flash, memory = flash_thresholds(records)
     run = f"model_flash.sp: one transient, seven comparators bisected side by side in {steps} steps"
     result.put("thresholds_v", at_flash, run)
     for index, value in enumerate(at_flash):
@@ -597,7 +653,8 @@ def flash_block(env, result, steps, centres):
     errors = [abs(value - (index - 3) * 0.08) * 1e3 for index, value in enumerate(at_flash)]
     show("threshold_error_max_mv", max(errors))
     show("memory_max_mv", max(memory) * 1e3)
-    return at_flash, at_buffer
+    show("flash_deck_buffer_gain", trial_gain(records))
+    return at_flash
 
 
 # CELL CURRENTS
@@ -663,8 +720,10 @@ def cells_block(env, result):
 
 # EDGES
 def edge_levels(overdrives):
-    """Levels at the buffer input about the middle comparator's threshold: two clocks into the running state,
-    then each overdrive up and down, so that the middle comparator toggles on every clock after the first."""
+    """Levels at the buffer input: two clocks into the running state, then each overdrive up and down, so that
+    the middle comparator toggles on every clock after the first. The buffers are AC-coupled, so the flash
+    input swings about the buffers' own offset whatever the mean level, and each overdrive is read at the
+    flash input against the middle threshold."""
     levels = [0.04, -0.04]
     for size in overdrives:
         levels += [size, -size]
@@ -681,12 +740,12 @@ def grid_line(clocks):
     return f"vgrid grid 0 pwl(0 0 {values})"
 
 
-def edges_deck(vdd, code, centre, overdrives):
+def edges_deck(vdd, code, overdrives):
     levels = edge_levels(overdrives)
     stop = edge_time(len(levels) - 1) + 3e-9
 
     def source_line(name, node, sign):
-        points = level_points([vdd / 2 + sign * (centre + level) / 2 for level in levels], vdd / 2 + sign * centre / 2)
+        points = level_points([vdd / 2 + sign * level / 2 for level in levels], vdd / 2)
         return f"{name} {node} 0 pwl({' '.join(f'{value:.6g}' for value in points)})"
 
     lines = [
@@ -717,8 +776,8 @@ def edges_deck(vdd, code, centre, overdrives):
         "",
         "* TIME GRID",
         "* The cell current rings while it steps, so its 50% point is only resolved with",
-        "* time points every 25 ps. The corners of this idle source force them where the",
-        "* steps fall, and the 100 ps ceiling holds elsewhere.",
+        "* time points every 30 ps. The corners of this idle source force them where the",
+        "* steps fall, and the 200 ps ceiling holds elsewhere.",
         grid_line(len(levels)),
         "rgrid grid 0 1k",
         "",
@@ -739,7 +798,7 @@ def edges_deck(vdd, code, centre, overdrives):
         ".control",
         "set num_threads=1",
         "save v(clk) i(vmap) i(vman) v(qp) v(qn)",
-        f"tran 5p {stop:.6e} 0 100p",
+        f"tran 5p {stop:.6e} 0 200p",
         "wrdata edges.txt v(clk) i(vmap) i(vman) v(qp) v(qn)",
         ".endc",
     ]
@@ -805,9 +864,9 @@ def edge_delays(data, levels, threshold, vdd):
     return edges
 
 
-def edges_block(env, result, code, threshold_flash, centre_buffer, lag, overdrives):
+def edges_block(env, result, code, threshold_flash, lag, overdrives):
     levels = edge_levels(overdrives)
-    _, folder = timed("edges", edges_deck(env["vdd"], code, centre_buffer, overdrives), env, TRAN_OPTIONS)
+    _, folder = timed("edges", edges_deck(env["vdd"], code, overdrives), env, TRAN_OPTIONS)
     edges = edge_delays(read_table(folder / "edges.txt", 5), levels, threshold_flash, env["vdd"])
     table = sorted([edge["overdrive"], edge["delay"]] for edge in edges)
     run = (f"model_edges.sp: one transient, D3 at {len(edges)} overdrives about its threshold, resonator at "
@@ -847,21 +906,21 @@ def cubic_deck(vdd, code, frequency, amplitudes, stop):
         sim.level_includes(),
         f"vdhi dhi 0 {vdd}",
         "vclk clk 0 0",
-        "xdac 0 0 0 dhi dhi dhi dhi dhi dhi dhi 0 0 0 0 0 vbp vbc vbn ap an vdd 0 dac",
         "xbufp outp bop vbn vdd 0 buffer",
         "xbufn outn bon vbn vdd 0 buffer",
         "xflash bop bon clk q6 q5 q4 q3 q2 q1 q0 qb6 qb5 qb4 qb3 qb2 qb1 qb0 ibl vdd 0 flash",
+        "xdac 0 0 0 dhi dhi dhi dhi dhi dhi dhi 0 0 0 0 0 vbp vbc vbn ap an vdd 0 dac",
         "xdut inp inn ap an outp outn t3 t2 t1 t0 0 ibr vdd 0 resonator",
         "",
         ".control",
         "set num_threads=1",
         "save v(outp) v(outn) v(bop) v(bon)",
-        f"tran 20p {stop:.6e} 0 250p",
+        f"tran 20p {stop:.6e} 0 400p",
         "wrdata small.txt v(outp)-v(outn) v(bop)-v(bon)",
         "destroy all",
         f"alter @vsp[sin] = [ {vdd / 2} {large / 2:.6g} {frequency:.6g} ]",
         f"alter @vsn[sin] = [ {vdd / 2} {-large / 2:.6g} {frequency:.6g} ]",
-        f"tran 20p {stop:.6e} 0 250p",
+        f"tran 20p {stop:.6e} 0 400p",
         "wrdata large.txt v(outp)-v(outn) v(bop)-v(bon)",
         ".endc",
     ]
@@ -949,10 +1008,8 @@ def main():
 
     ac = resonator_block(env, result)
     cells_block(env, result)
-    at_flash, at_buffer = flash_block(env, result, STEPS["sample" if sample else "nominal"],
-                                      ladder_centres(ac["buffer_gain"]))
-    edges_block(env, result, ac["code"], at_flash[3], at_buffer[3], ac["buffer_lag"],
-                SAMPLE_OVERDRIVES if sample else OVERDRIVES)
+    at_flash = flash_block(env, result, STEPS["sample" if sample else "nominal"], ac["buffer_gain"])
+    edges_block(env, result, ac["code"], at_flash[3], ac["buffer_lag"], SAMPLE_OVERDRIVES if sample else OVERDRIVES)
     cubic_block(env, result, ac)
 
     path = env["folder"] / "params.json"

@@ -163,10 +163,10 @@ def bisection_log(thresholds_v, memory, steps=7, vdd=1.2, gain=1.2):
 def test_thresholds_from_the_bisection_lines():
     truth = [-0.2347, -0.1413, -0.0684, -0.0017, 0.0687, 0.1386, 0.2316]
     records = blocks.read_bisection(bisection_log(truth, 0.006), 1.2, 7)
-    at_flash, at_buffer, memory = blocks.flash_thresholds(records)
+    at_flash, memory = blocks.flash_thresholds(records)
     assert at_flash == pytest.approx(truth, abs=1.2e-3)
-    assert at_buffer == pytest.approx([value / 1.2 for value in truth], abs=1e-3)
     assert memory == pytest.approx([0.006] * 7, abs=1.2e-3)
+    assert blocks.trial_gain(records) == pytest.approx(1.2)
 
 
 def test_threshold_outside_the_window_fails():

@@ -111,7 +111,7 @@ make test                  # what CI runs: the counter, the measurement tests, t
 | `model_edges` | one transient, D3 toggling at 2 to 80 mV both ways, resonator at node A | clock edge to 50% of a cell step against the overdrive |
 | `model_cubic` | two transients at the trimmed centre, drives 4:1 | cubic compression referred to the resonator output |
 
-  The trim code comes from the tester's four-step binary search on coarse AC sweeps: a trial keeps its bit while its centre lies above 40 MHz, and the last choice is between the code found and the next one, whichever centre lies nearer. The centre is where the transimpedance from node A is real. f0, q and R' of Z_A = -R' w0 s/(s^2 + w0 s/q + w0^2) are fitted to the admittance near the centre, which needs no peak to be resolved, so they hold at the |q| of several thousand that code 6 has at tt, where the trim bench's peak over its -3 dB width gives 4.83 kohm against about 3.46 kohm at every other code. The fit also gives the phase by which the resonator lags its ideal form (about 3 degrees, 0.2 ns, at tt), which is printed and is not one of the model's parameters. The thresholds are bisected as in flash_thresholds, each comparator seeing its own trial level once a clock, climbing and then descending, with the sources rewritten between steps instead of a new transient. The edge deck forces time points every 25 ps after each clock edge, since the cell current rings while it steps and a 100 ps ceiling moved its 50% point by up to 100 ps. The compression fit takes the difference of two runs whose drives differ by 4:1, which holds only what is not linear, so no settling is waited for, and fits the flash input to G (v - a3 v^3). The noise density is an estimate from .noise at the trimmed code, referred to the differential input through the AC input path, and the bench checks that every rppd resistor of the resonator and buffers contributes to it.
+  The trim code comes from the tester's four-step binary search on coarse AC sweeps: a trial keeps its bit while its centre lies above 40 MHz, and the last choice is between the code found and the next one, whichever centre lies nearer. The centre is where the transimpedance from node A is real. f0, q and R' of Z_A = -R' w0 s/(s^2 + w0 s/q + w0^2) are fitted to the admittance near the centre, which needs no peak to be resolved, so they hold at the |q| of several thousand that code 6 has at tt, where the trim bench's peak over its -3 dB width gives 4.83 kohm against about 3.46 kohm at every other code. The fit also gives the phase by which the resonator lags its ideal form (about 3 degrees, 0.2 ns, at tt), which is printed and is not one of the model's parameters. The thresholds are bisected as in flash_thresholds, each comparator seeing its own trial level once a clock, climbing and then descending, with the sources rewritten between steps instead of a new transient. The edge deck forces time points every 25 ps after each clock edge, since the cell current rings while it steps and a 100 ps ceiling alone moved its 50% point by up to 100 ps at tt. The compression fit takes the difference of two runs whose drives differ by 4:1, which holds only what is not linear, so no settling is waited for, and fits the flash input to G (v - a3 v^3). The noise density is an estimate from .noise at the trimmed code, referred to the differential input through the AC input path, and the bench checks that every rppd resistor of the resonator and buffers contributes to it.
 - **Simulator settings.** Whole-IP decks run at reltol 1e-3 with KLU, gear integration and a 1 ns step ceiling; block decks at reltol 1e-4 with gear. On the full loop record at tt of an earlier build these settings gave 50.51 dB, against 50.56 dB with gear at reltol 1e-4 and a 100 ps ceiling (scratch runs of the same build with `signoff sim`). On the present build they give 46.52 dB against 51.88 dB at reltol 5e-4 and 53.29 dB at reltol 1e-4, so they are to be chosen again. Trapezoidal integration gave 44.06 dB there, with a spur at 39.4 MHz, and stopped with a time step too small at the three other corners. Every deck carries rshunt = 10 Gohm from each node to ground, because a test-mode run stopped on a singular internal node of a ladder resistor without it.
 
 ## Simulation speed and CI time
