@@ -42,7 +42,6 @@ FLASH_BEFORE = 30e-12           # flash input read this long before the edge
 # EDGE SWEEP
 OVERDRIVES = (0.002, 0.01, 0.04, 0.08)  # V at the buffer input, each taken up and down, as in loop_delay
 SAMPLE_OVERDRIVES = (0.04,)
-SINGLE_CELL_LIMIT = 0.05        # above this a second comparator may toggle with the third one
 GRID = (0.2e-9, 1.1e-9, 30e-12)  # forced time points after each measured edge: start, stop, spacing
 
 # COMPRESSION RUN
@@ -828,10 +827,11 @@ def window_mean(times, values, start, stop):
     return float(np.trapezoid(samples, grid) / (stop - start))
 
 
-def edge_delays(data, levels, threshold, vdd):
-    """Clock edge to 50% of the cell step at node A, for each clock after the first two, against the flash
-    input's overdrive. The step of an edge above SINGLE_CELL_LIMIT is taken from the largest single-cell edge
-    of the same direction, because a second comparator toggles with it there."""
+def edge_delays(data, levels, threshold, vdd, cell_step):
+    """Clock edge to 50% of a cell step at node A, for each clock after the first two, against the flash
+    input's overdrive. Where the current steps by more than one and a half cells, a second comparator has
+    toggled with the middle one (at 80 mV, or with a sample's offsets), and the 50% point is taken of one
+    cell's step, cell_step, from the cell deck."""
     times, clock, into_ap, into_an, flash_p, flash_n = data
     current = into_ap - into_an
     flash = flash_p - flash_n
@@ -842,47 +842,41 @@ def edge_delays(data, levels, threshold, vdd):
         clocked = crossing(times, clock, vdd / 2, edge - 0.2e-9, True)
         before = window_mean(times, current, edge - 1.05e-9, edge - 0.05e-9)
         after = window_mean(times, current, edge + 1.75e-9, edge + 2.75e-9)
-        overdrive = float(np.interp(edge - FLASH_BEFORE, times, flash)) - threshold
-        edges.append({"level": levels[index], "rising": rising, "clock": clocked, "before": before,
-                      "step": after - before, "overdrive": overdrive})
-    for direction in (True, False):
-        single = [edge for edge in edges if edge["rising"] == direction and abs(edge["level"]) <= SINGLE_CELL_LIMIT]
-        if not single:
-            raise ValueError("no single-cell edge to take the step from")
-        reference = max(single, key=lambda edge: abs(edge["level"]))["step"]
-        for edge in edges:
-            if edge["rising"] != direction:
-                continue
-            if (edge["step"] > 0) != direction:
-                raise ValueError(f"the DAC current stepped the wrong way at {edge['level'] * 1e3:+g} mV")
-            step = edge["step"] if abs(edge["level"]) <= SINGLE_CELL_LIMIT else reference
-            middle = edge["before"] + step / 2
-            edge["delay"] = crossing(times, current, middle, edge["clock"], direction) - edge["clock"]
-            if not GRID[0] <= edge["delay"] <= GRID[1]:
-                raise ValueError(f"the edge at {edge['level'] * 1e3:+g} mV falls {edge['delay'] * 1e9:.3f} ns after "
-                                 "the clock, outside the forced time grid")
+        step = after - before
+        if (step > 0) != rising or abs(step) < cell_step / 2:
+            raise ValueError(f"the DAC current stepped the wrong way at {levels[index] * 1e3:+g} mV")
+        cells = int(round(abs(step) / cell_step))
+        if abs(step) > 1.5 * cell_step:
+            step = cell_step if rising else -cell_step
+        delay = crossing(times, current, before + step / 2, clocked, rising) - clocked
+        if not GRID[0] <= delay <= GRID[1]:
+            raise ValueError(f"the edge at {levels[index] * 1e3:+g} mV falls {delay * 1e9:.3f} ns after the clock, "
+                             "outside the forced time grid")
+        edges.append({"level": levels[index], "rising": rising, "delay": delay, "cells": cells,
+                      "step": after - before, "overdrive": float(np.interp(edge - FLASH_BEFORE, times, flash)) - threshold})
     return edges
 
 
-def edges_block(env, result, code, threshold_flash, lag, overdrives):
+def edges_block(env, result, code, threshold_flash, lag, overdrives, cell_current):
     levels = edge_levels(overdrives)
     _, folder = timed("edges", edges_deck(env["vdd"], code, overdrives), env, TRAN_OPTIONS)
-    edges = edge_delays(read_table(folder / "edges.txt", 5), levels, threshold_flash, env["vdd"])
+    edges = edge_delays(read_table(folder / "edges.txt", 5), levels, threshold_flash, env["vdd"], 2 * cell_current)
     table = sorted([edge["overdrive"], edge["delay"]] for edge in edges)
     run = (f"model_edges.sp: one transient, D3 at {len(edges)} overdrives about its threshold, resonator at "
            f"node A (code {code})")
     result.put("edge_table", table, run)
     for edge in edges:
         print(f"overdrive {edge['level'] * 1e3:+g} mV at the buffer input, {edge['overdrive'] * 1e3:+.2f} mV at "
-              f"the flash, clock to DAC {edge['delay'] * 1e12:.1f} ps")
+              f"the flash, clock to DAC {edge['delay'] * 1e12:.1f} ps, {edge['cells']} cell(s) stepped")
     delays = np.array([edge["delay"] for edge in edges])
     show("eld_ns", (float(delays.mean()) + lag) * 1e9, run)
     if len(delays) > 2:
         show("edge_spread_ps", float(np.std(delays)) * 1e12)
     else:
         print("edge_spread_ps is not printed: a mismatch sample takes one overdrive only")
-    steps = [abs(edge["step"]) / 2 for edge in edges if abs(edge["level"]) <= SINGLE_CELL_LIMIT]
-    show("edge_cell_step_ua", float(np.mean(steps)) * 1e6)
+    steps = [abs(edge["step"]) / 2 for edge in edges if edge["cells"] == 1]
+    if steps:
+        show("edge_cell_step_ua", float(np.mean(steps)) * 1e6)
     return table
 
 
@@ -1007,9 +1001,10 @@ def main():
     print(f"model parameters at {env['corner']}, " + (f"mismatch sample {seed}" if sample else "nominal devices"))
 
     ac = resonator_block(env, result)
-    cells_block(env, result)
+    cells = cells_block(env, result)
     at_flash = flash_block(env, result, STEPS["sample" if sample else "nominal"], ac["buffer_gain"])
-    edges_block(env, result, ac["code"], at_flash[3], ac["buffer_lag"], SAMPLE_OVERDRIVES if sample else OVERDRIVES)
+    edges_block(env, result, ac["code"], at_flash[3], ac["buffer_lag"], SAMPLE_OVERDRIVES if sample else OVERDRIVES,
+                float(np.mean(cells)))
     cubic_block(env, result, ac)
 
     path = env["folder"] / "params.json"

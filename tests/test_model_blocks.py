@@ -207,7 +207,7 @@ def edge_record(levels, delays, vdd=1.2, cell=5e-6, threshold=-0.002):
 def test_edge_delays_follow_the_current_and_its_sign():
     levels = blocks.edge_levels((0.002, 0.04))
     delays = {2: 0.52e-9, 3: 0.47e-9, 4: 0.40e-9, 5: 0.35e-9}
-    edges = blocks.edge_delays(edge_record(levels, delays), levels, -0.002, 1.2)
+    edges = blocks.edge_delays(edge_record(levels, delays), levels, -0.002, 1.2, 10e-6)
     assert [edge["delay"] for edge in edges] == pytest.approx([0.52e-9, 0.47e-9, 0.40e-9, 0.35e-9], abs=3e-12)
     assert [edge["overdrive"] for edge in edges] == pytest.approx([0.0024, -0.0024, 0.048, -0.048], abs=1e-6)
     assert [edge["rising"] for edge in edges] == [True, False, True, False]
@@ -218,7 +218,17 @@ def test_edge_with_the_current_stepping_the_wrong_way_fails():
     data = edge_record(levels, {})
     data[2] = -data[2]
     with pytest.raises(ValueError, match="wrong way"):
-        blocks.edge_delays(data, levels, -0.002, 1.2)
+        blocks.edge_delays(data, levels, -0.002, 1.2, 10e-6)
+
+
+def test_edge_with_two_cells_takes_the_50_percent_point_of_one():
+    levels = blocks.edge_levels((0.002, 0.04))
+    data = edge_record(levels, {3: 0.47e-9})
+    # a second cell turns off 150 ps after the first at the falling edge of clock 3, and stays off
+    data[2] = data[2] + np.where(data[0] > blocks.edge_time(3) + 0.62e-9, -10e-6, 0.0)
+    edges = blocks.edge_delays(data, levels, -0.002, 1.2, 10e-6)
+    assert edges[1]["cells"] == 2
+    assert edges[1]["delay"] == pytest.approx(0.47e-9, abs=3e-12)
 
 
 def test_crossing_is_interpolated_and_a_missing_one_fails():

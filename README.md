@@ -101,17 +101,19 @@ make test                  # what CI runs: the counter, the measurement tests, t
 - **Test mode.** The trim code starts at its complement and changes to the code under test after 8 clocks, as the tester changes it. TEST is asserted 40 clocks after start with the input quiet. The transistor run records D3 and TEST, and their levels at every falling clock edge, where the counter samples, drive `rtl/edge_counter.sv` in Icarus afterwards (`benches/edge_counter_replay.sv`). The counter waits 64 clocks and counts both edges of D3 over 256 clocks, so f = COUNT x fs / 512. The counter drives nothing in the IP, so running it after the transient changes no figure. The bench prints how many D3 samples lay within 30% of VDD/2 of the threshold (unsettled_msb).
 - **DAC error.** The DAC level with its bias and the real SR-latch output stage is driven by the loop's recorded codes (`tests/cases/loop_codes_tt.txt`), node A loaded by R1 and C1 to VDD/2. The charge of each period is fitted against its code and the code before, and the residual's mean power per bin within 1 MHz of 40 MHz is printed.
 - **Flash offset.** The outer comparator (k = 6) is searched in five bisection steps over 180 to 300 mV at the flash input, in one transient, each step holding its level for six clocks through 300 ohm and 50 fF (the buffer's output). The sixth decision counts, the threshold is read at the middle of the final 3.75 mV interval, and a search whose interval reaches either end of the window prints no figure. flash_thresholds finds all seven thresholds in the running state through the buffers.
-- **Model parameters.** The model bench (`model/blocks.py`) takes every parameter of the model of errors and noise from five short decks at its own corner and sample, writes them to `params.json` in its run folder and prints each with the deck that made it. A mismatch sample (signoff sets SIGNOFF_SEED and draws from the kit's mismatch sections) takes a five-step threshold search and the 40 mV edges alone.
+- **Model parameters.** The model bench (`model/blocks.py`) takes every parameter of the model of errors and noise from five short decks at its own corner and sample, writes them to `params.json` in its run folder and prints each with the deck that made it. A mismatch sample (signoff sets SIGNOFF_SEED and draws from the kit's mismatch sections) takes a five-step threshold search and the 40 mV edges alone. Every deck places the bias, buffers, flash, DAC and resonator in the same order, so that a sample should draw the same blocks in each; the cell deck has no buffers or flash, so its DAC is a draw of its own.
 
 | Deck | Analysis | Parameters |
 |---|---|---|
 | `model_ac` | AC of the resonator with the DAC, buffers and flash as loads, normal mode, default solver | trim code, f0, q, R', input current per volt, buffer gain and lag at 40 MHz, input noise at 40 MHz |
 | `model_cells` | eight operating points, node A held at VDD/2 | the seven cell currents |
-| `model_flash` | one transient through the buffers, seven steps | the seven running thresholds at the flash input |
-| `model_edges` | one transient, D3 toggling at 2 to 80 mV both ways, resonator at node A | clock edge to 50% of a cell step against the overdrive |
+| `model_flash` | one transient through the buffers, six steps | the seven running thresholds at the flash input |
+| `model_edges` | one transient, D3 toggling at 2, 10, 40 and 80 mV both ways, resonator at node A | clock edge to 50% of a cell step against the overdrive |
 | `model_cubic` | two transients at the trimmed centre, drives 4:1 | cubic compression referred to the resonator output |
 
-  The trim code comes from the tester's four-step binary search on coarse AC sweeps: a trial keeps its bit while its centre lies above 40 MHz, and the last choice is between the code found and the next one, whichever centre lies nearer. The centre is where the transimpedance from node A is real. f0, q and R' of Z_A = -R' w0 s/(s^2 + w0 s/q + w0^2) are fitted to the admittance near the centre, which needs no peak to be resolved, so they hold at the |q| of several thousand that code 6 has at tt, where the trim bench's peak over its -3 dB width gives 4.83 kohm against about 3.46 kohm at every other code. The fit also gives the phase by which the resonator lags its ideal form (about 3 degrees, 0.2 ns, at tt), which is printed and is not one of the model's parameters. The thresholds are bisected as in flash_thresholds, each comparator seeing its own trial level once a clock, climbing and then descending, with the sources rewritten between steps instead of a new transient. The edge deck forces time points every 25 ps after each clock edge, since the cell current rings while it steps and a 100 ps ceiling alone moved its 50% point by up to 100 ps at tt. The compression fit takes the difference of two runs whose drives differ by 4:1, which holds only what is not linear, so no settling is waited for, and fits the flash input to G (v - a3 v^3). The noise density is an estimate from .noise at the trimmed code, referred to the differential input through the AC input path, and the bench checks that every rppd resistor of the resonator and buffers contributes to it.
+  The trim code comes from the tester's four-step binary search on coarse AC sweeps: a trial keeps its bit while its centre lies above 40 MHz, and the last choice is between the code found and the next one, whichever centre lies nearer. The centre is where the transimpedance from node A is real. f0, q and R' of Z_A = -R' w0 s/(s^2 + w0 s/q + w0^2) are fitted to the admittance near the centre, which needs no peak to be resolved, so they hold at the |q| of several thousand that code 6 has at tt. There the trim bench's peak over its -3 dB width gives 4.83 kohm, against 3.46 kohm from the fit and 3.40 to 3.53 kohm from the trim bench at every other code. The fit also gives the phase by which the resonator lags its ideal form (about 3 degrees, 0.2 ns), which is printed and is not one of the model's parameters.
+
+  The thresholds are searched as in flash_thresholds, each comparator seeing its own trial level once a clock, climbing and then descending, but in one transient whose sources are rewritten between steps. Each search keeps its bracket at the flash input and aims its next trial at the middle through the buffer gain. A balance clock after each round holds the mean level of the step at zero: the buffers are AC-coupled, so the flash input's mean settles to the buffers' own offset, and with mismatch a search whose levels all moved one way drifted off. The edge deck forces time points every 30 ps after each clock edge, since the cell current rings while it steps and a 100 ps ceiling alone moved its 50% point by up to 100 ps at tt. The compression fit takes the difference of two runs whose drives differ by 4:1, which holds only what is not linear, so no settling is waited for, and fits the flash input to G (v - a3 v^3). The noise density is an estimate from .noise at the trimmed code, referred to the differential input through the AC input path, and the bench checks that every rppd resistor of the resonator and buffers contributes to it.
 - **Simulator settings.** Whole-IP decks run at reltol 1e-3 with KLU, gear integration and a 1 ns step ceiling; block decks at reltol 1e-4 with gear. On the full loop record at tt of an earlier build these settings gave 50.51 dB, against 50.56 dB with gear at reltol 1e-4 and a 100 ps ceiling (scratch runs of the same build with `signoff sim`). On the present build they give 46.52 dB against 51.88 dB at reltol 5e-4 and 53.29 dB at reltol 1e-4, so they are to be chosen again. Trapezoidal integration gave 44.06 dB there, with a spur at 39.4 MHz, and stopped with a time step too small at the three other corners. Every deck carries rshunt = 10 Gohm from each node to ground, because a test-mode run stopped on a singular internal node of a ladder resistor without it.
 
 ## Simulation speed and CI time
