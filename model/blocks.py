@@ -45,7 +45,7 @@ SAMPLE_OVERDRIVES = (0.04,)
 GRID = (0.2e-9, 1.1e-9, 30e-12)  # forced time points after each measured edge: start, stop, spacing
 
 # COMPRESSION RUN
-CUBIC_CYCLES = 6
+CUBIC_CYCLES = 5
 CUBIC_TARGET = 0.3              # V, linear resonator output amplitude at the end of the large run
 CUBIC_RATIO = 4.0               # large over small drive
 
@@ -427,7 +427,9 @@ def level_points(levels, held):
 def bracket_lines(direction, vdd):
     """Narrow one search's bracket at the flash input and aim its next trial at the middle, set from the last
     trial through the buffer gain. The bracket is kept in flash-input terms, since the buffers' offset can
-    move while the search runs. A search that has seen one decision only steps out by the halving width."""
+    move while the search runs. A search that has seen one decision only steps out by a fixed width, so
+    that it reaches thresholds far from the nominal 80 mV steps (comparator 6 of a slow_cold sample lay
+    near 300 mV)."""
     trial, flash, decision = f"trial_{direction}[k]", f"flash_{direction}[k]", f"decision_{direction}[k]"
     low, high = f"low_{direction}[k]", f"high_{direction}[k]"
     return [f"  if {decision} > {vdd / 2}",
@@ -565,7 +567,6 @@ def flash_deck(vdd, centres, steps, gain):
                   *bracket_lines("up", vdd), *bracket_lines("down", vdd),
                   "  let k = k + 1",
                   "end",
-                  "let width = width/2",
                   f"let balance = -(mean(trial_up) + mean(trial_down))*{COMPARATORS / 2:g}",
                   f"if abs(balance) > {BALANCE_LIMIT:g}",
                   f"  let balance = {BALANCE_LIMIT:g}*balance/abs(balance)",
@@ -776,7 +777,7 @@ def edges_deck(vdd, code, overdrives):
         "* TIME GRID",
         "* The cell current rings while it steps, so its 50% point is only resolved with",
         "* time points every 30 ps. The corners of this idle source force them where the",
-        "* steps fall, and the 200 ps ceiling holds elsewhere.",
+        "* steps fall, and the 500 ps ceiling holds elsewhere.",
         grid_line(len(levels)),
         "rgrid grid 0 1k",
         "",
@@ -797,7 +798,7 @@ def edges_deck(vdd, code, overdrives):
         ".control",
         "set num_threads=1",
         "save v(clk) i(vmap) i(vman) v(qp) v(qn)",
-        f"tran 5p {stop:.6e} 0 200p",
+        f"tran 5p {stop:.6e} 0 500p",
         "wrdata edges.txt v(clk) i(vmap) i(vman) v(qp) v(qn)",
         ".endc",
     ]
