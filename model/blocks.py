@@ -375,6 +375,7 @@ def resonator_block(env, result):
     result.put("buffer_gain", abs(buffer), f"{run}: flash input over resonator output at 40 MHz, code {code}")
     result.put("buffer_lag_s", lag, f"{run}: phase of the same ratio at 40 MHz")
     result.put("noise_v2_per_hz", noise, f"{run}: .noise at 40 MHz, estimate, referred to the input")
+    result.put("resonator_lag_s", phase / (2 * math.pi * f0), f"{run}: excess phase of the same fit at f0")
 
     show("code", code, result.runs["code"])
     show("f0_hz", f0, result.runs["f0_hz"])
@@ -385,7 +386,7 @@ def resonator_block(env, result):
     show("buffer_lag_s", lag, result.runs["buffer_lag_s"])
     show("noise_v2_per_hz", noise, result.runs["noise_v2_per_hz"])
     show("resonator_excess_phase_deg", math.degrees(phase))
-    show("resonator_lag_s", phase / (2 * math.pi * f0))
+    show("resonator_lag_s", phase / (2 * math.pi * f0), result.runs["resonator_lag_s"])
     show("noise_rppd_share", share)
     show("input_gain_to_flash", gain)
     return {"code": code, "f0": f0, "q": q, "scale": scale, "input_siemens": abs(ratio), "buffer_gain": abs(buffer),
@@ -993,8 +994,8 @@ def ladder_centres(buffer_gain):
     return [(index - 3) * 0.08 / buffer_gain for index in range(COMPARATORS)]
 
 
-def main():
-    env = sim.environment()
+def measure(env):
+    """Every block run of one corner and sample. Returns the parameter file and whether this is a sample."""
     sim.require_transistors(env["netlist"], CELLS)
     seed = os.environ.get("SIGNOFF_SEED", "")
     sample = bool(seed)
@@ -1011,7 +1012,8 @@ def main():
     path = env["folder"] / "params.json"
     path.write_text(json.dumps(result.document(), indent=2) + "\n")
     print(f"parameters written to {path}")
+    return path, sample
 
 
 if __name__ == "__main__":
-    sim.command(main)
+    sim.command(lambda: measure(sim.environment()))

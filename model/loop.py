@@ -66,8 +66,9 @@ def record(params, tones, clocks, seed=0, noise=True, bits=None):
     edge delay of each comparator's overdrive."""
     resonator = Resonator.of(params)
     lag = params.buffer_lag_s
-    if lag + max(delay for _, delay in params.edge_table) >= PERIOD:
-        raise ValueError("buffer lag and edge delay must stay within one clock period")
+    late = params.resonator_lag_s
+    if lag + late + max(delay for _, delay in params.edge_table) >= PERIOD:
+        raise ValueError("buffer lag, resonator lag and edge delay must stay within one clock period")
 
     # INPUT
     # The resonator starts at rest, so the free part starts against the tones' particular solution.
@@ -115,7 +116,7 @@ def record(params, tones, clocks, seed=0, noise=True, bits=None):
         for i in range(COMPARATORS):
             if decided[i] != previous[i]:
                 change = steps[i] if decided[i] else -steps[i]
-                remaining = PERIOD - lag - delay(x - thresholds[i])
+                remaining = PERIOD - lag - late - delay(x - thresholds[i])
                 state += held(remaining) * change
                 dac += change
         previous = decided

@@ -19,9 +19,11 @@ class Parameters:
     cubic_per_v2: float         # a3, referred to the resonator output
     thresholds_v: tuple         # at the flash input, comparator i drives D_i and cell i
     cell_currents_a: tuple
-    edge_table: tuple           # (overdrive_v, delay_s) from the clock edge to 50% of a cell step
+    edge_table: tuple           # (overdrive_v, delay_s) from the clock edge to 50% of a cell step, signed
+    resonator_lag_s: float      # the resonator's phase lag at f0 against Z_A, as a delay of the DAC pulse
     noise_v2_per_hz: float      # input-referred, an estimate from .noise
     runs: dict = field(default_factory=dict)
+    seed: object = None         # the mismatch sample, or None for nominal devices
 
     def __post_init__(self):
         if not isinstance(self.corner, str) or not self.corner:
@@ -29,8 +31,10 @@ class Parameters:
         if isinstance(self.code, bool) or not isinstance(self.code, int) or not 0 <= self.code <= 15:
             raise ValueError(f"code {self.code!r} is not a trim code from 0 to 15")
 
+        if self.seed is not None and (isinstance(self.seed, bool) or not isinstance(self.seed, int)):
+            raise ValueError(f"seed {self.seed!r} is not a sample number")
         for name in ("f0_hz", "q", "scale_ohm", "input_siemens", "buffer_gain", "buffer_lag_s", "cubic_per_v2",
-                     "noise_v2_per_hz"):
+                     "resonator_lag_s", "noise_v2_per_hz"):
             object.__setattr__(self, name, finite(getattr(self, name), name))
         object.__setattr__(self, "thresholds_v", finite_row(self.thresholds_v, "thresholds_v"))
         object.__setattr__(self, "cell_currents_a", finite_row(self.cell_currents_a, "cell_currents_a"))
@@ -40,14 +44,17 @@ class Parameters:
                 raise ValueError(f"{name} must be positive, not {getattr(self, name)}")
         if abs(self.q) <= 0.5:
             raise ValueError(f"|q| = {abs(self.q)} gives real poles, not a resonator")
-        if self.buffer_lag_s < 0 or self.noise_v2_per_hz < 0:
-            raise ValueError("buffer_lag_s and noise_v2_per_hz cannot be negative")
+        if self.noise_v2_per_hz < 0:
+            raise ValueError("noise_v2_per_hz cannot be negative")
         if any(high <= low for low, high in zip(self.thresholds_v, self.thresholds_v[1:])):
             raise ValueError(f"thresholds_v must ascend: {self.thresholds_v}")
         if min(self.cell_currents_a) <= 0:
             raise ValueError(f"every cell current must be positive: {self.cell_currents_a}")
 
         object.__setattr__(self, "edge_table", checked_table(self.edge_table))
+        earliest = self.buffer_lag_s + self.resonator_lag_s + min(delay for _, delay in self.edge_table)
+        if earliest < 0:
+            raise ValueError(f"a DAC edge would come {-earliest * 1e12:.0f} ps before its own decision")
         if not isinstance(self.runs, dict) or not all(isinstance(key, str) and isinstance(value, str)
                                                       for key, value in self.runs.items()):
             raise ValueError("runs must map parameter names to run names")
@@ -70,10 +77,12 @@ class Parameters:
         return self.buffer_gain * self.scale_ohm * 2 * self.unit_current_a / self.step_v
 
     def delay_s(self, overdrive):
-        """Clock edge to 50% of a cell step, interpolated in log10 of the overdrive and clamped at the table's
-        ends."""
+        """Clock edge to 50% of a cell step, interpolated in log10 of the overdrive among the rows of the same
+        sign (all rows by magnitude where the table has none of that sign) and clamped at the table's ends."""
         size = abs(overdrive)
-        table = self.edge_table
+        table = sorted((abs(level), delay) for level, delay in self.edge_table if (level > 0) == (overdrive > 0))
+        if not table:
+            table = sorted((abs(level), delay) for level, delay in self.edge_table)
         if size <= table[0][0]:
             return table[0][1]
         if size >= table[-1][0]:
@@ -81,13 +90,15 @@ class Parameters:
         position = math.log10(size)
         for (low, early), (high, late) in zip(table, table[1:]):
             if size <= high:
+                if high == low:
+                    return (early + late) / 2
                 fraction = (position - math.log10(low)) / (math.log10(high) - math.log10(low))
                 return early + fraction * (late - early)
         raise AssertionError("unreachable")
 
     def edge_spread_s(self):
         """rms of the edge delay about its mean over the overdrives of the loop_delay sweep."""
-        delays = [self.delay_s(overdrive) for overdrive in SPREAD_OVERDRIVES]
+        delays = [self.delay_s(sign * overdrive) for overdrive in SPREAD_OVERDRIVES for sign in (1, -1)]
         mean = sum(delays) / len(delays)
         return math.sqrt(sum((delay - mean) ** 2 for delay in delays) / len(delays))
 
@@ -96,7 +107,8 @@ class Parameters:
         present = self.edge_spread_s()
         if present == 0:
             raise ValueError("a flat edge table has no spread to stretch")
-        mean = sum(self.delay_s(overdrive) for overdrive in SPREAD_OVERDRIVES) / len(SPREAD_OVERDRIVES)
+        mean = sum(self.delay_s(sign * overdrive) for overdrive in SPREAD_OVERDRIVES
+                   for sign in (1, -1)) / (2 * len(SPREAD_OVERDRIVES))
         ratio = spread_s / present
         table = tuple((overdrive, mean + (delay - mean) * ratio) for overdrive, delay in self.edge_table)
         if min(delay for _, delay in table) < 0:
@@ -109,7 +121,7 @@ class Parameters:
         if not isinstance(data, dict):
             raise ValueError("parameters must be a JSON object")
         names = {item.name for item in fields(cls)}
-        missing = sorted(names - data.keys())
+        missing = sorted(names - data.keys() - {"seed"})
         unknown = sorted(data.keys() - names)
         if missing:
             raise ValueError(f"missing parameters: {', '.join(missing)}")
@@ -159,8 +171,8 @@ def checked_table(rows):
         if not isinstance(row, (list, tuple)) or len(row) != 2:
             raise ValueError(f"an edge table row must be [overdrive_v, delay_s], not {row!r}")
         overdrive, delay = finite(row[0], "edge table overdrive"), finite(row[1], "edge table delay")
-        if overdrive <= 0 or delay < 0:
-            raise ValueError(f"edge table row {row!r} needs a positive overdrive and a delay of at least zero")
+        if overdrive == 0 or delay < 0:
+            raise ValueError(f"edge table row {row!r} needs an overdrive other than zero and a delay of at least zero")
         table.append((overdrive, delay))
     table.sort()
     if any(high[0] == low[0] for low, high in zip(table, table[1:])):

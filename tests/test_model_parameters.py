@@ -102,3 +102,27 @@ def test_garbled_file_fails(tmp_path, text):
     path.write_text(text)
     with pytest.raises(ValueError):
         Parameters.load(path)
+
+
+def test_signed_edge_table_takes_the_rows_of_the_same_sign():
+    data = nominal_dict()
+    data["edge_table"] = [[-0.04, 0.5e-9], [-0.002, 0.8e-9], [0.002, 0.4e-9], [0.04, 0.3e-9]]
+    params = Parameters.from_dict(data)
+    assert params.delay_s(-0.002) == pytest.approx(0.8e-9)
+    assert params.delay_s(0.002) == pytest.approx(0.4e-9)
+    assert params.delay_s(-1.0) == pytest.approx(0.5e-9)
+    one_sided = Parameters.from_dict({**data, "edge_table": [[0.002, 0.4e-9], [0.04, 0.3e-9]]})
+    assert one_sided.delay_s(-0.002) == pytest.approx(0.4e-9)
+
+
+def test_an_edge_before_its_decision_is_refused():
+    data = nominal_dict()
+    with pytest.raises(ValueError, match="before its own decision"):
+        Parameters.from_dict({**data, "buffer_lag_s": -0.5e-9})
+
+
+def test_seed_is_optional_and_must_be_a_number():
+    data = nominal_dict()
+    assert Parameters.from_dict({**data, "seed": 2}).seed == 2
+    with pytest.raises(ValueError):
+        Parameters.from_dict({**data, "seed": "two"})
