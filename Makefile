@@ -3,6 +3,8 @@ CONFIG  := signoff/putlock.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt slow_hot slow_cold fast_cold
 CORNER  ?= tt
+CONVERGED_RELTOL ?= 1e-4
+CONVERGED_SOLVER ?= klu
 CODE    ?=
 JOBS    ?= $(shell nproc)
 VENV    := build/venv
@@ -14,7 +16,7 @@ KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 # The command benches run python3 from PATH, so the venv comes first.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup rtl unit arguments typical testmode trim corners crossed core test clean
+.PHONY: all setup rtl unit arguments typical testmode trim model converged compare corners crossed core test clean
 
 all: rtl
 
@@ -60,8 +62,30 @@ trim: arguments rtl $(CORE_SPICE) setup
 	-$(SIGNOFF) sim $(CONFIG) testmode --corner $(CORNER) --out build/trim
 	@grep -E '^(large_signal_ratio|trim_code|model_count|model_f_mhz|count|f_osc_mhz|freq_error_pct) = ' build/trim/spec/testmode/$(CORNER)/command.log || { echo "error: the trim run failed, see build/trim/spec/testmode/$(CORNER)" >&2; exit 1; }
 
+# The model bench at one corner with nominal devices: its parameters, each with
+# the run that made it, then SNDR, DR and IM3.
+model: arguments rtl $(CORE_SPICE) setup
+	-$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER) --samples 0 --out build/model
+	@grep -q '^sndr_db = ' build/model/spec/model/$(CORNER)/command.log || { echo "error: the model run failed, see build/model/spec/model/$(CORNER)" >&2; exit 1; }
+	@sed -n '/^corner /,$$p' build/model/spec/model/$(CORNER)/command.log
+
+# The loop's full 800-sample record at a tighter tolerance, which the model is
+# compared with. It takes about an hour on one core. At slow_cold the run with KLU
+# stops at a rising clock edge at 1.38 us (Design failures, Whole IP), so it runs
+# there with CONVERGED_SOLVER=sparse.
+converged: arguments rtl $(CORE_SPICE) setup
+	-PUTLOCK_RELTOL=$(CONVERGED_RELTOL) PUTLOCK_SOLVER=$(CONVERGED_SOLVER) PUTLOCK_LOOP_RECORD=800 $(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER) --out build/converged/$(CORNER)
+	@grep -E '^(trim_code|f_trim_mhz|tone_mhz|tone_dbfs|sndr_db|loop_k|power_mw) = ' build/converged/$(CORNER)/spec/loop/$(CORNER)/command.log
+	@grep -q '^sndr_db = ' build/converged/$(CORNER)/spec/loop/$(CORNER)/command.log || { echo "error: the converged loop run failed, see build/converged/$(CORNER)" >&2; exit 1; }
+
+# The model on the converged record's code and tone, over 20 seeded records of
+# the same length.
+compare: converged
+	-$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER) --samples 0 --out build/compare/$(CORNER)
+	python3 -m model.compare build/converged/$(CORNER)/spec/loop/$(CORNER) build/compare/$(CORNER)/spec/model/$(CORNER)/params.json
+
 corners: rtl $(CORE_SPICE) setup
-	-$(SIGNOFF) sim $(CONFIG) -j $(JOBS) loop testmode trim resonator_cm cm_loop startup flash_offset flash_thresholds loop_delay dac_error dac_mismatch --out build/corners
+	-PUTLOCK_LOOP_RECORD=800 $(SIGNOFF) sim $(CONFIG) -j $(JOBS) loop testmode model trim resonator_cm cm_loop startup flash_offset flash_thresholds loop_delay dac_error dac_mismatch --out build/corners
 	@echo "figures: build/corners/spec/table.md"
 
 crossed: $(CORE_SPICE) setup
@@ -105,4 +129,4 @@ test: rtl unit $(CORE_SPICE)
 	done; exit $$status
 
 clean:
-	rm -rf build/rtl build/typical build/testmode build/trim build/corners build/crossed build/layout build/extracted build/signoff
+	rm -rf build/rtl build/typical build/testmode build/trim build/model build/converged build/compare build/corners build/crossed build/layout build/extracted build/signoff

@@ -242,3 +242,92 @@ outside CI.
      - Not fixed: 31 to 44 mV off at all four crossings, 18 to 33 mV of it kickback. CM, phase margin,
        start-up, loop delay and DAC current hold at all four.
      - rows thresholds and thresholds_kickback of benches/crossed.toml
+
+Review of the drawn build
+-------------------------
+
+The drawn build (resonator extracted, every other block on its schematic) was read block by block, run from a
+clean clone as CI runs it, and set against an independent loop model with the build's measured loop
+coefficient, \|Q\| at the trimmed code, loop delay and a decision-time law fitted to the DAC edge spread. M8 to M10
+came from a second reading of the revised plan. The project's own model (model/) now carries these cases. Its
+parameters come from the model bench's block runs at each corner and sample, and the figures quoted here name
+their run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 9 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - M1
+     - SNDR at the slow corners falls 4 to 6 dB under 50 dB: DAC edges that follow each comparator's decision
+       time (120 ps rms at slow_cold), a low loop coefficient and a low \|Q\| add up.
+     - serious
+     - Not fixed yet. The model measures it: see the sndr row in the README. The repair (DAC drivers latched on a
+       fixed delay of the clock, k and \|Q\| over corners) is the next piece of work.
+     - model rows sndr, dr and im3 at every corner; loop prints SNDR at every corner on full records (make
+       corners)
+   * - M2
+     - The loop coefficient was quoted as 0.87 at tt and 0.52 at the slow corners.
+     - serious
+     - The 0.87 came from an A-to-OUT scale of 4.83 kohm that the trim bench read from a peak narrower than its
+       20 kHz step (\|Q\| near 3400 at code 6). The model bench fits the admittance of the whole sweep and gives
+       3.46 kohm, so k is 0.57 at tt and 0.48 to 0.49 at the slow corners (model bench). k is derived from the
+       measured parts and not set. The k row comes with its repair.
+     - model bench prints loop_k and its parts at every corner; loop prints loop_k
+   * - M3
+     - An inverter gain of 50 cannot be had at this impedance level and power, so \|Q\| at the trimmed code
+       stays near 20 to 100 at the slow corners.
+     - moderate
+     - Not fixed. The model carries the fitted Q at the trimmed code of each corner, so its cost shows in the
+       sndr row.
+     - trim prints gain and Q per code; the model bench prints q at the trimmed code
+   * - M4
+     - The whole-IP SNDR moved with the solver tolerance: 46.5, 51.9 and 53.3 dB at tt for reltol 1e-3, 5e-4
+       and 1e-4.
+     - serious
+     - The full tt record was run at reltol 1e-4 and 5e-5 (make converged). The model is compared with the
+       converged records at tt and slow_cold (make compare). CI keeps reltol 1e-3 for function_typical, whose
+       SNDR the README states as a lower bound.
+     - make converged, make compare; README, Results
+   * - M5
+     - CI did not fit a 2-core machine (about 352 core-minutes of simulation).
+     - serious
+     - The loop away from tt runs 32 + 128 clocks for its tone level, the tester's search runs on AC, and the
+       model bench is one set of short decks a run. The summed time of a clean-clone run is in the README.
+     - README, Simulation speed and CI time
+   * - M6
+     - The loop printed no SNDR at slow_hot, where 40.2 MHz lies outside the band around the trimmed centre.
+     - moderate
+     - Away from tt the tone sits 0.2 MHz above the trimmed centre, on the grid of the 800-sample record.
+     - tests of loop.tone_frequency; make corners and make compare print SNDR at every corner
+   * - M7
+     - trim_low and trim_high cannot be met at the RC corners, and the three attempts were recorded only in the
+       pending list.
+     - moderate
+     - Three attempt records in doc/attempts, each with its range at every corner and its run, and the span
+       analysis.
+     - signoff prints trim_low and trim_high as unmet and out of reach
+   * - M8
+     - The 200 core-minute CI budget cannot close on the benches as they were.
+     - serious
+     - Per-bench budget in the plan. The model bench replaces no deck yet, because its stimuli differ from those
+       of flash_thresholds and loop_delay.
+     - README, Simulation speed and CI time
+   * - M9
+     - A DAC driver that samples on the edge of a delayed clock holds the previous bit for a whole period when a
+       decision comes late.
+     - serious
+     - To be built with the latched drivers: a level-sensitive latch, transparent while the delayed clock is
+       high.
+     - loop_delay at slow_cold with 0.5 mV of overdrive, with the latched drivers
+   * - M10
+     - No single choice of Iu, buffer gain or ladder current puts k within 0.7 to 0.85 at every corner, because
+       the spread was 1.67:1.
+     - serious
+     - With the fitted A-to-OUT scale the spread is 0.57 to 0.48, about 1.2:1 (model bench at tt, slow_hot and
+       slow_cold), so the premise moves. k must still rise at every corner.
+     - model bench prints loop_k at every corner

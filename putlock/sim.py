@@ -22,7 +22,10 @@ VALUE = re.compile(r"^\s*(\w+)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)(?:\s+\w+
 # the IP. They run their analysis from .control alone: with a .tran card as well, batch mode runs the
 # transient a second time after the control block.
 RELTOL = os.environ.get("PUTLOCK_RELTOL", "1e-3")   # tighter for the converged records (make converged)
-WHOLE_IP_OPTIONS = f".options reltol={float(RELTOL):g} method=gear klu rshunt=1e10"
+SOLVER = os.environ.get("PUTLOCK_SOLVER", "klu")    # or sparse, ngspice's own
+if SOLVER not in ("klu", "sparse"):
+    raise ValueError(f"PUTLOCK_SOLVER={SOLVER} is neither klu nor sparse")
+WHOLE_IP_OPTIONS = f".options reltol={float(RELTOL):g} method=gear {'klu ' if SOLVER == 'klu' else ''}rshunt=1e10"
 STEP_CEILING = "1n"
 
 
