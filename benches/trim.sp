@@ -37,18 +37,23 @@ xdut inp inn ap an outp outn t3 t2 t1 t0 ts ibr vdd 0 resonator
 
 .control
 set num_threads=1
-* Every operating point of this circuit needs gmin stepping (414 Newton
-* iterations at tt against 315 when the first plain attempt is left out).
+* Every operating point of this circuit needs a homotopy, because plain
+* Newton iterations give up. Source stepping alone finds it in about 100
+* iterations against 315 for gmin stepping (tt, code 6).
 option noopiter
+option gminsteps=0
 let supply = @vdd[dc]
 
 * SWEEP SIZES
-* The whole-IP benches' trim search takes the normal mode alone, with fewer
-* points and no tone prediction.
+* The fine sweeps run at 20 kHz. Their windows hold the half-power points down
+* to a Q of 20 in the normal mode and of 8 in TEST. The whole-IP benches'
+* trim search takes the normal mode alone and no tone prediction.
 set modes = ( 0 1 )
-set coarse_points = 221
-set fine_points = 401
-let fine_half_span = 4e6
+set coarse_points = 111
+set fine_points = 201
+let fine_half_span = 2e6
+set test_fine_points = 401
+let test_fine_half_span = 4e6
 set tone_prediction = 1
 
 let gmin = 1e9
@@ -75,16 +80,22 @@ foreach mode $modes
     alter @vt3[dc] = level
 
     * A coarse sweep finds the peak and the gain at 40 MHz, and a fine one
-    * around the peak (8 MHz wide at 20 kHz here) gives f0 and Q.
+    * around the peak gives f0 and Q.
     ac lin $coarse_points 20meg 75meg
     let g = mag(v(outp)/v(xdut.xp))
     meas ac gain_coarse find g at=40e6
     set gain_text = "$&gain_coarse"
     let zm = mag(v(outp) - v(outn))
     meas ac fcoarse max_at zm
-    let fstart = fcoarse - fine_half_span
-    let fstop = fcoarse + fine_half_span
-    ac lin $fine_points $&fstart $&fstop
+    if $mode = 0
+      let fstart = fcoarse - fine_half_span
+      let fstop = fcoarse + fine_half_span
+      ac lin $fine_points $&fstart $&fstop
+    else
+      let fstart = fcoarse - test_fine_half_span
+      let fstop = fcoarse + test_fine_half_span
+      ac lin $test_fine_points $&fstart $&fstop
+    end
     let g40 = $gain_text
     let zd = v(outp) - v(outn)
     let zm = mag(zd)
@@ -140,10 +151,10 @@ let level = bit2*supply
 alter @vt2[dc] = level
 let level = bit3*supply
 alter @vt3[dc] = level
-let fnear = fnear_mhz*1e6 - 4e6
-let ffar = fnear_mhz*1e6 + 4e6
+let fnear = fnear_mhz*1e6 - 2e6
+let ffar = fnear_mhz*1e6 + 2e6
 set window = "$&fnear $&ffar"
-ac lin 401 $window
+ac lin 201 $window
 let zm = mag(v(outp) - v(outn))
 meas ac fc max_at zm
 meas ac z_dac find zm at=fc
@@ -153,7 +164,7 @@ alter @iap[acmag] = 0
 alter @ian[acmag] = 0
 alter @vsp[acmag] = 0.5
 alter @vsn[acmag] = 0.5
-ac lin 401 $window
+ac lin 201 $window
 let zm = mag(v(outp) - v(outn))
 meas ac z_in find zm at=$centre
 let hold = sin(pi/4)/(pi/4)

@@ -16,7 +16,7 @@ def test_search_deck_runs_the_normal_mode_alone_with_fewer_points():
 
 def test_search_deck_fails_when_the_bench_loses_a_setting(tmp_path, monkeypatch):
     deck = tmp_path / "trim.sp"
-    deck.write_text(trim_search.DECK.read_text().replace("set fine_points = 401\n", ""))
+    deck.write_text(trim_search.DECK.read_text().replace("set fine_points = 201\n", ""))
     monkeypatch.setattr(trim_search, "DECK", deck)
     with pytest.raises(sim.SimulationFailed, match="fine_points"):
         trim_search.deck_body()
