@@ -57,6 +57,13 @@ let test_fine_half_span = 4e6
 set tone_prediction = 1
 
 let gmin = 1e9
+let f_previous = 0
+let f_before = 0
+let predicted = 0
+let half_span = 0
+let fstart = 0
+let fstop = 0
+let points = 0
 let nearest = 0
 let fnear_mhz = 40
 let distance = 1e9
@@ -79,22 +86,57 @@ foreach mode $modes
     let level = bit3*supply
     alter @vt3[dc] = level
 
-    * A coarse sweep finds the peak and the gain at 40 MHz, and a fine one
-    * around the peak gives f0 and Q.
-    ac lin $coarse_points 20meg 75meg
-    let g = mag(v(outp)/v(xdut.xp))
-    meas ac gain_coarse find g at=40e6
-    set gain_text = "$&gain_coarse"
-    let zm = mag(v(outp) - v(outn))
-    meas ac fcoarse max_at zm
-    if $mode = 0
-      let fstart = fcoarse - fine_half_span
-      let fstop = fcoarse + fine_half_span
-      ac lin $fine_points $&fstart $&fstop
-    else
-      let fstart = fcoarse - test_fine_half_span
-      let fstop = fcoarse + test_fine_half_span
-      ac lin $test_fine_points $&fstart $&fstop
+    * WINDOW
+    * From code 1 on, one sweep at 20 kHz around the centre predicted from the
+    * codes before, stretched to reach 40 MHz, gives f0, Q and the gain, so
+    * each code needs one operating point. A peak that lands within half the
+    * span of either end is swept again as code 0 is: a coarse sweep finds
+    * the peak and the gain at 40 MHz, and a fine one around it gives f0 and Q.
+    let half_span = fine_half_span
+    set points_text = "$fine_points"
+    if $mode = 1
+      let half_span = test_fine_half_span
+      set points_text = "$test_fine_points"
+    end
+    let predicted = 0
+    if code > 0
+      let f_guess = f_previous*0.967
+      if code > 1
+        let f_guess = f_previous*f_previous/f_before
+      end
+      let fstart = f_guess - half_span
+      if fstart > 40e6
+        let fstart = 40e6
+      end
+      let fstart = 40e6 - 20e3*ceil((40e6 - fstart)/20e3)
+      let fstop = f_guess + half_span
+      if fstop < 40e6
+        let fstop = 40e6
+      end
+      let points = ceil((fstop - fstart)/20e3) + 1
+      let fstop = fstart + (points - 1)*20e3
+      ac lin $&points $&fstart $&fstop
+      let g = mag(v(outp)/v(xdut.xp))
+      meas ac gain_fine find g at=40e6
+      set gain_text = "$&gain_fine"
+      let zm = mag(v(outp) - v(outn))
+      meas ac fpk max_at zm
+      if fpk - fstart > half_span/2
+        if fstop - fpk > half_span/2
+          let predicted = 1
+        end
+      end
+    end
+    if predicted = 0
+      ac lin $coarse_points 20meg 75meg
+      let g = mag(v(outp)/v(xdut.xp))
+      meas ac gain_coarse find g at=40e6
+      set gain_text = "$&gain_coarse"
+      let zm = mag(v(outp) - v(outn))
+      meas ac fcoarse max_at zm
+      let fstart = fcoarse - half_span
+      let fstop = fcoarse + half_span
+      ac lin $points_text $&fstart $&fstop
     end
     let g40 = $gain_text
     let zd = v(outp) - v(outn)
@@ -108,6 +150,8 @@ foreach mode $modes
     meas ac zr0 find zr at=fpk
     let q = -zr0/abs(zr0)*fpk/(fhi - flo)
     let fmhz = fpk/1e6
+    let f_before = f_previous
+    let f_previous = fpk
     echo "$mode $&code $&fmhz $&q $&g40 $&zpk" >> trim_data.txt
     if $mode = 0
       if g40 < gmin

@@ -97,7 +97,7 @@ make test                  # what CI runs: the counter, the measurement tests, t
 
 ## Measurement
 
-- **Loop bench.** Each run first searches the trim code nearest 40 MHz from an AC run of the resonator with its loads at all 16 codes in the normal mode, at its own corner (the trim bench with a 0.5 MHz coarse sweep and 4 MHz at 20 kHz around the peak), and measures the DAC cell current with node A held at VDD/2. It then runs the whole IP with a 40.2 MHz tone at -6 dBFS through 50 ohm (0 dBFS is 0.495 V differential peak, the input that the DAC's 7 Iu cancels; Rin is sized for it from the trim bench's ratio of input path to DAC path with the NRZ hold), 64 clocks to settle and 800 coherent samples taken at the falling clock edges. SNDR is taken in 2 MHz around the trimmed centre with a Hann window; the three tone bins are excluded and the noise in them is filled in with the mean of the other in-band bins. The tone level is read wherever the tone lies, and where the tone's three bins do not fit in the 2 MHz around the trimmed centre (slow_hot, where the highest code gives about 39.3 MHz) the bench prints no SNDR and says so. The bench also prints the thresholds that the running comparators showed (from the flash input at each rising edge against each decision), the buffer gain, the A-to-OUT scale from the AC run and the realised loop coefficient k = G R2 2 Iu / Dq. The codes are written to `codes.txt` in the run folder.
+- **Loop bench.** Each run first searches the trim code nearest 40 MHz from an AC run of the resonator with its loads at all 16 codes in the normal mode, at its own corner (the trim bench: code 0 with a 0.5 MHz coarse sweep and 4 MHz at 20 kHz around the peak, every later code with one sweep at 20 kHz around the centre predicted from the codes before), and measures the DAC cell current with node A held at VDD/2. It then runs the whole IP with a 40.2 MHz tone at -6 dBFS through 50 ohm (0 dBFS is 0.495 V differential peak, the input that the DAC's 7 Iu cancels; Rin is sized for it from the trim bench's ratio of input path to DAC path with the NRZ hold), 64 clocks to settle and 800 coherent samples taken at the falling clock edges. SNDR is taken in 2 MHz around the trimmed centre with a Hann window; the three tone bins are excluded and the noise in them is filled in with the mean of the other in-band bins. The tone level is read wherever the tone lies, and where the tone's three bins do not fit in the 2 MHz around the trimmed centre (slow_hot, where the highest code gives about 39.3 MHz) the bench prints no SNDR and says so. The bench also prints the thresholds that the running comparators showed (from the flash input at each rising edge against each decision), the buffer gain, the A-to-OUT scale from the AC run and the realised loop coefficient k = G R2 2 Iu / Dq. The codes are written to `codes.txt` in the run folder.
 - **Test mode.** The trim code starts at its complement and changes to the code under test after 8 clocks, as the tester changes it. TEST is asserted 40 clocks after start with the input quiet. The transistor run records D3 and TEST, and their levels at every falling clock edge, where the counter samples, drive `rtl/edge_counter.sv` in Icarus afterwards (`benches/edge_counter_replay.sv`). The counter waits 64 clocks and counts both edges of D3 over 256 clocks, so f = COUNT x fs / 512. The counter drives nothing in the IP, so running it after the transient changes no figure. The bench prints how many D3 samples lay within 30% of VDD/2 of the threshold (unsettled_msb).
 - **DAC error.** The DAC level with its bias and the real SR-latch output stage is driven by the loop's recorded codes (`tests/cases/loop_codes_tt.txt`), node A loaded by R1 and C1 to VDD/2. The charge of each period is fitted against its code and the code before, and the residual's mean power per bin within 1 MHz of 40 MHz is printed.
 - **Flash offset.** The outer comparator (k = 6) is searched in five bisection steps over 180 to 300 mV at the flash input, in one transient, each step holding its level for six clocks through 300 ohm and 50 fF (the buffer's output). The sixth decision counts, the threshold is read at the middle of the final 3.75 mV interval, and a search whose interval reaches either end of the window prints no figure. flash_thresholds finds all seven thresholds in the running state through the buffers.
@@ -107,7 +107,7 @@ make test                  # what CI runs: the counter, the measurement tests, t
 
 - `.ci/run` took 45 minutes (2,668 s) on 8 cores in the clean-clone run above, with the two configurations side by side: `signoff/resonator.toml` ended with SIGNOFF PASS and `signoff/putlock.toml` with SIGNOFF OPEN.
 - Its simulation runs summed to about 352 minutes, with more runs than cores most of the time: the loop 126 (four full records of about 31 minutes each), test mode 65, the 120 flash offset samples 57, the trim sweeps 21 in each configuration, the loop delay sweeps 19, the DAC mismatch samples 14, flash_thresholds 13, the DAC error 9 and everything else 8. Half of that sum is about 176 minutes, still far above the 100 minutes that keeps a 2-core machine inside CI's 120-minute limit, so this stays open in `signoff/pending`. The previous clean-clone run summed to about 580 minutes.
-- What brought it down: the merged fingers of the extracted resonator (a 1.2 us loop deck ran in 316 s against 480 s side by side, and an AC sweep of four trim codes in 28 s against 56 s), the trim bench without a netlist reset per code and with its operating points straight into gmin stepping (2.5 minutes at tt against 7), the edge counter run in Icarus after the transient instead of through ngspice bridges (a 1 us test-mode deck took 415 s against 747 s, with half the time points), and the flash offset search in one transient (27 s a sample against 41 s). All are scratch runs on this machine.
+- What brought it down: the merged fingers of the extracted resonator (a 1.2 us loop deck ran in 316 s against 480 s side by side, and an AC sweep of four trim codes in 28 s against 56 s), the trim bench without a netlist reset per code and with its operating points straight into gmin stepping (2.5 minutes at tt against 7), the edge counter run in Icarus after the transient instead of through ngspice bridges (a 1 us test-mode deck took 415 s against 747 s, with half the time points), and the flash offset search in one transient (27 s a sample against 41 s). All are scratch runs on this machine. Since that CI run, the trim bench finds each operating point by source stepping and sweeps every code after the first once (67 s of CPU at tt against 223 s, scratch runs).
 - What still costs: each clock period of a whole-IP run takes about 58 accepted time points at these tolerances (scratch loop deck at tt, 1.2 us): about 12 from just before the rising edge to 0.4 ns after it, 10 while the latches regenerate, 14 around the falling edge, where the comparators reset, and the rest spread over the quiet parts. A clock without breakpoints stopped the run at a clock edge (Design failures, Whole IP), so whether the breakpoints cost much of this is not known yet.
 
 ## Tools and packages
