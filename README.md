@@ -108,7 +108,7 @@ make test                  # what CI runs: the counter, the measurement tests, t
 - `.ci/run` took 45 minutes (2,668 s) on 8 cores in the clean-clone run above, with the two configurations side by side: `signoff/resonator.toml` ended with SIGNOFF PASS and `signoff/putlock.toml` with SIGNOFF OPEN.
 - Its simulation runs summed to about 352 minutes, with more runs than cores most of the time: the loop 126 (four full records of about 31 minutes each), test mode 65, the 120 flash offset samples 57, the trim sweeps 21 in each configuration, the loop delay sweeps 19, the DAC mismatch samples 14, flash_thresholds 13, the DAC error 9 and everything else 8. Half of that sum is about 176 minutes, still far above the 100 minutes that keeps a 2-core machine inside CI's 120-minute limit, so this stays open in `signoff/pending`. The previous clean-clone run summed to about 580 minutes.
 - What brought it down: the merged fingers of the extracted resonator (a 1.2 us loop deck ran in 316 s against 480 s side by side, and an AC sweep of four trim codes in 28 s against 56 s), the trim bench without a netlist reset per code and with its operating points straight into gmin stepping (2.5 minutes at tt against 7), the edge counter run in Icarus after the transient instead of through ngspice bridges (a 1 us test-mode deck took 415 s against 747 s, with half the time points), and the flash offset search in one transient (27 s a sample against 41 s). All are scratch runs on this machine. Since that CI run, the trim bench finds each operating point by source stepping and sweeps every code after the first once (67 s of CPU at tt against 223 s, scratch runs).
-- What still costs: each clock period of a whole-IP run takes about 58 accepted time points at these tolerances (scratch loop deck at tt, 1.2 us): about 12 from just before the rising edge to 0.4 ns after it, 10 while the latches regenerate, 14 around the falling edge, where the comparators reset, and the rest spread over the quiet parts. A clock without breakpoints stopped the run at a clock edge (Design failures, Whole IP), so whether the breakpoints cost much of this is not known yet.
+- What still costs: each clock period of a whole-IP run takes about 58 accepted time points, 269 Newton iterations and 9.4 rejected steps at these settings (128-clock loop deck at tt, trim code 6, counted over clocks 32 to 96). About 10 points fall within 150 ps of each clock edge, 14 more in the 0.6 ns after the rising edge, where the comparators decide and the DAC switches, 12 in the 0.6 ns after the falling edge, where they reset, and about 12 over the rest of the period. The edges also take most of the Newton iterations, about 5 a point against 3 in the quiet parts, and nearly all rejected steps (counted in clocks paused every 250 ps). The clock source sets the only breakpoints, four a period, and a 100 ps clock edge cut the steps under 10 ps from 12 to 7 a clock but left 57 points and 274 iterations, so the switching at the edges sets the steps, not the breakpoints. Every rejected step is a truncation-error rejection, because itl4 = 30 gave the same codes, points and iterations. A 2 ns step ceiling left 58 points, since the ceiling binds only in the quiet parts. trtol = 14 cut points and iterations by 19% and rejected steps by half, but its resonator output before the codes part from a reltol 1e-4 run differs by 2.6 mV rms against 1.5 mV, and chgtol = 1e-13 stopped at the first rising edge with a time step too small. reltol 1e-4 takes 120 points and 553 iterations a clock (scratch runs of the same deck).
 
 ## Tools and packages
 
