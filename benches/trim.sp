@@ -37,21 +37,33 @@ xdut inp inn ap an outp outn t3 t2 t1 t0 ts ibr vdd 0 resonator
 
 .control
 set num_threads=1
-* Every operating point of this circuit needs gmin stepping (414 Newton
-* iterations at tt against 315 when the first plain attempt is left out).
+* Every operating point of this circuit needs a homotopy, because plain
+* Newton iterations give up. Source stepping alone finds it in about 100
+* iterations against 315 for gmin stepping (tt, code 6).
 option noopiter
+option gminsteps=0
 let supply = @vdd[dc]
 
 * SWEEP SIZES
-* The whole-IP benches' trim search takes the normal mode alone, with fewer
-* points and no tone prediction.
+* The fine sweeps run at 20 kHz. Their windows hold the half-power points down
+* to a Q of 20 in the normal mode and of 8 in TEST. The whole-IP benches'
+* trim search takes the normal mode alone and no tone prediction.
 set modes = ( 0 1 )
-set coarse_points = 221
-set fine_points = 401
-let fine_half_span = 4e6
+set coarse_points = 111
+set fine_points = 201
+let fine_half_span = 2e6
+set test_fine_points = 401
+let test_fine_half_span = 4e6
 set tone_prediction = 1
 
 let gmin = 1e9
+let f_previous = 0
+let f_before = 0
+let predicted = 0
+let half_span = 0
+let fstart = 0
+let fstop = 0
+let points = 0
 let nearest = 0
 let fnear_mhz = 40
 let distance = 1e9
@@ -74,17 +86,58 @@ foreach mode $modes
     let level = bit3*supply
     alter @vt3[dc] = level
 
-    * A coarse sweep finds the peak and the gain at 40 MHz, and a fine one
-    * around the peak (8 MHz wide at 20 kHz here) gives f0 and Q.
-    ac lin $coarse_points 20meg 75meg
-    let g = mag(v(outp)/v(xdut.xp))
-    meas ac gain_coarse find g at=40e6
-    set gain_text = "$&gain_coarse"
-    let zm = mag(v(outp) - v(outn))
-    meas ac fcoarse max_at zm
-    let fstart = fcoarse - fine_half_span
-    let fstop = fcoarse + fine_half_span
-    ac lin $fine_points $&fstart $&fstop
+    * WINDOW
+    * From code 1 on, one sweep at 20 kHz around the centre predicted from the
+    * codes before, stretched to reach 40 MHz, gives f0, Q and the gain, so
+    * each code needs one operating point. A peak that lands within half the
+    * span of either end is swept again as code 0 is: a coarse sweep finds
+    * the peak and the gain at 40 MHz, and a fine one around it gives f0 and Q.
+    let half_span = fine_half_span
+    set points_text = "$fine_points"
+    if $mode = 1
+      let half_span = test_fine_half_span
+      set points_text = "$test_fine_points"
+    end
+    let predicted = 0
+    if code > 0
+      let f_guess = f_previous*0.967
+      if code > 1
+        let f_guess = f_previous*f_previous/f_before
+      end
+      let fstart = f_guess - half_span
+      if fstart > 40e6
+        let fstart = 40e6
+      end
+      let fstart = 40e6 - 20e3*ceil((40e6 - fstart)/20e3)
+      let fstop = f_guess + half_span
+      if fstop < 40e6
+        let fstop = 40e6
+      end
+      let points = ceil((fstop - fstart)/20e3) + 1
+      let fstop = fstart + (points - 1)*20e3
+      ac lin $&points $&fstart $&fstop
+      let g = mag(v(outp)/v(xdut.xp))
+      meas ac gain_fine find g at=40e6
+      set gain_text = "$&gain_fine"
+      let zm = mag(v(outp) - v(outn))
+      meas ac fpk max_at zm
+      if fpk - fstart > half_span/2
+        if fstop - fpk > half_span/2
+          let predicted = 1
+        end
+      end
+    end
+    if predicted = 0
+      ac lin $coarse_points 20meg 75meg
+      let g = mag(v(outp)/v(xdut.xp))
+      meas ac gain_coarse find g at=40e6
+      set gain_text = "$&gain_coarse"
+      let zm = mag(v(outp) - v(outn))
+      meas ac fcoarse max_at zm
+      let fstart = fcoarse - half_span
+      let fstop = fcoarse + half_span
+      ac lin $points_text $&fstart $&fstop
+    end
     let g40 = $gain_text
     let zd = v(outp) - v(outn)
     let zm = mag(zd)
@@ -97,6 +150,8 @@ foreach mode $modes
     meas ac zr0 find zr at=fpk
     let q = -zr0/abs(zr0)*fpk/(fhi - flo)
     let fmhz = fpk/1e6
+    let f_before = f_previous
+    let f_previous = fpk
     echo "$mode $&code $&fmhz $&q $&g40 $&zpk" >> trim_data.txt
     if $mode = 0
       if g40 < gmin
@@ -140,10 +195,10 @@ let level = bit2*supply
 alter @vt2[dc] = level
 let level = bit3*supply
 alter @vt3[dc] = level
-let fnear = fnear_mhz*1e6 - 4e6
-let ffar = fnear_mhz*1e6 + 4e6
+let fnear = fnear_mhz*1e6 - 2e6
+let ffar = fnear_mhz*1e6 + 2e6
 set window = "$&fnear $&ffar"
-ac lin 401 $window
+ac lin 201 $window
 let zm = mag(v(outp) - v(outn))
 meas ac fc max_at zm
 meas ac z_dac find zm at=fc
@@ -153,7 +208,7 @@ alter @iap[acmag] = 0
 alter @ian[acmag] = 0
 alter @vsp[acmag] = 0.5
 alter @vsn[acmag] = 0.5
-ac lin 401 $window
+ac lin 201 $window
 let zm = mag(v(outp) - v(outn))
 meas ac z_in find zm at=$centre
 let hold = sin(pi/4)/(pi/4)
