@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from model import blocks
+from model import bench, blocks
 from putlock import sim
 
 
@@ -283,7 +283,7 @@ def test_interpolation_on_uneven_points():
 def test_environment_outside_signoff_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     with pytest.raises(sim.SimulationFailed):
-        blocks.main()
+        bench.main()
 
 
 def test_log_values_must_be_present_and_numbers():
