@@ -25,7 +25,9 @@ RELTOL = os.environ.get("PUTLOCK_RELTOL", "1e-3")   # tighter for the converged 
 SOLVER = os.environ.get("PUTLOCK_SOLVER", "klu")    # or sparse, ngspice's own
 if SOLVER not in ("klu", "sparse"):
     raise ValueError(f"PUTLOCK_SOLVER={SOLVER} is neither klu nor sparse")
-WHOLE_IP_OPTIONS = f".options reltol={float(RELTOL):g} method=gear {'klu ' if SOLVER == 'klu' else ''}rshunt=1e10"
+TRTOL = os.environ.get("PUTLOCK_TRTOL", "7")       # ngspice's default
+WHOLE_IP_OPTIONS = (f".options reltol={float(RELTOL):g} trtol={float(TRTOL):g} method=gear "
+                    f"{'klu ' if SOLVER == 'klu' else ''}rshunt=1e10")
 STEP_CEILING = "1n"
 
 
