@@ -22,7 +22,9 @@ IREF = 20e-6
 
 # Block decks run at reltol 1e-3 with gear and KLU, as the whole IP does. KLU breaks .noise, so the AC deck,
 # which ends with the noise analysis, runs with the default solver.
-TRAN_OPTIONS = ".options reltol=1e-3 method=gear klu rshunt=1e10"
+# The transients run without KLU: with it the edge deck stopped at the first clock edge at slow_cold, with a
+# time step too small at IREF, as the whole-IP decks did (Design failures, Whole IP).
+TRAN_OPTIONS = ".options reltol=1e-3 method=gear rshunt=1e10"
 AC_OPTIONS = ".options reltol=1e-3 method=gear rshunt=1e10"
 CUBIC_OPTIONS = ".options reltol=1e-4 method=gear klu rshunt=1e10"
 
@@ -347,8 +349,10 @@ def resonator_block(env, result):
     input_out = in_re + 1j * in_im
     input_flash = in_flash_re + 1j * in_flash_im
 
+    # The search's centre is where Z is real, which the resonator's excess phase moves by about
+    # f0 phase / (2 q), so a low Q gets a wider allowance.
     f0, q, scale, phase = fit_resonator(frequencies, dac_out)
-    if abs(f0 - centres[code]) > 0.2e6:
+    if abs(f0 - centres[code]) > 0.2e6 + f0 / abs(q) / 10:
         raise ValueError(f"the fitted centre {f0 / 1e6:.3f} MHz is far from the search's {centres[code] / 1e6:.3f}")
     ratio = at_frequency(frequencies, input_out, f0) / at_frequency(frequencies, dac_out, f0)
     buffer = at_frequency(frequencies, dac_flash, F_CENTER) / at_frequency(frequencies, dac_out, F_CENTER)

@@ -33,6 +33,9 @@ Each entry is a failure seen in simulation, with its cause and the fix that went
 - **Gate isolation cost 70 ps of loop delay.** 1.8 kohm in series with each comparator gate cut the tt threshold error to 12.7 mV, but the gate RC and slower integration added about 70 ps at tt and at both slow corners, so it was taken out again.
 - **A faster comparator spread the thresholds.** Input pairs at L 0.315 with the same gate area, a 16u tail and 1 kohm centre taps took the loop delay to 0.379, 0.597, 0.604 and 0.199 ns and the offset sigma at tt to 7.88 mV, but the comparator now decides inside the kickback transient, and the largest running threshold error grew to 66.9, 60.6 and 66.5 mV at slow_hot, slow_cold and fast_cold (10.9 mV at tt). With it the whole loop at tt stopped at 1.29 us with a time step too small at the IREF pin. It was not merged (flash_thresholds, loop_delay and loop benches, scratch runs on a branch).
 
+- **A lighter flash for the offset search read the wrong threshold.** Comparator 6 with its ladder and taps alone ran 4.6 times faster but read its threshold 30 mV low at tt, because the kickback of the other six comparators sets its running state. Keeping the other six up to their latches read it 23.1 mV low at slow_cold (6 seeds paired with the whole flash), and keeping only their input stages read 5.9 mV high at tt. The offset bench keeps the whole flash (scratch runs of reduced decks).
+- **Thresholds moved when the search ran in one transient.** Changing the levels by alter within one transient moved every running threshold by 7 to 31 mV in flash_thresholds, and the same change moved loop_delay's mean delay from 0.451 to 0.428 ns. The buffers are AC-coupled with a time constant near 80 ns, so each step carried the history of the one before. Both benches keep a transient per step (scratch runs at tt).
+
 ## DAC and bias
 
 - **Ladder current 14% high and DAC sinks 14% low.** Plain long-channel nMOS mirrors still moved strongly with drain voltage at L = 2 um. Every nMOS mirror was cascoded from one resistor-biased reference stack, and the DAC holds a local copy of that stack for its sinks.
@@ -57,7 +60,16 @@ Each entry is a failure seen in simulation, with its cause and the fix that went
 - **Tone 1 dB high after the resonator was drawn.** RQ was retuned against the extracted wiring after Rin had been set, which lowered the damping that Rin sees, and a -6 dBFS input gave -4.93 dBFS at tt and -4.11 dBFS at fast_cold (clean-clone CI run). Rin was set again from the trim bench's tone prediction on the extracted resonator, 113 um of rppd against 99 um, and the loop now gives -5.95 dBFS at tt and -6.99 dBFS at slow_cold (loop bench, scratch runs).
 - **SNDR at tt moved 5 dB with the simulator's tolerance.** After Rin was set again and the fingers merged, the loop at tt gave 46.52 dB at reltol 1e-3 (CI) against 51.71 dB before, with the bins below the tone about 10 dB higher. The same build at reltol 5e-4 gives 51.88 dB with the same tone level (-5.95 dBFS), and a larger trtol at reltol 1e-3 gives 47.15 dB (scratch runs with signoff sim). So the drop was the integration error at reltol 1e-3, not the new Rin. On an earlier build, reltol 1e-3 had given 50.51 dB against 50.56 dB at reltol 1e-4, which is why it was chosen. At reltol 2e-3 the loop stops with a time step too small. At reltol 1e-4 the same record gives 53.29 dB, so even 5e-4 is 1.4 dB short. Not fixed yet: the whole-IP tolerance must be chosen again.
 
+- **reltol 1e-4 stopped at slow_cold.** The full loop record at slow_cold, run at reltol 1e-4 with KLU for the comparison with the model, stopped at 1.376 us, on a rising clock edge, with a time step too small at the IREF pin. This is the stop recorded above under the extracted resonator at slow_cold, and as before the run without KLU is the way round it (make converged CONVERGED_SOLVER=sparse).
+
 ## Test mode and edge counter
 
 - **COUNT of 66 where the oscillation gave about 128 edges.** The ngspice bridge into the counter had two thresholds, so a clock edge that spanned two time steps passed through an unknown state, and Icarus took each 1-x-0 fall as two falling edges. The counter ran at twice the clock rate and closed its window after 128 clocks. The bridge now has a single threshold at VDD/2, and a standalone check with a synchronous 40 MHz MSB counts 128.
 - **An inverted clock inside the d_cosim wrapper lost events** (119 counted against 134 for the same input through a plain wrapper). The counter now samples on the falling clock edge itself and the wrapper passes every port straight through.
+- **The model's test-mode frequency 2.4% high.** The AC resonance of the resonator in test mode at code 6 and tt lies at 41.28 MHz, while the whole IP's COUNT of 129 gives 40.31 MHz (scratch runs). The AC run is small-signal, and the oscillation swings about 1.4 V peak to peak differentially, where the inverters' gain and with it the damping and the centre move. The model now scales every AC resonance by the ratio of a large-signal oscillation run of the resonator with its loads to its AC resonance at code 8 (0.9763 at slow_cold, tester run), and the oscillation run alone gives 40.40 MHz at code 6 and tt.
+
+## Model
+
+- **Weak tones lost in an idle pattern.** At small inputs the model's loop settles into codes 3, 4, 3, 4 at fs/2, and with the estimated input noise a tone below about -42 dBFS does not break it (nominal parameter set). SNDR falls under its 1:1 trend below about -30 dBFS. The dynamic range is taken, as stated for it, from the noise floor extrapolated from the levels that follow the trend, so it does not show this dead zone. Not fixed.
+- **A loop coefficient from an unresolved peak.** The trim bench gives the A-to-OUT scale as its peak transimpedance over |Q|, and at code 6 and tt, where |Q| is near 3400, the peak is narrower than the 20 kHz sweep step, so the scale came out at 4.83 kohm and the loop's k at 0.86. A fit of the admittance over the sweep gives 3.46 kohm, as the trim bench gives at every other code (3.40 to 3.53 kohm), and k = 0.57 (model bench). The model takes the fitted scale. The loop bench still prints the trim bench's, which is listed as open.
+- **Threshold searches ran off with mismatch.** In the model bench's one-transient threshold search, the AC-coupled buffers pulled the mean of the flash input to their own offset, and with a mismatch sample's offset every search moved one way and ran out of its window (tt, sample 1). A balance clock after each round now holds the mean level of a step at zero, each search keeps its bracket at the flash input, and a search steps out by a fixed width until it has decisions on both sides, which a comparator near 300 mV at slow_cold needed.
