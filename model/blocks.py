@@ -20,10 +20,10 @@ IREF = 20e-6
 # instance order, so each block should then be the same draw in every deck; the cell deck has no buffers or
 # flash, so its DAC is a draw of its own.
 
-# Block decks run at reltol 1e-3 with gear and KLU, as the whole IP does. KLU breaks .noise, so the AC deck,
-# which ends with the noise analysis, runs with the default solver.
-# The transients run without KLU: with it the edge deck stopped at the first clock edge at slow_cold, with a
-# time step too small at IREF, as the whole-IP decks did (Design failures, Whole IP).
+# Block decks run at reltol 1e-3 with gear, as the whole IP does. KLU breaks .noise, so the AC deck, which
+# ends with the noise analysis, runs with the default solver. So do the flash and edge transients: with KLU
+# the edge deck stopped at the first clock edge at slow_cold, with a time step too small at IREF, as the
+# whole-IP decks did (Design failures, Whole IP). Only the compression run, the resonator alone, keeps KLU.
 TRAN_OPTIONS = ".options reltol=1e-3 method=gear rshunt=1e10"
 AC_OPTIONS = ".options reltol=1e-3 method=gear rshunt=1e10"
 CUBIC_OPTIONS = ".options reltol=1e-4 method=gear klu rshunt=1e10"
