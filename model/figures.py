@@ -5,7 +5,7 @@ import numpy as np
 from putlock import spectrum
 from putlock.design import FS, PERIOD
 
-from .loop import record, simulate
+from .loop import Diverged, record, simulate
 
 RECORD = 2 ** 16
 SETTLE = 64
@@ -55,9 +55,13 @@ def overloaded(params, flash):
 
 
 def level_point(params, level_dbfs, seed):
-    """SNDR at one level (minus infinity where no tone stands above the noise) and whether the loop overloaded."""
+    """SNDR at one level (minus infinity where no tone stands above the noise) and whether the loop overloaded.
+    A loop whose resonator diverges is overloaded."""
     tone = coherent(params.f0_hz + TONE_OFFSET_HZ)
-    codes, flash = record(params, [(tone, level_dbfs)], SETTLE + RECORD, seed)
+    try:
+        codes, flash = record(params, [(tone, level_dbfs)], SETTLE + RECORD, seed)
+    except Diverged:
+        return -math.inf, True
     try:
         sndr = sndr_of(codes[SETTLE:], tone, params.f0_hz)
     except ValueError:

@@ -9,6 +9,7 @@ from putlock.design import FS, VFS
 from .parameters import COMPARATORS
 
 PERIOD = 1 / FS
+DIVERGED_V = 1e3        # far beyond any swing the circuit can make
 
 
 @dataclass(frozen=True)
@@ -37,6 +38,10 @@ class Resonator:
             phasor = amplitude * np.exp(1j * (w * times + phase))
             state += self.residue / 2 * (phasor / (1j * w - self.pole) + phasor.conjugate() / (-1j * w - self.pole))
         return state
+
+
+class Diverged(ValueError):
+    """The resonator's state left every bound, as an overloaded loop around an unstable resonator does."""
 
 
 def input_currents(params, tones):
@@ -103,6 +108,8 @@ def record(params, tones, clocks, seed=0, noise=True, bits=None):
     dac = 0.0
     for n in range(clocks):
         v = 2 * state.real + tone_output[n]
+        if not abs(v) < DIVERGED_V:
+            raise Diverged(f"the resonator output reached {v:g} V at decision {n}")
         x = gain * (v - cubic * v * v * v)
         decided = [1 if x > threshold else 0 for threshold in thresholds] if bits is None else bits[n]
         codes[n] = sum(decided)

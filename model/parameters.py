@@ -79,6 +79,8 @@ class Parameters:
     def delay_s(self, overdrive):
         """Clock edge to 50% of a cell step, interpolated in log10 of the overdrive among the rows of the same
         sign (all rows by magnitude where the table has none of that sign) and clamped at the table's ends."""
+        if not math.isfinite(overdrive):
+            raise ValueError(f"an overdrive of {overdrive} has no delay")
         size = abs(overdrive)
         table = sorted((abs(level), delay) for level, delay in self.edge_table if (level > 0) == (overdrive > 0))
         if not table:

@@ -195,3 +195,12 @@ def test_tone_outside_the_nyquist_band_fails(tones):
 def test_garbled_forced_bits_fail():
     with pytest.raises(ValueError):
         loop.record(nominal(), [], 4, bits=np.full((4, 7), 2))
+
+
+def test_a_diverging_loop_is_an_overload_in_the_level_sweep():
+    # poles in the right half plane with a weak loop: the input alone drives the state beyond every bound
+    params = nominal(q=-5.0, cell_currents_a=(1e-9,) * 7)
+    with pytest.raises(loop.Diverged):
+        loop.simulate(params, [(40.2e6, 0.0)], 4096)
+    from model import figures
+    assert figures.level_point(params, 0.0, 0) == (-math.inf, True)
