@@ -14,8 +14,10 @@ ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\
 VALUE = re.compile(r"^\s*(\w+)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)(?:\s+\w+=.*)?$", re.M)
 
 
-# Command-bench decks run at reltol 1e-3 with KLU and gear integration, and their transients cap the step at
-# 1 ns (STEP_CEILING). With trapezoidal integration the loop stopped at a rising clock edge with a time step
+# Command-bench decks run at reltol 1e-3 and trtol 14 with KLU and gear integration, and their transients cap
+# the step at 1 ns (STEP_CEILING). trtol 14 takes about a fifth of the time points off a clock period; at tt
+# the loop's record gave 50.48 dB against 46.52 dB at trtol 7, and the converged records (make converged,
+# reltol 5e-5 and trtol 7) 52.10 dB, so an SNDR at these settings is a lower bound. With trapezoidal integration the loop stopped at a rising clock edge with a time step
 # too small at three corners, and at tt its record held a spur at 39.4 MHz 9 dB above that of gear. Every node
 # carries 10 Gohm to ground (rshunt): without it a test-mode run stopped at 1.29 us on a singular internal
 # node of a ladder resistor, and with it the same run finished; 0.1 nA per volt is far below any current in
@@ -25,7 +27,7 @@ RELTOL = os.environ.get("PUTLOCK_RELTOL", "1e-3")   # tighter for the converged 
 SOLVER = os.environ.get("PUTLOCK_SOLVER", "klu")    # or sparse, ngspice's own
 if SOLVER not in ("klu", "sparse"):
     raise ValueError(f"PUTLOCK_SOLVER={SOLVER} is neither klu nor sparse")
-TRTOL = os.environ.get("PUTLOCK_TRTOL", "7")       # ngspice's default
+TRTOL = os.environ.get("PUTLOCK_TRTOL", "14")      # 7, ngspice's default, for the converged records
 WHOLE_IP_OPTIONS = (f".options reltol={float(RELTOL):g} trtol={float(TRTOL):g} method=gear "
                     f"{'klu ' if SOLVER == 'klu' else ''}rshunt=1e10")
 STEP_CEILING = "1n"
