@@ -1,6 +1,6 @@
 # Putlock-Band
 
-Putlock-Band is the IF digitizer of a low-IF receiver on IHP SG13G2. It is a second-order continuous-time bandpass delta-sigma modulator clocked at 160 MS/s, with its noise notch at fs/4 = 40 MHz, a 2 MHz channel (OSR 40) and 8-level codes. The loop filter is a self-biased pseudo-differential inverter resonator with 4-bit trim banks, and a test mode lets a production tester find the centre-frequency trim from an edge count.
+Putlock-Band is the IF digitizer of a low-IF receiver on IHP SG13G2. It is a second-order continuous-time bandpass delta-sigma modulator clocked at 160 MS/s, with its noise notch at fs/4 = 40 MHz, a 2 MHz channel (OSR 40) and 8-level codes. The loop filter is a self-biased pseudo-differential inverter resonator with 4-bit trim banks, and a test mode lets a production tester find the centre-frequency trim from an edge count. A Python model of errors and noise, whose every parameter comes from block runs at the same corner and sample, gives SNDR, dynamic range and IM3.
 
 ```
  INP/INN ─Rin─sw─┬──────────────────────────────┐
@@ -17,38 +17,36 @@ Putlock-Band is the IF digitizer of a low-IF receiver on IHP SG13G2. It is a sec
 
 ## Results
 
-Figures from one run of `.ci/run` on a clean clone of commit 3c4f39a (2026-12-20, 8 cores), with the resonator simulated from its extracted layout (Magic, capacitance only, fingers merged) and every other block from its schematic with estimated wire loads. The model is not built, so SNDR at every corner, dynamic range and IM3 stay open.
+SNDR, dynamic range and IM3 are the specification's rows that come from the model, at each corner's own trimmed code; every other figure comes from transistors, with the resonator simulated from its extracted layout (Magic, capacitance only, fingers merged) and every other block from its schematic with estimated wire loads. The figures below are those of one clean-clone run of `.ci/run` (RESULTS_RUN), except where a row names another run.
 
-| Figure | Specification | tt | slow_hot | slow_cold | fast_cold |
-|---|---|---|---|---|---|
-| Loop SNDR, 800 samples (dB) | at least 44 at tt | 46.52 | no figure (tone outside the band) | 41.74 | 53.58 |
-| Loop tone for a -6 dBFS input (dBFS) | -7.5 to -4.5 | -5.95 | -6.86 | -6.99 | -5.13 |
-| Power (mW) | at most 4.5 at tt | 3.76 | 2.89 | 2.41 | 4.64 |
-| Realised loop coefficient k | 0.6 to 0.7 (plan) | 0.87 | 0.52 | 0.52 | 0.76 |
-| Trim range over 16 codes (MHz) | 32 to 48 covered | 31.90 to 48.10 | **26.02 to 39.35** | **26.75 to 40.58** | **39.54 to 59.19** |
-| Largest trim step (%) | at most 3.5 | 3.40 | 3.44 | 3.49 | 3.32 |
-| Resonator CM error (mV) | at most 40 | 4.9 | 2.4 | 5.3 | 10.0 |
-| CM loop phase margin (deg) | at least 45 | 113 | 151 | 149 | 103 |
-| CM start-up after VDD at 90% (ns) | at most 500 | 7 | 35 | 131 | 0 |
-| Outer comparator offset sigma, 30 seeds, running state (mV) | at most 10 | 8.94 | 8.05 | 8.92 | 9.28 |
-| Trimmed code and centre (MHz) | | 6, 39.98 | 0, 39.34 | 0, 40.58 | 14, 40.42 |
-| Test-mode COUNT (oscillation, MHz) | model within 2% | 129 (40.31) | 129 (40.31) | 131 (40.94) | 130 (40.63) |
-| Loop delay, buffer lag plus clock to DAC current (ns) | at most 0.6 (project row) | 0.45 | **0.74** | **0.68** | 0.25 |
-| DAC edge spread over overdrive (ps rms) | well under 32 (plan) | **41** | **61** | **120** | **35** |
-| Largest running threshold error (mV) | at most 10 (project row) | **21.4** | **44.6** | **54.0** | **58.3** |
-| Ladder step at rest (mV) | 80 | 80.4 | 86.5 | 85.1 | 74.0 |
-| DAC error alone, in band (dBFS per bin) | at most -75 (project row) | -83.8 | | | |
-| DAC cell spread, mean of 30 seeds (%) | at most 1 (project row) | 0.43 | 0.38 | 0.51 | 0.51 |
-| Inverter gain at 40 MHz | 50 at tt, 40 at slow_hot (plan) | **32.0** | **28.7** | 32.9 | 33.3 |
-| Smallest resonator \|Q\| over the codes | 50 (plan) | **37.7** | **20.9** | **25.9** | **35.9** |
+RESULTS_TABLE
 
-Bold figures miss their limit. The trim figures are those of `signoff/putlock.toml`; `signoff/resonator.toml` ran the same sweep on the same extracted netlist in the same CI run and met its one row, the trim step. At slow_hot the highest code puts the centre at 39.34 MHz, so the 40.2 MHz tone does not fit in the 2 MHz around it and no SNDR is printed. The SNDR at tt is 5 dB lower than in the previous CI run, but the same build at reltol 5e-4 gives 51.88 dB, so the whole-IP tolerance of reltol 1e-3 no longer holds SNDR (Design failures, Whole IP; `signoff/pending`).
+Bold figures miss their limit. Rows that are not met, and every part that is not built, are listed in `signoff/pending`, which CI prints.
 
-Rows that are not met, and every part that is not built, are listed in `signoff/pending`, which CI prints.
+The whole-IP figures in CI run at reltol 1e-3 and trtol 14 (Simulator settings, below), where the loop's SNDR is a lower bound. The converged records (`make converged`, reltol 5e-4 and trtol 7) are the transistor loop's SNDR:
+
+CONVERGED_TABLE
+
+The model was checked against these records on the same corner, code and tone (`make compare`): the transistor SNDR must lie within the spread of 20 model records of the same length.
+
+COMPARE_TABLE
 
 The resonator is drawn by `layout/resonator.py` from the kit's PCells, on a core of 88,987 um2 (167.2 x 532.1 um). Both configurations simulate its extracted netlist, and the schematic carries no estimated wire loads of its own any more. Magic writes every finger of a drawn transistor as its own device (577 against the schematic's 215), so `make` merges the fingers of each transistor into one device of m fingers (`layout/merge_fingers.py`), keeping every wiring capacitor. signoff takes such a netlist only if it matches the schematic and holds at least half of Magic's capacitance. The drawn wiring still puts about 310 fF on each X node, about 105 fF on each node A and 19 fF on the average trim middle node (Magic's extraction), and the extracted resonator's |Q| is lower than the schematic's (see `signoff/pending`).
 
 ![Resonator layout](doc/resonator_layout.png)
+
+## Model
+
+The model (`model/`) integrates the continuous-time loop exactly between events. The resonator is the second-order section Z_A(s) = -R' w0 s / (s^2 + w0 s / q + w0^2) from the differential DAC current at node A to the resonator output, with f0, q and R' fitted at the trimmed code. The input enters as its equivalent current at node A, measured at the centre from the AC run of the input path. The comparators decide at each rising clock edge on G (v - a3 v^3) of the resonator output taken one buffer lag earlier, against their own seven measured thresholds, and each cell of the DAC steps by its own measured current at its own time: the clock-to-DAC delay that the edge deck measured at that comparator's overdrive, plus the resonator's excess phase at f0 as a delay. The loop coefficient k = G R' 2 Iu / Dq is not a parameter, but follows from the measured parts. The input noise is an estimate from .noise of the resonator, Rin, DAC and buffers, injected as seeded white noise.
+
+| Row | Figure | Definition |
+|---|---|---|
+| sndr | model.sndr_db | -6 dBFS tone one bin above f0 + 0.2 MHz, 2^16 samples, 2 MHz around f0, Hann window |
+| dr | model.dr_db | input-level sweep; the largest level the loop holds minus the level where SNDR reaches 0 dB, extrapolated 1:1 from the lowest four levels that follow the trend |
+| im3 | model.im3_dbc | two tones of -12 dBFS, 0.4 MHz apart about f0, on each of three mismatch samples; the larger third-order product against the tones |
+| testmode_agreement | testmode.freq_error_pct | the model's test-mode frequency at the tester's code against the transistors' COUNT |
+
+The model bench (`model/bench.py`, bench `model`) runs the block decks of its corner and sample, writes `params.json` and prints every parameter with the deck that made it, then the figures. A nominal run gives SNDR and DR; a mismatch sample, where signoff sets SIGNOFF_SEED, gives IM3. In the model's own runs at small inputs the loop idles in codes 3, 4, 3, 4 and a tone below about -42 dBFS does not break it, which the extrapolated dynamic range does not show (Design failures, Model).
 
 ## Ports
 
@@ -77,44 +75,49 @@ The project needs the `signoff` command, which is installed on the machine and i
 | `layout/merge_fingers.py` | merges the fingers of each transistor in Magic's extracted resonator into one device |
 | `rtl/edge_counter.sv` | test-mode edge counter |
 | `benches/` | ngspice benches of the blocks, the Icarus bench that runs the counter on a test-mode record, and the crossed-corner configuration |
-| `putlock/` | whole-IP benches (`loop`, `testmode`), the DAC error bench, trim search, and the spectrum, threshold and trim measurement code |
-| `tests/` | tests of the measurement code; `tests/cases/` holds the recorded code stream, `tests/faults/` the planted faults |
-| `doc/` | design review, design failures, layout picture |
+| `putlock/` | whole-IP benches (`loop`, `testmode`), the tester's trim search (`tester.py`), the DAC error bench, trim search, and the spectrum, threshold and trim measurement code |
+| `model/` | the model of errors and noise (`parameters.py`, `loop.py`, `figures.py`), the model bench's block decks (`blocks.py`, `bench.py`) and the comparison with a transistor record (`compare.py`) |
+| `tests/` | tests of the measurement code; `tests/cases/` holds the recorded code stream and a nominal model parameter set, `tests/faults/` the planted faults |
+| `doc/` | design review, design failures, layout picture, and `attempts/`, the recorded attempts on rows out of reach |
 
 ## Usage
 
 ```
-make setup                 # once: build/venv with numpy and pytest
+make setup                 # once: build/venv with numpy, scipy and pytest
 make typical               # the whole loop at tt; codes in build/typical/codes.txt
 make testmode CODE=9       # test mode at trim code 9 (CORNER=slow_cold for another corner); prints COUNT
-make corners               # every bench at every corner, with the fixed-seed mismatch runs
+make trim                  # the tester's search on the model's counts, then one transistor test-mode run (CORNER=...)
+make model                 # the model bench at a corner: parameters with their runs, SNDR, DR and IM3 (CORNER=...)
+make converged             # the loop's 800-sample record at reltol 5e-4 (CORNER=...), about 40 minutes
+make compare               # make converged, then the model on the same code and tone over 20 records (CORNER=...)
+make corners               # every bench at every corner on full records, with the fixed-seed mismatch runs
 make crossed               # the shortest bench of each block at the crossed corners (not part of CI)
 make core                  # draws the resonator, runs DRC, LVS, extraction and the trim sweep on it, then the loop at tt
 make test                  # what CI runs: the counter, the measurement tests, then signoff run on each configuration
 ```
 
-`make typical` and `make testmode` judge their run by what it printed and keep their results whether or not a row is met. A CODE outside 0 to 15 or an unknown CORNER is refused before anything runs. `make trim`, `make model` and `make datasheet` are not built yet (see `signoff/pending`).
+Each target that simulates judges its run by what it printed and keeps its results whether or not a row is met. A CODE outside 0 to 15 or an unknown CORNER is refused before anything runs. `make model` runs nominal devices only, so its IM3 is that of the nominal parts; signoff takes IM3 from three mismatch samples. `make datasheet` is not built yet (see `signoff/pending`).
 
 ## Measurement
 
-- **Loop bench.** Each run first searches the trim code nearest 40 MHz from an AC run of the resonator with its loads at all 16 codes in the normal mode, at its own corner (the trim bench: code 0 with a 0.5 MHz coarse sweep and 4 MHz at 20 kHz around the peak, every later code with one sweep at 20 kHz around the centre predicted from the codes before), and measures the DAC cell current with node A held at VDD/2. It then runs the whole IP with a 40.2 MHz tone at -6 dBFS through 50 ohm (0 dBFS is 0.495 V differential peak, the input that the DAC's 7 Iu cancels; Rin is sized for it from the trim bench's ratio of input path to DAC path with the NRZ hold), 64 clocks to settle and 800 coherent samples taken at the falling clock edges. SNDR is taken in 2 MHz around the trimmed centre with a Hann window; the three tone bins are excluded and the noise in them is filled in with the mean of the other in-band bins. The tone level is read wherever the tone lies, and where the tone's three bins do not fit in the 2 MHz around the trimmed centre (slow_hot, where the highest code gives about 39.3 MHz) the bench prints no SNDR and says so. The bench also prints the thresholds that the running comparators showed (from the flash input at each rising edge against each decision), the buffer gain, the A-to-OUT scale from the AC run and the realised loop coefficient k = G R2 2 Iu / Dq. The codes are written to `codes.txt` in the run folder.
-- **Test mode.** The trim code starts at its complement and changes to the code under test after 8 clocks, as the tester changes it. TEST is asserted 40 clocks after start with the input quiet. The transistor run records D3 and TEST, and their levels at every falling clock edge, where the counter samples, drive `rtl/edge_counter.sv` in Icarus afterwards (`benches/edge_counter_replay.sv`). The counter waits 64 clocks and counts both edges of D3 over 256 clocks, so f = COUNT x fs / 512. The counter drives nothing in the IP, so running it after the transient changes no figure. The bench prints how many D3 samples lay within 30% of VDD/2 of the threshold (unsettled_msb).
+- **Loop bench.** Each run first searches the trim code nearest 40 MHz from an AC run of the resonator with its loads at all 16 codes in the normal mode, at its own corner (the trim bench: code 0 with a 0.5 MHz coarse sweep and 4 MHz at 20 kHz around the peak, every later code with one sweep at 20 kHz around the centre predicted from the codes before), and measures the DAC cell current with node A held at VDD/2. It then runs the whole IP with a tone at -6 dBFS through 50 ohm (0 dBFS is 0.495 V differential peak, the input that the DAC's 7 Iu cancels; Rin is sized for it from the trim bench's ratio of input path to DAC path with the NRZ hold), at 40.2 MHz at tt, with 64 clocks to settle and 800 coherent samples taken at the falling clock edges. At the other corners the tone sits 0.2 MHz above the trimmed centre, on the 800-sample grid, and CI runs 32 clocks to settle and 128 samples there, whose tone level is read by the Hann-windowed transform at the tone's own frequency; `PUTLOCK_LOOP_RECORD=800` asks for the full record (make corners, make converged). SNDR is taken in 2 MHz around the trimmed centre with a Hann window; the three tone bins are excluded and the noise in them is filled in with the mean of the other in-band bins. A short record prints no SNDR, and says so. The bench also prints the thresholds that the running comparators showed (from the flash input at each rising edge against each decision), the buffer gain, the A-to-OUT scale from the AC run and the realised loop coefficient k = G R2 2 Iu / Dq. Its scale is the trim bench's peak over |Q|, which overstates it where the peak is narrower than the sweep step (tt, code 6); the model bench's fitted scale is the one to read (`signoff/pending`). The codes are written to `codes.txt` in the run folder.
+- **Test mode.** The code comes from the tester's four-step binary search on the COUNTs that the model predicts (`putlock/tester.py`): a bit is kept while the count at the trial code still reaches 128, the count for 40 MHz. The model's count at a code is its AC resonance in test mode, with the DAC steered to its dummy load, the buffers and a flash as loads, scaled by a large-signal ratio: that of a 0.5 us oscillation run of the same circuit, started near its final swing by a 20 uA kick at node A and timed by its zero crossings over the last 0.25 us, to its AC resonance at code 8. The AC resonance alone lies about 2.4% above the oscillation at tt. The bench prints the ratio, each trial, the chosen code and the model's frequency, and freq_error_pct is its distance from the transistors' COUNT. `make testmode CODE=9` runs a given code instead of the search. The trim code starts at its complement and changes to the code under test after 8 clocks, as the tester changes it. TEST is asserted 40 clocks after start with the input quiet. The transistor run records D3 and TEST, and their levels at every falling clock edge, where the counter samples, drive `rtl/edge_counter.sv` in Icarus afterwards (`benches/edge_counter_replay.sv`). The counter waits 64 clocks and counts both edges of D3 over 256 clocks, so f = COUNT x fs / 512. The counter drives nothing in the IP, so running it after the transient changes no figure. The bench prints how many D3 samples lay within 30% of VDD/2 of the threshold (unsettled_msb).
 - **DAC error.** The DAC level with its bias and the real SR-latch output stage is driven by the loop's recorded codes (`tests/cases/loop_codes_tt.txt`), node A loaded by R1 and C1 to VDD/2. The charge of each period is fitted against its code and the code before, and the residual's mean power per bin within 1 MHz of 40 MHz is printed.
 - **Flash offset.** The outer comparator (k = 6) is searched in five bisection steps over 180 to 300 mV at the flash input, in one transient, each step holding its level for six clocks through 300 ohm and 50 fF (the buffer's output). The sixth decision counts, the threshold is read at the middle of the final 3.75 mV interval, and a search whose interval reaches either end of the window prints no figure. flash_thresholds finds all seven thresholds in the running state through the buffers.
 - **Model parameters.** The model bench (`model/blocks.py`) takes every parameter of the model of errors and noise from five short decks at its own corner and sample, writes them to `params.json` in its run folder and prints each with the deck that made it. A mismatch sample (signoff sets SIGNOFF_SEED and draws from the kit's mismatch sections) takes a five-step threshold search and the 40 mV edges alone. Every deck places the bias, buffers, flash, DAC and resonator in the same order, so that a sample should draw the same blocks in each; the cell deck has no buffers or flash, so its DAC is a draw of its own.
 
 | Deck | Analysis | Parameters |
 |---|---|---|
-| `model_ac` | AC of the resonator with the DAC, buffers and flash as loads, normal mode, default solver | trim code, f0, q, R', input current per volt, buffer gain and lag at 40 MHz, input noise at 40 MHz |
+| `model_ac` | AC of the resonator with the DAC, buffers and flash as loads, normal mode, default solver | trim code, f0, q, R', resonator lag, input current per volt, buffer gain and lag at 40 MHz, input noise at 40 MHz |
 | `model_cells` | eight operating points, node A held at VDD/2 | the seven cell currents |
-| `model_flash` | one transient through the buffers, six steps | the seven running thresholds at the flash input |
-| `model_edges` | one transient, D3 toggling at 2, 10, 40 and 80 mV both ways, resonator at node A | clock edge to 50% of a cell step against the overdrive |
+| `model_flash` | one transient through the buffers, six steps, default solver | the seven running thresholds at the flash input |
+| `model_edges` | one transient, D3 toggling at 2, 10, 40 and 80 mV both ways, resonator at node A, default solver | clock edge to 50% of a cell step against the overdrive |
 | `model_cubic` | two transients at the trimmed centre, drives 4:1 | cubic compression referred to the resonator output |
 
-  The trim code comes from the tester's four-step binary search on coarse AC sweeps: a trial keeps its bit while its centre lies above 40 MHz, and the last choice is between the code found and the next one, whichever centre lies nearer. The centre is where the transimpedance from node A is real. f0, q and R' of Z_A = -R' w0 s/(s^2 + w0 s/q + w0^2) are fitted to the admittance near the centre, which needs no peak to be resolved, so they hold at the |q| of several thousand that code 6 has at tt. There the trim bench's peak over its -3 dB width gives 4.83 kohm, against 3.46 kohm from the fit and 3.40 to 3.53 kohm from the trim bench at every other code. The fit also gives the phase by which the resonator lags its ideal form (about 3 degrees, 0.2 ns), which is printed and is not one of the model's parameters.
+  The trim code comes from the tester's four-step binary search on coarse AC sweeps: a trial keeps its bit while its centre lies above 40 MHz, and the last choice is between the code found and the next one, whichever centre lies nearer. The centre is where the transimpedance from node A is real. f0, q and R' of Z_A = -R' w0 s/(s^2 + w0 s/q + w0^2) are fitted to the admittance near the centre, which needs no peak to be resolved, so they hold at the |q| of several thousand that code 6 has at tt. There the trim bench's peak over its -3 dB width gives 4.83 kohm, against 3.46 kohm from the fit and 3.40 to 3.53 kohm from the trim bench at every other code. The fit also gives the phase by which the resonator lags its ideal form (about 3 degrees, 0.2 ns), which the model takes as a delay of the DAC pulse (resonator_lag_s).
 
   The thresholds are searched as in flash_thresholds, each comparator seeing its own trial level once a clock, climbing and then descending, but in one transient whose sources are rewritten between steps. Each search keeps its bracket at the flash input and aims its next trial at the middle through the buffer gain. A balance clock after each round holds the mean level of the step at zero: the buffers are AC-coupled, so the flash input's mean settles to the buffers' own offset, and with mismatch a search whose levels all moved one way drifted off. The edge deck forces time points every 30 ps after each clock edge, since the cell current rings while it steps and a 100 ps ceiling alone moved its 50% point by up to 100 ps at tt. The compression fit takes the difference of two runs whose drives differ by 4:1, which holds only what is not linear, so no settling is waited for, and fits the flash input to G (v - a3 v^3). The noise density is an estimate from .noise at the trimmed code, referred to the differential input through the AC input path, and the bench checks that every rppd resistor of the resonator and buffers contributes to it.
-- **Simulator settings.** Whole-IP decks run at reltol 1e-3 with KLU, gear integration and a 1 ns step ceiling; block decks at reltol 1e-4 with gear. On the full loop record at tt of an earlier build these settings gave 50.51 dB, against 50.56 dB with gear at reltol 1e-4 and a 100 ps ceiling (scratch runs of the same build with `signoff sim`). On the present build they give 46.52 dB against 51.88 dB at reltol 5e-4 and 53.29 dB at reltol 1e-4, so they are to be chosen again. Trapezoidal integration gave 44.06 dB there, with a spur at 39.4 MHz, and stopped with a time step too small at the three other corners. Every deck carries rshunt = 10 Gohm from each node to ground, because a test-mode run stopped on a singular internal node of a ladder resistor without it.
+- **Simulator settings.** Whole-IP decks run at reltol 1e-3 and trtol 14 with KLU, gear integration and a 1 ns step ceiling; block decks at reltol 1e-4 with gear, and the model bench's decks at reltol 1e-3. The full tt record (trim code 6, 40.2 MHz, 800 samples) gave 46.52 dB at reltol 1e-3 and trtol 7 (clean-clone CI run of 3c4f39a), 50.48 dB at reltol 1e-3 and trtol 14, 51.88 dB at reltol 5e-4 (a scratch run of the same build), 53.29 dB at reltol 1e-4 and 52.10 dB at reltol 5e-5 (scratch runs with `signoff sim`, gear, KLU, trtol 7), with the tone at -5.95 dBFS in every run. The last three lie within the scatter of one record, so reltol 5e-4 with trtol 7 is the converged setting (make converged); reltol 1e-4 stops at a rising clock edge at 1.38 us at slow_cold with either solver. CI keeps reltol 1e-3 and trtol 14, about a third faster than trtol 7 (a test-mode deck at tt), and its SNDR at tt is a lower bound, 1.6 dB under the reltol 5e-5 record in that run. Trapezoidal integration gave 44.06 dB at tt on an earlier build, with a spur at 39.4 MHz, and stopped with a time step too small at the three other corners. Every deck carries rshunt = 10 Gohm from each node to ground, because a test-mode run stopped on a singular internal node of a ladder resistor without it.
 
 ## Simulation speed and CI time
 
@@ -125,4 +128,4 @@ make test                  # what CI runs: the counter, the measurement tests, t
 
 ## Tools and packages
 
-ngspice 45, Icarus Verilog 13, KLayout with the kit's PCells, and `signoff` come with the machine. `.ci/run` installs `make` and `python3-venv` from Debian where they are missing, and `make setup` installs `numpy` and `pytest` from PyPI into `build/venv`.
+ngspice 45, Icarus Verilog 13, KLayout with the kit's PCells, and `signoff` come with the machine. `.ci/run` installs `make` and `python3-venv` from Debian where they are missing, and `make setup` installs `numpy`, `scipy` and `pytest` from PyPI into `build/venv`.
