@@ -17,19 +17,55 @@ Putlock-Band is the IF digitizer of a low-IF receiver on IHP SG13G2. It is a sec
 
 ## Results
 
-SNDR, dynamic range and IM3 are the specification's rows that come from the model, at each corner's own trimmed code; every other figure comes from transistors, with the resonator simulated from its extracted layout (Magic, capacitance only, fingers merged) and every other block from its schematic with estimated wire loads. The figures below are those of one clean-clone run of `.ci/run` (RESULTS_RUN), except where a row names another run.
+SNDR, dynamic range and IM3 are the specification's rows that come from the model, at each corner's own trimmed code; every other figure comes from transistors, with the resonator simulated from its extracted layout (Magic, capacitance only, fingers merged) and every other block from its schematic with estimated wire loads. The figures below are those of one clean-clone run of `.ci/run` (commit 83a2e94, 2026-12-21, 8 cores, 53 minutes, with up to three scratch runs of this round on the same machine), except where a row names another run.
 
-RESULTS_TABLE
+| Figure | Source | Specification | tt | slow_hot | slow_cold | fast_cold |
+|---|---|---|---|---|---|---|
+| SNDR at -6 dBFS, 2 MHz around the trimmed centre (dB) | model | at least 50 | 51.42 | **42.26** | **47.65** | 53.43 |
+| Dynamic range (dB) | model | at least 53 | 56.16 | 53.98 | 55.27 | 57.34 |
+| IM3, two tones of -12 dBFS, worst of three mismatch samples (dBc) | model | at most -46 | -49.29 | **-40.98** | **-41.78** | **-41.66** |
+| Test-mode frequency, model against COUNT (%) | model and transistors | at most 2 | 0.15 | 0.016 | 0.45 | 0.18 |
+| Tester's code, COUNT (MHz) | transistors | | 6, 129 (40.31) | 0, 128 (40.00) | 0, 130 (40.63) | 15, 128 (40.00) |
+| Loop SNDR, 800 samples, reltol 1e-3 (dB) | transistors | at least 44 at tt | 50.48 | | | |
+| Loop tone for a -6 dBFS input (dBFS) | transistors | -7.5 to -4.5 | -5.95 | -7.08 | -6.68 | -5.00 |
+| Power (mW) | transistors | at most 4.5 at tt | 3.76 | 2.89 | 2.42 | 4.65 |
+| Trimmed code and centre (MHz) | extracted resonator | | 6, 39.98 | 0, 39.34 | 0, 40.58 | 14, 40.42 |
+| Trim range over 16 codes (MHz) | extracted resonator | 32 to 48 covered | 31.90 to 48.10 | **26.02 to 39.34** | **26.74 to 40.58** | **39.54 to 59.20** |
+| Largest trim step (%) | extracted resonator | at most 3.5 | 3.40 | 3.42 | 3.47 | 3.32 |
+| Resonator CM error (mV) | extracted resonator | at most 40 | 4.9 | 2.4 | 5.3 | 10.0 |
+| CM loop phase margin (deg) | extracted resonator | at least 45 | 113 | 151 | 149 | 103 |
+| CM start-up after VDD at 90% (ns) | extracted resonator | at most 500 | 7 | 35 | 131 | 0 |
+| Outer comparator offset sigma, 30 seeds, running state (mV) | schematic | at most 10 | 8.94 | 8.05 | 8.92 | 9.28 |
+| Loop delay, buffer lag plus clock to DAC current (ns) | transistors | at most 0.6 (project row) | 0.45 | **0.74** | **0.68** | 0.25 |
+| Largest running threshold error (mV) | transistors | at most 10 (project row) | **21.4** | **44.6** | **54.0** | **58.3** |
+| DAC error alone, in band (dBFS per bin) | schematic | at most -75 (project row) | -82.7 | | | |
+| DAC cell spread, mean of 30 seeds (%) | schematic | at most 1 (project row) | 0.43 | 0.38 | 0.51 | 0.51 |
+| Model: Q at the trimmed code | extracted resonator | | -3375 | 20.9 | 96.2 | -35.8 |
+| Model: A-to-OUT scale R' (kohm) | extracted resonator | | 3.46 | 3.74 | 3.73 | 3.14 |
+| Model: loop coefficient k | transistors | 0.7 to 0.85 (plan) | **0.57** | **0.48** | **0.49** | **0.69** |
+| Model: loop delay and edge spread (ns, ps rms) | transistors | fixed, at most 10 ps (plan) | 0.45, **43** | 0.71, **82** | 0.67, **126** | 0.25, **37** |
+| Model: input noise in 2 MHz, an estimate from .noise (dBFS) | transistors | at most -66 (plan) | -69.3 | **-64.5** | -66.1 | -67.2 |
 
 Bold figures miss their limit. Rows that are not met, and every part that is not built, are listed in `signoff/pending`, which CI prints.
 
 The whole-IP figures in CI run at reltol 1e-3 and trtol 14 (Simulator settings, below), where the loop's SNDR is a lower bound. The converged records (`make converged`, reltol 5e-4 and trtol 7) are the transistor loop's SNDR:
 
-CONVERGED_TABLE
+| Corner, code, tone | reltol 1e-3, trtol 14 (CI) | reltol 5e-4 | reltol 1e-4 | reltol 5e-5 |
+|---|---|---|---|---|
+| tt, code 6, 40.2 MHz | 50.48 dB, -5.95 dBFS | 51.88 dB, -5.95 dBFS | 53.29 dB, -5.95 dBFS | 52.10 dB, -5.95 dBFS |
+| slow_cold, code 0, 40.2 MHz | | 44.01 dB | | |
+| slow_cold, code 0, 40.8 MHz | | SC_NEW | stopped at 1.38 us | |
+
+The tt records at reltol 5e-4, 1e-4 and 5e-5 are scratch runs of this build with `signoff sim` (gear, KLU, trtol 7, 1 ns ceiling). The slow_cold record at 40.2 MHz is a scratch run of the same circuit in the previous round, before the tone moved 0.2 MHz above the trimmed centre.
 
 The model was checked against these records on the same corner, code and tone (`make compare`): the transistor SNDR must lie within the spread of 20 model records of the same length.
 
-COMPARE_TABLE
+| Corner, code, tone | Transistors (dB) | Model, mean of 20 records (dB) | Model, spread (dB) | Tone, transistors and model (dBFS) |
+|---|---|---|---|---|
+| tt, code 6, 40.2 MHz | 51.88 (reltol 5e-4) | 51.91 | 49.12 to 54.26 | -5.95, -5.89 |
+| slow_cold, code 0, 40.2 MHz | 44.01 (reltol 5e-4) | 42.89 | 39.92 to 46.51 | -6.99 (at reltol 1e-3), -7.07 |
+
+The model's parameters are those of the model bench's nominal runs at tt and slow_cold in this round (scratch runs with `signoff sim`, the same decks that CI runs). Both transistor records lie within the model's spread, and the tt records at reltol 1e-4 and 5e-5 do too. The standard deviation of one 800-sample record is about 1.5 dB at tt and 1.7 dB at slow_cold in the model.
 
 The resonator is drawn by `layout/resonator.py` from the kit's PCells, on a core of 88,987 um2 (167.2 x 532.1 um). Both configurations simulate its extracted netlist, and the schematic carries no estimated wire loads of its own any more. Magic writes every finger of a drawn transistor as its own device (577 against the schematic's 215), so `make` merges the fingers of each transistor into one device of m fingers (`layout/merge_fingers.py`), keeping every wiring capacitor. signoff takes such a netlist only if it matches the schematic and holds at least half of Magic's capacitance. The drawn wiring still puts about 310 fF on each X node, about 105 fF on each node A and 19 fF on the average trim middle node (Magic's extraction), and the extracted resonator's |Q| is lower than the schematic's (see `signoff/pending`).
 
@@ -121,9 +157,24 @@ Each target that simulates judges its run by what it printed and keeps its resul
 
 ## Simulation speed and CI time
 
-- `.ci/run` took 45 minutes (2,668 s) on 8 cores in the clean-clone run above, with the two configurations side by side: `signoff/resonator.toml` ended with SIGNOFF PASS and `signoff/putlock.toml` with SIGNOFF OPEN.
-- Its simulation runs summed to about 352 minutes, with more runs than cores most of the time: the loop 126 (four full records of about 31 minutes each), test mode 65, the 120 flash offset samples 57, the trim sweeps 21 in each configuration, the loop delay sweeps 19, the DAC mismatch samples 14, flash_thresholds 13, the DAC error 9 and everything else 8. Half of that sum is about 176 minutes, still far above the 100 minutes that keeps a 2-core machine inside CI's 120-minute limit, so this stays open in `signoff/pending`. The previous clean-clone run summed to about 580 minutes.
-- What brought it down: the merged fingers of the extracted resonator (a 1.2 us loop deck ran in 316 s against 480 s side by side, and an AC sweep of four trim codes in 28 s against 56 s), the trim bench without a netlist reset per code and with its operating points straight into gmin stepping (2.5 minutes at tt against 7), the edge counter run in Icarus after the transient instead of through ngspice bridges (a 1 us test-mode deck took 415 s against 747 s, with half the time points), and the flash offset search in one transient (27 s a sample against 41 s). All are scratch runs on this machine. Since that CI run, the trim bench finds each operating point by source stepping and sweeps every code after the first once (67 s of CPU at tt against 223 s, scratch runs).
+- `.ci/run` took 53 minutes (3,201 s) on 8 cores in the clean-clone run of 83a2e94, with the two configurations side by side and up to three scratch runs of this round on the same machine: `signoff/resonator.toml` ended with SIGNOFF PASS and `signoff/putlock.toml` with SIGNOFF OPEN, both planted circuit faults and the layout fault caught.
+- Its simulation runs summed to about 313 minutes, each run timed from the first to the last file written in its run folder, so a run that waited for a core counts its wait. Half of that is about 156 minutes, above the 100 that keeps a 2-core machine inside CI's 120 minutes and above the plan's 200 core-minutes in all, so ci_time stays open in `signoff/pending` after its third attempt.
+
+| Bench | Runs | Core-minutes | Longest run (minutes) | Plan budget |
+|---|---|---|---|---|
+| model | 16 | 57.9 | 5.3 | 50 |
+| testmode | 4 | 56.8 | 15.0 | 50 |
+| flash_offset | 120 | 47.1 | 0.5 | 30 |
+| loop | 4 | 47.0 | 28.2 | 50 |
+| loop_delay | 4 | 22.0 | 6.1 | 15 with flash_thresholds |
+| trim, both configurations | 8 | 19.3 | 3.7 | 16 |
+| dac_mismatch | 120 | 16.1 | 0.2 | 31 with the other decks |
+| flash_thresholds | 4 | 15.9 | 4.1 | |
+| faults (cm_shift_crossed, dac_driver_vbc) | 5 | 12.3 | 9.5 | 10 |
+| dac_error | 1 | 11.1 | 11.1 | |
+| resonator_cm, startup, cm_loop | 12 | 7.2 | 0.9 | |
+
+- What brought it down in earlier rounds: the merged fingers of the extracted resonator (a 1.2 us loop deck ran in 316 s against 480 s side by side, and an AC sweep of four trim codes in 28 s against 56 s), the trim bench without a netlist reset per code and with its operating points straight into gmin stepping (2.5 minutes at tt against 7), the edge counter run in Icarus after the transient instead of through ngspice bridges (a 1 us test-mode deck took 415 s against 747 s, with half the time points), and the flash offset search in one transient (27 s a sample against 41 s). All are scratch runs on this machine. In this round the trim bench finds each operating point by source stepping and sweeps every code after the first once (67 s of CPU at tt against 223 s, scratch runs), the loop runs 32 + 128 clocks away from tt, and the whole-IP decks run at trtol 14 (a test-mode deck at tt took about a third less time). Cheaper offset, threshold and loop-delay decks were tried and each moved its figure (Design failures, Flash), so they stay as they were.
 - What still costs: each clock period of a whole-IP run takes about 58 accepted time points, 269 Newton iterations and 9.4 rejected steps at these settings (128-clock loop deck at tt, trim code 6, counted over clocks 32 to 96). About 10 points fall within 150 ps of each clock edge, 14 more in the 0.6 ns after the rising edge, where the comparators decide and the DAC switches, 12 in the 0.6 ns after the falling edge, where they reset, and about 12 over the rest of the period. The edges also take most of the Newton iterations, about 5 a point against 3 in the quiet parts, and nearly all rejected steps (counted in clocks paused every 250 ps). The clock source sets the only breakpoints, four a period, and a 100 ps clock edge cut the steps under 10 ps from 12 to 7 a clock but left 57 points and 274 iterations, so the switching at the edges sets the steps, not the breakpoints. Every rejected step is a truncation-error rejection, because itl4 = 30 gave the same codes, points and iterations. A 2 ns step ceiling left 58 points, since the ceiling binds only in the quiet parts. trtol = 14 cut points and iterations by 19% and rejected steps by half, but its resonator output before the codes part from a reltol 1e-4 run differs by 2.6 mV rms against 1.5 mV, and chgtol = 1e-13 stopped at the first rising edge with a time step too small. reltol 1e-4 takes 120 points and 553 iterations a clock (scratch runs of the same deck).
 
 ## Tools and packages
