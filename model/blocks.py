@@ -398,6 +398,16 @@ def resonator_block(env, result):
 
 
 # THRESHOLDS
+def bias_and_clock(vdd):
+    """IREF into the bias block, and the clock through 50 ohm, rising every 6.25 ns from 6.25 ns."""
+    return [f"iref vdd iref {IREF:g}",
+            "xbias iref ibr vbp vbc vbn ibl vdd 0 bias",
+            "",
+            "* CLOCK, RISING EVERY 6.25 NS FROM 6.25 NS",
+            f"vclk clk_src 0 pulse(0 {vdd} 6.225n 50p 50p 3.075n 6.25n)",
+            "rclk clk_src clk 50"]
+
+
 STEP_CLOCKS = 2 * COMPARATORS + 2
 
 
@@ -474,12 +484,7 @@ def flash_deck(vdd, centres, steps, gain):
         f"vdd vdd 0 {vdd}",
         f"vdd_buffers vdd_buffers 0 {vdd}",
         f"vdd_flash vdd_flash 0 {vdd}",
-        f"iref vdd iref {IREF:g}",
-        "xbias iref ibr vbp vbc vbn ibl vdd 0 bias",
-        "",
-        "* CLOCK, RISING EVERY 6.25 NS FROM 6.25 NS",
-        f"vclk clk_src 0 pulse(0 {vdd} 6.225n 50p 50p 3.075n 6.25n)",
-        "rclk clk_src clk 50",
+        *bias_and_clock(vdd),
         "",
         "* RESONATOR OUTPUTS THROUGH 1 KOHM",
         "* Each clock presents the trial level of one comparator. The control section",
@@ -756,12 +761,7 @@ def edges_deck(vdd, code, overdrives):
     lines = [
         "* SUPPLY AND BIAS",
         f"vdd vdd 0 {vdd}",
-        f"iref vdd iref {IREF:g}",
-        "xbias iref ibr vbp vbc vbn ibl vdd 0 bias",
-        "",
-        "* CLOCK, RISING EVERY 6.25 NS FROM 6.25 NS",
-        f"vclk clk_src 0 pulse(0 {vdd} 6.225n 50p 50p 3.075n 6.25n)",
-        "rclk clk_src clk 50",
+        *bias_and_clock(vdd),
         "",
         "* BUFFER INPUT THROUGH 1 KOHM",
         source_line("vop", "op_src", 1),

@@ -141,7 +141,7 @@ def test_tone_order_does_not_matter():
 
 
 def test_codes_lead_the_input_by_half_a_period():
-    # the DAC's held codes act at the middle of their period, so the codes lead the input by half a period
+    # the DAC's held codes act at the middle of their period, so the codes run half a period ahead of the input
     size = 4096
     tone = round(40.2e6 * size / FS) * FS / size
     codes = loop.simulate(ideal(0.8), [(tone, -6.0)], size, settle=0, noise=False)
