@@ -17,12 +17,13 @@ VALUE = re.compile(r"^\s*(\w+)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)(?:\s+\w+
 # Command-bench decks run at reltol 1e-3 and trtol 14 with KLU and gear integration, and their transients cap
 # the step at 1 ns (STEP_CEILING). trtol 14 takes about a fifth of the time points off a clock period; at tt
 # the loop's record gave 50.48 dB against 46.52 dB at trtol 7, and the converged records (make converged,
-# reltol 5e-5 and trtol 7) 52.10 dB, so an SNDR at these settings is a lower bound. With trapezoidal integration the loop stopped at a rising clock edge with a time step
-# too small at three corners, and at tt its record held a spur at 39.4 MHz 9 dB above that of gear. Every node
-# carries 10 Gohm to ground (rshunt): without it a test-mode run stopped at 1.29 us on a singular internal
-# node of a ladder resistor, and with it the same run finished; 0.1 nA per volt is far below any current in
-# the IP. They run their analysis from .control alone: with a .tran card as well, batch mode runs the
-# transient a second time after the control block.
+# reltol 5e-5 and trtol 7) 52.10 dB, so an SNDR at these settings is a lower bound. With trapezoidal
+# integration the loop stopped at a rising clock edge with a time step too small at three corners, and at tt
+# its record held a spur at 39.4 MHz 9 dB above that of gear. Every node carries 10 Gohm to ground (rshunt):
+# without it a test-mode run stopped at 1.29 us on a singular internal node of a ladder resistor, and with it
+# the same run finished; 0.1 nA per volt is far below any current in the IP. They run their analysis from
+# .control alone: with a .tran card as well, batch mode runs the transient a second time after the control
+# block.
 RELTOL = os.environ.get("PUTLOCK_RELTOL", "1e-3")   # tighter for the converged records (make converged)
 SOLVER = os.environ.get("PUTLOCK_SOLVER", "klu")    # or sparse, ngspice's own
 if SOLVER not in ("klu", "sparse"):

@@ -52,14 +52,13 @@ def main():
         raise sim.SimulationFailed(f"{COUNTER} is missing: run make rtl first")
     folder, vdd = env["folder"], env["vdd"]
 
+    asked = os.environ.get("TRIM_CODE")
+    if asked and not (asked.isdigit() and 0 <= int(asked) <= 15):
+        raise ValueError(f"TRIM_CODE {asked} is not a 4-bit code")
+
     # The tester's search on the counts that the model predicts, unless a code is asked for
     count_of, frequencies, _ = tester.model_counts(env)
-    if os.environ.get("TRIM_CODE"):
-        code = int(os.environ["TRIM_CODE"])
-        if not 0 <= code <= 15:
-            raise ValueError(f"TRIM_CODE {code} is not a 4-bit code")
-    else:
-        code, _ = tester.binary_search(count_of)
+    code = int(asked) if asked else tester.binary_search(count_of)[0]
     model_count = count_of(code)
     print(f"trim_code = {code}")
     print(f"model_count = {model_count}")
