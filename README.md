@@ -100,7 +100,7 @@ The edge counter (`rtl/edge_counter.sv`) takes CLK, RST_N, TEST and D3 and gives
 
 ## Sign-off
 
-The project needs the `signoff` command, which is installed on the machine and is the project's sign-off. `make test` runs `signoff run` on every configuration in `signoff/`, side by side, and prints their logs in turn. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list. `signoff/putlock.limits.toml` and `signoff/resonator.limits.toml` are exact copies of the locked limits. `signoff/putlock.toml` includes the first and lists the leaf blocks, the drawn resonator, the benches, the project's own rows and the two planted circuit faults (the self-biasing devices' gates crossed, caught by cm; the DAC switch drivers returned to VBC, caught by dac_error at tt, where the cell current falls to 4.46 uA and the in-band error rises to -54.5 dBFS per bin); `signoff/resonator.toml` includes the second, runs DRC, LVS and extraction on the drawn resonator and judges its trim step on the extracted netlist, with the planted layout fault.
+The project needs the `signoff` command, which is installed on the machine and is the project's sign-off. `make test` runs `signoff run` on every configuration in `signoff/`, side by side, and prints their logs in turn. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list. `signoff/putlock.limits.toml` and `signoff/resonator.limits.toml` are exact copies of the locked limits. `signoff/putlock.toml` includes the first and lists the leaf blocks, the drawn resonator, the benches, the project's own rows and the two planted circuit faults (the nMOS self-biasing device's gate on the pMOS device's level shift, caught by cm; the DAC switch drivers returned to VBC, caught by dac_error at tt, where the cell current falls to 4.46 uA and the in-band error rises to -54.5 dBFS per bin in the clean-clone CI run); `signoff/resonator.toml` includes the second, runs DRC, LVS and extraction on the drawn resonator and judges its trim step on the extracted netlist, with the planted layout fault.
 
 ## Layout of the repository
 
