@@ -302,7 +302,9 @@ their run.
    * - M6
      - The loop printed no SNDR at slow_hot, where 40.2 MHz lies outside the band around the trimmed centre.
      - moderate
-     - Away from tt the tone sits 0.2 MHz above the trimmed centre, on the grid of the 800-sample record.
+     - Away from tt the tone takes the bin of the 800-sample record nearest 0.2 MHz above the trimmed centre
+       whose index shares no factor with 800, since a tone at 40.8 MHz (51/200 of fs) locked the noiseless
+       transistor loop into a 200-sample orbit.
      - tests of loop.tone_frequency; make corners and make compare print SNDR at every corner
    * - M7
      - trim_low and trim_high cannot be met at the RC corners, and the three attempts were recorded only in the

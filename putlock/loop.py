@@ -1,5 +1,6 @@
 """Whole-IP transient at one corner: trim search, a -6 dBFS tone at 40.2 MHz, power, SNDR and tone level."""
 
+import math
 import os
 import sys
 
@@ -139,12 +140,16 @@ def record_length(corner):
 
 
 def tone_frequency(corner, f_trim):
-    """40.2 MHz at tt. Elsewhere 0.2 MHz above the trimmed centre, on the grid of the 800-sample record, so
-    that the tone lies in the band however far the trim leaves the centre from 40 MHz."""
+    """40.2 MHz at tt. Elsewhere the bin of the 800-sample record nearest 0.2 MHz above the trimmed centre whose
+    index shares no factor with 800. The transistor loop has no noise, and a tone whose bin shares a factor
+    with the record locks it into a short periodic orbit: at slow_cold, 40.8 MHz (bin 204, 51/200 of fs) gave
+    codes that repeat every 200 samples and an SNDR of 81 dB."""
     if corner == "tt":
         return TONE_HZ
     grid = FS / RECORD
-    return round((f_trim + TONE_OFFSET) / grid) * grid
+    target = (f_trim + TONE_OFFSET) / grid
+    coprime = [index for index in range(int(target) - 8, int(target) + 10) if math.gcd(index, RECORD) == 1]
+    return min(coprime, key=lambda index: (abs(index - target), index)) * grid
 
 
 def main():

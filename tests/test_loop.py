@@ -1,3 +1,5 @@
+import math
+
 import numpy as np
 import pytest
 
@@ -93,8 +95,16 @@ def test_record_is_full_at_tt_and_short_elsewhere(monkeypatch):
 
 def test_tone_sits_above_the_trimmed_centre_away_from_tt():
     assert loop.tone_frequency("tt", 39.34e6) == 40.2e6
-    assert loop.tone_frequency("slow_hot", 39.34e6) == pytest.approx(39.6e6)
-    assert loop.tone_frequency("slow_cold", 40.58e6) == pytest.approx(40.8e6)
-    # coherent with the 800-sample record
-    tone = loop.tone_frequency("fast_cold", 40.42e6)
-    assert abs(tone * loop.RECORD / 160e6 - round(tone * loop.RECORD / 160e6)) < 1e-9
+    # 0.2 MHz above 39.34 is bin 197.7: bin 198 shares a factor with 800, bin 197 does not
+    assert loop.tone_frequency("slow_hot", 39.34e6) == pytest.approx(39.4e6)
+    # bin 203.9: 204 and 205 share factors with 800
+    assert loop.tone_frequency("slow_cold", 40.58e6) == pytest.approx(40.6e6)
+    assert loop.tone_frequency("fast_cold", 40.42e6) == pytest.approx(40.6e6)
+
+
+@pytest.mark.parametrize("f_trim", [38.1e6, 39.34e6, 40.0e6, 40.58e6, 41.77e6])
+def test_tone_bin_shares_no_factor_with_the_record(f_trim):
+    index = loop.tone_frequency("slow_cold", f_trim) * loop.RECORD / 160e6
+    assert abs(index - round(index)) < 1e-9
+    assert math.gcd(round(index), loop.RECORD) == 1
+    assert abs(index - (f_trim + loop.TONE_OFFSET) * loop.RECORD / 160e6) <= 2
