@@ -54,7 +54,8 @@ The whole-IP figures in CI run at reltol 1e-3 and trtol 14 (Simulator settings, 
 |---|---|---|---|---|
 | tt, code 6, 40.2 MHz | 50.48 dB, -5.95 dBFS | 51.88 dB, -5.95 dBFS | 53.29 dB, -5.95 dBFS | 52.10 dB, -5.95 dBFS |
 | slow_cold, code 0, 40.2 MHz | | 44.01 dB | | |
-| slow_cold, code 0, 40.8 MHz | | SC_NEW | stopped at 1.38 us | |
+| slow_cold, code 0, 40.8 MHz | | 81.18 dB with the default solver, a 200-sample orbit (Design failures, Whole IP); stopped at 1.59 us with KLU | stopped at 1.38 us with either solver | |
+| slow_cold, code 0, 40.6 MHz | | stopped at 1.38 us with KLU and at 1.28 us with the default solver | | |
 
 The tt records at reltol 5e-4, 1e-4 and 5e-5 are scratch runs of this build with `signoff sim` (gear, KLU, trtol 7, 1 ns ceiling). The slow_cold record at 40.2 MHz is a scratch run of the same circuit in the previous round, before the tone moved 0.2 MHz above the trimmed centre.
 
@@ -65,7 +66,7 @@ The model was checked against these records on the same corner, code and tone (`
 | tt, code 6, 40.2 MHz | 51.88 (reltol 5e-4) | 51.91 | 49.12 to 54.26 | -5.95, -5.89 |
 | slow_cold, code 0, 40.2 MHz | 44.01 (reltol 5e-4) | 42.89 | 39.92 to 46.51 | -6.99 (at reltol 1e-3), -7.07 |
 
-The model's parameters are those of the model bench's nominal runs at tt and slow_cold in this round (scratch runs with `signoff sim`, the same decks that CI runs). Both transistor records lie within the model's spread, and the tt records at reltol 1e-4 and 5e-5 do too. The standard deviation of one 800-sample record is about 1.5 dB at tt and 1.7 dB at slow_cold in the model.
+The model's parameters are those of the model bench's nominal runs at tt and slow_cold in this round (scratch runs with `signoff sim`, the same decks that CI runs). Both transistor records lie within the model's spread, and the tt records at reltol 1e-4 and 5e-5 do too. At slow_cold every record of this round stopped at a rising clock edge with a time step too small at the IREF pin, at 40.8 and at 40.6 MHz, with either solver, so the slow_cold comparison rests on the previous round's record of the same circuit and code at 40.2 MHz, with the model run at that tone; `make compare CORNER=slow_cold` stops the same way (`signoff/pending`). The standard deviation of one 800-sample record is about 1.5 dB at tt and 1.7 dB at slow_cold in the model.
 
 The resonator is drawn by `layout/resonator.py` from the kit's PCells, on a core of 88,987 um2 (167.2 x 532.1 um). Both configurations simulate its extracted netlist, and the schematic carries no estimated wire loads of its own any more. Magic writes every finger of a drawn transistor as its own device (577 against the schematic's 215), so `make` merges the fingers of each transistor into one device of m fingers (`layout/merge_fingers.py`), keeping every wiring capacitor. signoff takes such a netlist only if it matches the schematic and holds at least half of Magic's capacitance. The drawn wiring still puts about 310 fF on each X node, about 105 fF on each node A and 19 fF on the average trim middle node (Magic's extraction), and the extracted resonator's |Q| is lower than the schematic's (see `signoff/pending`).
 

@@ -61,7 +61,7 @@ Each entry is a failure seen in simulation, with its cause and the fix that went
 - **SNDR at tt moved 5 dB with the simulator's tolerance.** After Rin was set again and the fingers merged, the loop at tt gave 46.52 dB at reltol 1e-3 (CI) against 51.71 dB before, with the bins below the tone about 10 dB higher. The same build at reltol 5e-4 gives 51.88 dB with the same tone level (-5.95 dBFS), and a larger trtol at reltol 1e-3 gives 47.15 dB (scratch runs with signoff sim). So the drop was the integration error at reltol 1e-3, not the new Rin. On an earlier build, reltol 1e-3 had given 50.51 dB against 50.56 dB at reltol 1e-4, which is why it was chosen. At reltol 2e-3 the loop stops with a time step too small. At reltol 1e-4 the same record gives 53.29 dB, so even 5e-4 is 1.4 dB short. Not fixed yet: the whole-IP tolerance must be chosen again.
 
 - **An SNDR of 81 dB at slow_cold.** With the tone 0.2 MHz above the trimmed centre at 40.8 MHz, the full loop record at slow_cold (reltol 5e-4, default solver) gave 81.18 dB, because its codes repeated every 200 samples with 19 exceptions in 800: 40.8 MHz is 51/200 of fs, and a transistor loop without noise locks to such a tone, so the quantization error fell on lines 0.8 MHz apart and left the other in-band bins empty. The tone now takes the nearest bin whose index shares no factor with the 800 samples (scratch run with signoff sim).
-- **reltol 1e-4 stopped at slow_cold.** The full loop record at slow_cold, run at reltol 1e-4 with KLU for the comparison with the model, stopped at 1.376 us, on a rising clock edge, with a time step too small at the IREF pin. This is the stop recorded above under the extracted resonator at slow_cold, but unlike that stop the run without KLU stopped at the same instant (scratch runs with make converged's settings). At tt, reltol 5e-4, 1e-4 and 5e-5 gave 51.88, 53.29 and 52.10 dB, within the scatter of one 800-sample record, so the converged records are run at reltol 5e-4, which runs through at slow_cold (a scratch run of the previous session's tone at 40.2 MHz gave 44.01 dB there).
+- **reltol 1e-4 stopped at slow_cold.** The full loop record at slow_cold, run at reltol 1e-4 with KLU for the comparison with the model, stopped at 1.376 us, on a rising clock edge, with a time step too small at the IREF pin. This is the stop recorded above under the extracted resonator at slow_cold, but unlike that stop the run without KLU stopped at the same instant (scratch runs with make converged's settings). At tt, reltol 5e-4, 1e-4 and 5e-5 gave 51.88, 53.29 and 52.10 dB, within the scatter of one 800-sample record, so the converged records are run at reltol 5e-4, which runs through at slow_cold (a scratch run of the previous session's tone at 40.2 MHz gave 44.01 dB there). With the tone moved to 40.6 MHz the reltol 5e-4 record stopped as well, at 1.38 us with KLU and at 1.28 us without it (scratch runs), so no converged slow_cold record of this round exists. Not fixed.
 
 ## Test mode and edge counter
 
