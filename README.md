@@ -17,7 +17,7 @@ Putlock-Band is the IF digitizer of a low-IF receiver on IHP SG13G2. It is a sec
 
 ## Results
 
-SNDR, dynamic range and IM3 are the specification's rows that come from the model, at each corner's own trimmed code; every other figure comes from transistors, with the resonator simulated from its extracted layout (Magic, capacitance only, fingers merged) and every other block from its schematic with estimated wire loads. The figures below are those of one clean-clone run of `.ci/run` (commit 83a2e94, 2026-12-21, 8 cores, 53 minutes, with up to three scratch runs of this round on the same machine), except where a row names another run.
+SNDR, dynamic range and IM3 are the specification's rows that come from the model, at each corner's own trimmed code; every other figure comes from transistors, with the resonator simulated from its extracted layout (Magic, capacitance only, fingers merged) and every other block from its schematic with estimated wire loads. The figures below are those of one clean-clone run of `.ci/run` (commit a734e1f, 2026-12-21, 8 cores, 52 minutes, with up to three scratch runs of this round on the same machine), except where a row names another run.
 
 | Figure | Source | Specification | tt | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|---|
@@ -27,7 +27,7 @@ SNDR, dynamic range and IM3 are the specification's rows that come from the mode
 | Test-mode frequency, model against COUNT (%) | model and transistors | at most 2 | 0.15 | 0.016 | 0.45 | 0.18 |
 | Tester's code, COUNT (MHz) | transistors | | 6, 129 (40.31) | 0, 128 (40.00) | 0, 130 (40.63) | 15, 128 (40.00) |
 | Loop SNDR, 800 samples, reltol 1e-3 (dB) | transistors | at least 44 at tt | 50.48 | | | |
-| Loop tone for a -6 dBFS input (dBFS) | transistors | -7.5 to -4.5 | -5.95 | -7.08 | -6.68 | -5.00 |
+| Loop tone for a -6 dBFS input (dBFS) | transistors | -7.5 to -4.5 | -5.95 | -7.19 | -6.83 | -5.00 |
 | Power (mW) | transistors | at most 4.5 at tt | 3.76 | 2.89 | 2.42 | 4.65 |
 | Trimmed code and centre (MHz) | extracted resonator | | 6, 39.98 | 0, 39.34 | 0, 40.58 | 14, 40.42 |
 | Trim range over 16 codes (MHz) | extracted resonator | 32 to 48 covered | 31.90 to 48.10 | **26.02 to 39.34** | **26.74 to 40.58** | **39.54 to 59.20** |
@@ -158,22 +158,22 @@ Each target that simulates judges its run by what it printed and keeps its resul
 
 ## Simulation speed and CI time
 
-- `.ci/run` took 53 minutes (3,201 s) on 8 cores in the clean-clone run of 83a2e94, with the two configurations side by side and up to three scratch runs of this round on the same machine: `signoff/resonator.toml` ended with SIGNOFF PASS and `signoff/putlock.toml` with SIGNOFF OPEN, both planted circuit faults and the layout fault caught.
-- Its simulation runs summed to about 313 minutes, each run timed from the first to the last file written in its run folder, so a run that waited for a core counts its wait. Half of that is about 156 minutes, above the 100 that keeps a 2-core machine inside CI's 120 minutes and above the plan's 200 core-minutes in all, so ci_time stays open in `signoff/pending` after its third attempt.
+- `.ci/run` took 52 minutes (3,116 s) on 8 cores in the clean-clone run of a734e1f, with the two configurations side by side and up to two scratch runs of this round on the same machine: `signoff/resonator.toml` ended with SIGNOFF PASS and `signoff/putlock.toml` with SIGNOFF OPEN, both planted circuit faults and the layout fault caught. The run before it, of 83a2e94, took 53 minutes with the same verdicts and summed 313 minutes.
+- Its simulation runs summed to about 306 minutes, each run timed from the first to the last file written in its run folder, so a run that waited for a core counts its wait. Half of that is about 153 minutes, above the 100 that keeps a 2-core machine inside CI's 120 minutes and above the plan's 200 core-minutes in all, so ci_time stays open in `signoff/pending` after its third attempt.
 
 | Bench | Runs | Core-minutes | Longest run (minutes) | Plan budget |
 |---|---|---|---|---|
-| model | 16 | 57.9 | 5.3 | 50 |
-| testmode | 4 | 56.8 | 15.0 | 50 |
-| flash_offset | 120 | 47.1 | 0.5 | 30 |
-| loop | 4 | 47.0 | 28.2 | 50 |
-| loop_delay | 4 | 22.0 | 6.1 | 15 with flash_thresholds |
-| trim, both configurations | 8 | 19.3 | 3.7 | 16 |
-| dac_mismatch | 120 | 16.1 | 0.2 | 31 with the other decks |
-| flash_thresholds | 4 | 15.9 | 4.1 | |
-| faults (cm_shift_crossed, dac_driver_vbc) | 5 | 12.3 | 9.5 | 10 |
-| dac_error | 1 | 11.1 | 11.1 | |
-| resonator_cm, startup, cm_loop | 12 | 7.2 | 0.9 | |
+| model | 16 | 69.9 | 6.3 | 50 |
+| flash_offset | 120 | 48.4 | 0.5 | 30 |
+| testmode | 4 | 48.3 | 12.8 | 50 |
+| loop | 4 | 41.4 | 24.9 | 50 |
+| trim, both configurations | 8 | 19.9 | 3.8 | 16 |
+| loop_delay | 4 | 19.1 | 5.4 | 15 with flash_thresholds |
+| flash_thresholds | 4 | 15.5 | 4.0 | |
+| dac_mismatch | 120 | 14.1 | 0.2 | 31 with the other decks |
+| faults (cm_shift_crossed, dac_driver_vbc) | 5 | 12.1 | 9.3 | 10 |
+| dac_error | 1 | 9.8 | 9.8 | |
+| resonator_cm, startup, cm_loop | 12 | 7.5 | 1.0 | |
 
 - What brought it down in earlier rounds: the merged fingers of the extracted resonator (a 1.2 us loop deck ran in 316 s against 480 s side by side, and an AC sweep of four trim codes in 28 s against 56 s), the trim bench without a netlist reset per code and with its operating points straight into gmin stepping (2.5 minutes at tt against 7), the edge counter run in Icarus after the transient instead of through ngspice bridges (a 1 us test-mode deck took 415 s against 747 s, with half the time points), and the flash offset search in one transient (27 s a sample against 41 s). All are scratch runs on this machine. In this round the trim bench finds each operating point by source stepping and sweeps every code after the first once (67 s of CPU at tt against 223 s, scratch runs), the loop runs 32 + 128 clocks away from tt, and the whole-IP decks run at trtol 14 (a test-mode deck at tt took about a third less time). Cheaper offset, threshold and loop-delay decks were tried and each moved its figure (Design failures, Flash), so they stay as they were.
 - What still costs: each clock period of a whole-IP run takes about 58 accepted time points, 269 Newton iterations and 9.4 rejected steps at these settings (128-clock loop deck at tt, trim code 6, counted over clocks 32 to 96). About 10 points fall within 150 ps of each clock edge, 14 more in the 0.6 ns after the rising edge, where the comparators decide and the DAC switches, 12 in the 0.6 ns after the falling edge, where they reset, and about 12 over the rest of the period. The edges also take most of the Newton iterations, about 5 a point against 3 in the quiet parts, and nearly all rejected steps (counted in clocks paused every 250 ps). The clock source sets the only breakpoints, four a period, and a 100 ps clock edge cut the steps under 10 ps from 12 to 7 a clock but left 57 points and 274 iterations, so the switching at the edges sets the steps, not the breakpoints. Every rejected step is a truncation-error rejection, because itl4 = 30 gave the same codes, points and iterations. A 2 ns step ceiling left 58 points, since the ceiling binds only in the quiet parts. trtol = 14 cut points and iterations by 19% and rejected steps by half, but its resonator output before the codes part from a reltol 1e-4 run differs by 2.6 mV rms against 1.5 mV, and chgtol = 1e-13 stopped at the first rising edge with a time step too small. reltol 1e-4 takes 120 points and 553 iterations a clock (scratch runs of the same deck).
