@@ -255,12 +255,29 @@ def noise_names(netlist, instances):
     return names
 
 
+# SHARED LINES
+def bias_lines():
+    """IREF into the bias block."""
+    return [f"iref vdd iref {IREF:g}", "xbias iref ibr vbp vbc vbn ibl vdd 0 bias"]
+
+
+def load_lines(vdd, test):
+    """The resonator's loads: the DAC at code 4 with its TEST input on the given node, the buffers, and a
+    flash with its clock low."""
+    return [sim.level_includes(),
+            f"vdhi dhi 0 {vdd}",
+            "vclk clk 0 0",
+            "xbufp outp bop vbn vdd 0 buffer",
+            "xbufn outn bon vbn vdd 0 buffer",
+            "xflash bop bon clk q6 q5 q4 q3 q2 q1 q0 qb6 qb5 qb4 qb3 qb2 qb1 qb0 ibl vdd 0 flash",
+            f"xdac 0 0 0 dhi dhi dhi dhi dhi dhi dhi 0 0 0 0 {test} vbp vbc vbn ap an vdd 0 dac"]
+
+
 def ac_deck(vdd, resistors):
     lines = [
         "* SUPPLY AND BIAS",
         f"vdd vdd 0 {vdd}",
-        f"iref vdd iref {IREF:g}",
-        "xbias iref ibr vbp vbc vbn ibl vdd 0 bias",
+        *bias_lines(),
         "",
         "* INPUT THROUGH 50 OHM, SWITCHED ON FOR THE INPUT PATH AND THE NOISE",
         f"vcm cm 0 {vdd / 2}",
@@ -276,13 +293,7 @@ def ac_deck(vdd, resistors):
         "* DAC CURRENT INTO NODE A, AND THE DAC AT CODE 4, BUFFERS AND FLASH AS LOADS",
         "iap 0 ap dc 0 ac 0.5",
         "ian 0 an dc 0 ac -0.5",
-        sim.level_includes(),
-        f"vdhi dhi 0 {vdd}",
-        "vclk clk 0 0",
-        "xbufp outp bop vbn vdd 0 buffer",
-        "xbufn outn bon vbn vdd 0 buffer",
-        "xflash bop bon clk q6 q5 q4 q3 q2 q1 q0 qb6 qb5 qb4 qb3 qb2 qb1 qb0 ibl vdd 0 flash",
-        "xdac 0 0 0 dhi dhi dhi dhi dhi dhi dhi 0 0 0 0 ts vbp vbc vbn ap an vdd 0 dac",
+        *load_lines(vdd, "ts"),
         "xdut inp inn ap an outp outn t3 t2 t1 t0 ts ibr vdd 0 resonator",
         "",
         ".control",
@@ -400,8 +411,7 @@ def resonator_block(env, result):
 # THRESHOLDS
 def bias_and_clock(vdd):
     """IREF into the bias block, and the clock through 50 ohm, rising every 6.25 ns from 6.25 ns."""
-    return [f"iref vdd iref {IREF:g}",
-            "xbias iref ibr vbp vbc vbn ibl vdd 0 bias",
+    return [*bias_lines(),
             "",
             "* CLOCK, RISING EVERY 6.25 NS FROM 6.25 NS",
             f"vclk clk_src 0 pulse(0 {vdd} 6.225n 50p 50p 3.075n 6.25n)",
@@ -672,8 +682,7 @@ def cells_deck(vdd):
     lines = [
         "* SUPPLY AND BIAS, LOADED AS IN THE IP",
         f"vdd vdd 0 {vdd}",
-        f"iref vdd iref {IREF:g}",
-        "xbias iref ibr vbp vbc vbn ibl vdd 0 bias",
+        *bias_lines(),
         "xmibr ibr ibr 0 0 sg13_lv_nmos w=4u l=1u ng=2",
         "xladder ibl ref6 ref5 ref4 ref3 ref2 ref1 ref0 vdd 0 ladder",
         "",
@@ -892,8 +901,7 @@ def cubic_deck(vdd, code, frequency, amplitudes, stop):
     lines = [
         "* SUPPLY AND BIAS",
         f"vdd vdd 0 {vdd}",
-        f"iref vdd iref {IREF:g}",
-        "xbias iref ibr vbp vbc vbn ibl vdd 0 bias",
+        *bias_lines(),
         "",
         "* TONE AT THE CENTRE THROUGH 50 OHM, FROM ZERO PHASE",
         f"vsp sp 0 sin({vdd / 2} {small / 2:.6g} {frequency:.6g})",
@@ -903,13 +911,7 @@ def cubic_deck(vdd, code, frequency, amplitudes, stop):
         "",
         "* RESONATOR WITH THE DAC AT CODE 4, BUFFERS AND FLASH AS LOADS",
         *[f"vt{bit} t{bit} 0 {vdd if code >> bit & 1 else 0}" for bit in (3, 2, 1, 0)],
-        sim.level_includes(),
-        f"vdhi dhi 0 {vdd}",
-        "vclk clk 0 0",
-        "xbufp outp bop vbn vdd 0 buffer",
-        "xbufn outn bon vbn vdd 0 buffer",
-        "xflash bop bon clk q6 q5 q4 q3 q2 q1 q0 qb6 qb5 qb4 qb3 qb2 qb1 qb0 ibl vdd 0 flash",
-        "xdac 0 0 0 dhi dhi dhi dhi dhi dhi dhi 0 0 0 0 0 vbp vbc vbn ap an vdd 0 dac",
+        *load_lines(vdd, "0"),
         "xdut inp inn ap an outp outn t3 t2 t1 t0 0 ibr vdd 0 resonator",
         "",
         ".control",
