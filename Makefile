@@ -73,7 +73,8 @@ model: arguments rtl $(CORE_SPICE) setup
 # compared with; about 40 minutes on one core. At tt, reltol 5e-4, 1e-4 and 5e-5
 # gave 51.88, 53.29 and 52.10 dB, within the scatter of one record, while at
 # reltol 1e-4 slow_cold stops at a rising clock edge at 1.38 us with either
-# solver (Design failures, Whole IP), so 5e-4 is the converged setting.
+# solver (Design failures, Whole IP), so 5e-4 is the converged setting. At
+# slow_cold it stopped too, at 1.28 to 1.38 us, with the tone at 40.6 MHz.
 converged: arguments rtl $(CORE_SPICE) setup
 	-PUTLOCK_RELTOL=$(CONVERGED_RELTOL) PUTLOCK_SOLVER=$(CONVERGED_SOLVER) PUTLOCK_TRTOL=7 PUTLOCK_LOOP_RECORD=800 $(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER) --out build/converged/$(CORNER)
 	@grep -E '^(trim_code|f_trim_mhz|tone_mhz|tone_dbfs|sndr_db|loop_k|power_mw) = ' build/converged/$(CORNER)/spec/loop/$(CORNER)/command.log

@@ -1,4 +1,5 @@
-"""Whole-IP transient at one corner: trim search, a -6 dBFS tone at 40.2 MHz, power, SNDR and tone level."""
+"""Whole-IP transient at one corner: trim search, a -6 dBFS tone near the trimmed centre, power, SNDR and tone
+level."""
 
 import math
 import os
