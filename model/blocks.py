@@ -331,6 +331,11 @@ def ac_deck(vdd, resistors):
         "ac lin $&points $&fstart $&fstop",
         "wrdata input_path.txt real(v(outp)-v(outn)) imag(v(outp)-v(outn)) real(v(bop)-v(bon)) imag(v(bop)-v(bon))",
         "destroy all",
+        "* The noise is referred through the gain at 40 MHz itself: at a |q| of several",
+        "* thousand the resonance is narrower than the sweep step.",
+        f"ac lin 3 {F_CENTER - 1e3:g} {F_CENTER + 1e3:g}",
+        "wrdata input_40.txt real(v(bop)-v(bon)) imag(v(bop)-v(bon))",
+        "destroy all",
         "",
         "* NOISE AT THE FLASH INPUT",
         "* The input source is only the analysis's reference. The density is referred to",
@@ -377,7 +382,10 @@ def resonator_block(env, result):
     if silent:
         raise ValueError(f"rppd resistors without noise: {', '.join(silent[:4])}")
     output_density = found["onoise_spectrum"] ** 2
-    gain = abs(at_frequency(frequencies, input_flash, F_CENTER))
+    at_centre = read_table(folder / "input_40.txt", 2)
+    if at_centre.shape[1] != 3 or not np.isclose(at_centre[0][1], F_CENTER):
+        raise ValueError(f"{folder / 'input_40.txt'} does not hold the input path at {F_CENTER / 1e6:g} MHz")
+    gain = abs(complex(at_centre[1][1], at_centre[2][1]))
     noise = output_density / gain ** 2
     share = sum(value ** 2 for value in contributions.values()) / output_density
 

@@ -14,8 +14,11 @@ SNDR_LEVEL_DBFS = -6.0
 TWO_TONE_LEVEL_DBFS = -12.0
 TWO_TONE_SPACING_HZ = 0.4e6
 
+COARSE_STEP_DB = 3.0
 COARSE_LEVELS_DBFS = tuple(float(level) for level in range(-60, -11, 3))
 FINE_LEVELS_DBFS = tuple(float(level) for level in range(-11, 4))
+LOWEST_LEVEL_DBFS = -90.0
+REFINE_STEP_DB = 1.0
 SMALL_POINTS = 4
 
 TREND_BAND_DB = 3.0             # small-signal points lie within this of the trend
@@ -71,10 +74,8 @@ def level_point(params, level_dbfs, seed):
 
 def small_signal(levels, sndrs):
     """SNDR - level of the noise floor and the levels it was taken from: the lowest SMALL_POINTS consecutive
-    levels whose SNDR - level lies within TREND_BAND_DB of the median over the sweep.
-
-    Near the bottom of the sweep the loop can idle in a limit cycle that a weak tone does not break, so SNDR falls
-    under its trend there and those levels are passed over."""
+    levels whose SNDR - level lies within TREND_BAND_DB of the median over the sweep. It judges only whether the
+    loop still holds a large level, never where SNDR reaches 0 dB."""
     levels, sndrs = np.asarray(levels, dtype=float), np.asarray(sndrs, dtype=float)
     offsets = sndrs - levels
     finite = np.isfinite(offsets)
@@ -105,16 +106,54 @@ def largest_held(points, offset):
     return held
 
 
+def zero_crossing(points):
+    """The level at which SNDR first falls to 0 dB, from (level, sndr) points taken going down the sweep: linear
+    in the level between the last point above 0 dB and the first at or under it. A point whose tone is lost
+    reads minus infinity, so the crossing then lies at the point above it. None while every point lies above
+    0 dB."""
+    for (upper, above), (lower, below) in zip(points, points[1:]):
+        if not upper > lower:
+            raise ValueError("the sweep must go down in level")
+        if not above > 0:
+            raise ValueError(f"SNDR is {above:.1f} dB already at {upper:g} dBFS, the top of the sweep")
+        if not below > 0:
+            if below == -math.inf:
+                return upper
+            return upper - (upper - lower) * above / (above - below)
+    return None
+
+
+def lower_end(params, seed, coarse, report):
+    """Going down from the top of the coarse sweep, the level at which SNDR first falls to 0 dB, with the last
+    step before it measured again in 1 dB steps. Below the coarse sweep the levels go on in 3 dB steps down to
+    LOWEST_LEVEL_DBFS; a loop that holds SNDR above 0 dB even there gives that level, and DR is then a lower
+    bound."""
+    points = [(level, sndr) for level, (sndr, _) in sorted(zip(COARSE_LEVELS_DBFS, coarse), reverse=True)]
+    while zero_crossing(points) is None and points[-1][0] - COARSE_STEP_DB >= LOWEST_LEVEL_DBFS:
+        level = points[-1][0] - COARSE_STEP_DB
+        points.append((level, level_point(params, level, seed)[0]))
+    if zero_crossing(points) is None:
+        report(f"SNDR stays above 0 dB down to {points[-1][0]:g} dBFS, so DR is a lower bound")
+        return points[-1][0]
+
+    first = next(index for index, (_, sndr) in enumerate(points) if not sndr > 0)
+    upper, lower = points[first - 1][0], points[first][0]
+    finer = [(level, level_point(params, level, seed)[0])
+             for level in np.arange(upper - REFINE_STEP_DB, lower + REFINE_STEP_DB / 2, -REFINE_STEP_DB)]
+    going_down = points[:first] + finer + points[first:first + 1]
+    report("levels going down (dBFS: SNDR dB): " + ", ".join(f"{level:g}: {sndr:.1f}" for level, sndr in going_down))
+    return zero_crossing(going_down)
+
+
 def dr_db(params, seed=0, report=print):
-    """Largest level held minus the level where the noise floor's trend crosses SNDR = 0 dB."""
+    """Largest level held minus the level at which SNDR, going down the sweep, first falls to 0 dB."""
     coarse = [level_point(params, level, seed) for level in COARSE_LEVELS_DBFS]
     offset, used = small_signal(COARSE_LEVELS_DBFS, [sndr for sndr, _ in coarse])
     report("coarse levels (dBFS: SNDR dB): " + ", ".join(
         f"{level:g}: {sndr:.1f}" for level, (sndr, _) in zip(COARSE_LEVELS_DBFS, coarse)))
-    report(f"noise floor from {', '.join(f'{level:g}' for level in used)} dBFS, "
-           f"SNDR reaches 0 dB at {-offset:.1f} dBFS")
-    if used[0] > COARSE_LEVELS_DBFS[0]:
-        report(f"under {used[0]:g} dBFS, SNDR falls away from the trend")
+    report(f"noise floor at {-offset:.1f} dBFS, from {', '.join(f'{level:g}' for level in used)} dBFS")
+    bottom = lower_end(params, seed, coarse, report)
+    report(f"SNDR falls to 0 dB at {bottom:.2f} dBFS")
 
     points = []
     for level in FINE_LEVELS_DBFS:
@@ -126,9 +165,9 @@ def dr_db(params, seed=0, report=print):
     held = largest_held(points, offset)
     if held == FINE_LEVELS_DBFS[-1]:
         report(f"the loop still holds at {held:g} dBFS, the top of the sweep, so DR is a lower bound")
-    report(f"held to {held:g} dBFS (SNDR within {HOLD_MARGIN_DB:g} dB of the trend, at most "
+    report(f"held to {held:g} dBFS (SNDR within {HOLD_MARGIN_DB:g} dB of the noise floor's trend, at most "
            f"{OVERLOAD_FRACTION:.0%} of samples more than one step beyond the outer thresholds)")
-    return held + offset
+    return held - bottom
 
 
 # TWO TONES

@@ -2,6 +2,8 @@ import json
 import math
 from dataclasses import asdict, dataclass, field, fields, replace
 
+from putlock.design import BANDWIDTH, VFS
+
 COMPARATORS = 7
 SPREAD_OVERDRIVES = (0.002, 0.01, 0.04, 0.08)   # V, the points over which loop_delay takes edge_spread
 
@@ -71,6 +73,11 @@ class Parameters:
         offsets = [index - middle for index in range(COMPARATORS)]
         mean = sum(self.thresholds_v) / COMPARATORS
         return sum(o * (t - mean) for o, t in zip(offsets, self.thresholds_v)) / sum(o * o for o in offsets)
+
+    @property
+    def input_noise_dbfs(self):
+        """The input-referred noise in the channel against a full-scale sine."""
+        return 10 * math.log10(self.noise_v2_per_hz * BANDWIDTH / (VFS ** 2 / 2))
 
     @property
     def loop_k(self):

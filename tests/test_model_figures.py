@@ -126,16 +126,71 @@ def test_nothing_held_fails():
         figures.largest_held([(-11, 20.0, False)], 56.0)
 
 
-def test_dr_sweep_stops_at_the_first_level_lost(monkeypatch):
+def sweep(bottom_of_trend, lost_under, overloaded_from=-2.0, floor=56.0):
+    """A level_point stand-in: SNDR 1:1 at floor over the noise from bottom_of_trend up, 10 dB under the trend
+    between lost_under and there (the edge of a dead zone), and the tone lost under lost_under."""
     def point(params, level, seed):
-        sndr = level + 56 if level >= -40 else -math.inf
-        return (sndr - 10, True) if level >= -2 else (sndr, False)
-    monkeypatch.setattr(figures, "level_point", point)
+        if level < lost_under:
+            return -math.inf, False
+        sndr = level + floor if level >= bottom_of_trend else level + floor - 10
+        return (sndr - 10, True) if level >= overloaded_from else (sndr, False)
+    return point
+
+
+def test_dr_of_a_loop_without_dead_zone(monkeypatch):
+    monkeypatch.setattr(figures, "level_point", sweep(bottom_of_trend=-90, lost_under=-90))
     lines = []
+    # held at -3 dBFS; SNDR reaches 0 dB at -56 dBFS, found between -54 and -57 and then in 1 dB steps
     assert figures.dr_db(None, report=lines.append) == pytest.approx(-3 + 56)
     text = "\n".join(lines)
-    assert "noise floor from -39, -36, -33, -30 dBFS" in text
+    assert "noise floor at -56.0 dBFS" in text
+    assert "-55: 1.0, -56: 0.0" in text
     assert "-2: 44.0 overloaded" in text and "-1:" not in text
+
+
+def test_dr_of_a_loop_with_a_dead_zone_is_not_extrapolated(monkeypatch):
+    # 1:1 at 56 dB down to -36 dBFS, 10 dB under that trend down to -44 dBFS (2 dB there), lost below
+    monkeypatch.setattr(figures, "level_point", sweep(bottom_of_trend=-36, lost_under=-44))
+    lines = []
+    found = figures.dr_db(None, report=lines.append)
+    # the first level under 0 dB going down is -45, whose tone is lost, so the crossing is the level above it;
+    # the trend of the upper levels would have put it at -56 dBFS
+    assert found == pytest.approx(-3 + 44)
+    assert "SNDR falls to 0 dB at -44.00 dBFS" in lines
+
+
+def test_dr_interpolates_between_the_levels_around_0_db(monkeypatch):
+    def point(params, level, seed):
+        return (level + 50 if level >= -45 else level + 40), False
+    monkeypatch.setattr(figures, "level_point", point)
+    # -45 dBFS reads 5 dB and the 1 dB step under it -6 dB, so 0 dB lies 5/11 of the way from -45 to -46
+    assert figures.dr_db(None, report=lambda line: None) == pytest.approx(3 - (-45 - 5 / 11))
+
+
+def test_dr_is_a_bound_where_snr_never_falls_to_0_db(monkeypatch):
+    def point(params, level, seed):
+        return level + 120, level >= 3
+    monkeypatch.setattr(figures, "level_point", point)
+    lines = []
+    assert figures.dr_db(None, report=lines.append) == pytest.approx(2 - figures.LOWEST_LEVEL_DBFS)
+    assert any("lower bound" in line for line in lines)
+
+
+@pytest.mark.parametrize("points, crossing", [
+    ([(-30, 20.0), (-33, 10.0), (-36, -5.0)], -35.0),
+    ([(-30, 20.0), (-33, -math.inf)], -30.0),
+    ([(-30, 20.0), (-33, 0.0)], -33.0),
+    ([(-30, 20.0), (-33, 5.0)], None),
+])
+def test_zero_crossing(points, crossing):
+    assert figures.zero_crossing(points) == crossing
+
+
+@pytest.mark.parametrize("points", [[(-30, 20.0), (-27, -1.0)], [(-30, -1.0), (-33, -2.0)],
+                                    [(-30, math.nan), (-33, -2.0)]])
+def test_zero_crossing_refuses_a_bad_sweep(points):
+    with pytest.raises(ValueError):
+        figures.zero_crossing(points)
 
 
 def test_overload_counts_samples_beyond_one_step():

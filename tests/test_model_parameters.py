@@ -126,3 +126,8 @@ def test_seed_is_optional_and_must_be_a_number():
     assert Parameters.from_dict({**data, "seed": 2}).seed == 2
     with pytest.raises(ValueError):
         Parameters.from_dict({**data, "seed": "two"})
+
+
+def test_input_noise_in_the_channel():
+    # 1.0403e-14 V^2/Hz over 2 MHz against a 0.495 V peak sine is -67.7 dBFS
+    assert Parameters.load(NOMINAL).input_noise_dbfs == pytest.approx(-67.7, abs=0.05)

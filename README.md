@@ -79,7 +79,7 @@ The model (`model/`) integrates the continuous-time loop exactly between events.
 | Row | Figure | Definition |
 |---|---|---|
 | sndr | model.sndr_db | -6 dBFS tone one bin above f0 + 0.2 MHz, 2^16 samples, 2 MHz around f0, Hann window |
-| dr | model.dr_db | input-level sweep; the largest level the loop holds minus the level where SNDR reaches 0 dB, extrapolated 1:1 from the lowest four levels that follow the trend |
+| dr | model.dr_db | input-level sweep; the largest level the loop holds minus the level at which SNDR, going down the sweep, first falls to 0 dB, interpolated between the two levels around it (1 dB apart); a level whose tone is lost puts it at the level above |
 | im3 | model.im3_dbc | two tones of -12 dBFS, 0.4 MHz apart about f0, on each of three mismatch samples; the larger third-order product against the tones |
 | testmode_agreement | testmode.freq_error_pct | the model's test-mode frequency at the tester's code against the transistors' COUNT |
 
