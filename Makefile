@@ -5,6 +5,7 @@ CORNERS := tt slow_hot slow_cold fast_cold
 CORNER  ?= tt
 CONVERGED_RELTOL ?= 5e-4
 CONVERGED_SOLVER ?= klu
+WEAKTONE_DBFS ?= -40
 CODE    ?=
 JOBS    ?= $(shell nproc)
 VENV    := build/venv
@@ -16,7 +17,7 @@ KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 # The command benches run python3 from PATH, so the venv comes first.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup rtl unit arguments typical testmode trim model converged compare corners crossed core test clean
+.PHONY: all setup rtl unit arguments typical testmode trim model converged weaktone compare corners crossed core test clean
 
 all: rtl
 
@@ -80,6 +81,15 @@ converged: arguments rtl $(CORE_SPICE) setup
 	@grep -E '^(trim_code|f_trim_mhz|tone_mhz|tone_dbfs|sndr_db|loop_k|power_mw) = ' build/converged/$(CORNER)/spec/loop/$(CORNER)/command.log
 	@grep -q '^sndr_db = ' build/converged/$(CORNER)/spec/loop/$(CORNER)/command.log || { echo "error: the converged loop run failed, see build/converged/$(CORNER)" >&2; exit 1; }
 
+# The loop's full record with a weak tone in the channel, slow_hot unless CORNER
+# is given. Where the tone sinks into the idle codes, the run prints a bound read
+# at the tone's own frequency (tone_bound_dbfs) and no SNDR.
+weaktone: CORNER := $(if $(filter environment,$(origin CORNER)),$(CORNER),slow_hot)
+weaktone: arguments rtl $(CORE_SPICE) setup
+	-PUTLOCK_LEVEL_DBFS=$(WEAKTONE_DBFS) PUTLOCK_LOOP_RECORD=800 $(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER) --out build/weaktone/$(CORNER)
+	@grep -E '^(trim_code|f_trim_mhz|tone_mhz|level_dbfs|tone_dbfs|tone_bound_dbfs|sndr_db) = |^(tone lost|no SNDR)' build/weaktone/$(CORNER)/spec/loop/$(CORNER)/command.log || true
+	@grep -qE '^tone_(bound_)?dbfs = ' build/weaktone/$(CORNER)/spec/loop/$(CORNER)/command.log || { echo "error: the weak-tone loop run printed no tone level, see build/weaktone/$(CORNER)" >&2; exit 1; }
+
 # The model on the converged record's code and tone, over 20 seeded records of
 # the same length.
 compare: converged
@@ -131,4 +141,4 @@ test: rtl unit $(CORE_SPICE)
 	done; exit $$status
 
 clean:
-	rm -rf build/rtl build/typical build/testmode build/trim build/model build/converged build/compare build/corners build/crossed build/layout build/extracted build/signoff
+	rm -rf build/rtl build/typical build/testmode build/trim build/model build/converged build/weaktone build/compare build/corners build/crossed build/layout build/extracted build/signoff

@@ -1,5 +1,5 @@
-"""Whole-IP transient at one corner: trim search, a -6 dBFS tone near the trimmed centre, power, SNDR and tone
-level."""
+"""Whole-IP transient at one corner: trim search, a tone near the trimmed centre (-6 dBFS unless
+PUTLOCK_LEVEL_DBFS sets it), power, SNDR and tone level."""
 
 import math
 import os
@@ -17,6 +17,7 @@ SHORT_RECORD = 128
 TONE_HZ = 40.2e6        # tt, as make typical runs it
 TONE_OFFSET = 0.2e6     # above the trimmed centre at the other corners
 LEVEL_DBFS = -6.0
+LOWEST_LEVEL_DBFS = -80.0
 FIRST_EDGE = 1e-9       # first rising clock edge
 EDGE = 50e-12           # clock, TEST and input source edges
 IREF = 20e-6
@@ -140,6 +141,20 @@ def record_length(corner):
     return SHORT_SETTLE_CLOCKS, SHORT_RECORD
 
 
+def input_level():
+    """Tone level in dBFS, LEVEL_DBFS unless PUTLOCK_LEVEL_DBFS asks for another from -80 to 0."""
+    asked = os.environ.get("PUTLOCK_LEVEL_DBFS", "")
+    if not asked:
+        return LEVEL_DBFS
+    try:
+        level = float(asked)
+    except ValueError:
+        level = math.nan
+    if not LOWEST_LEVEL_DBFS <= level <= 0:
+        raise ValueError(f"PUTLOCK_LEVEL_DBFS={asked} is not a level from {LOWEST_LEVEL_DBFS:g} to 0 dBFS")
+    return level
+
+
 def tone_frequency(corner, f_trim):
     """40.2 MHz at tt. Elsewhere the bin of the 800-sample record nearest 0.2 MHz above the trimmed centre whose
     index shares no factor with 800. The transistor loop has no noise, and a tone whose bin shares a factor
@@ -153,10 +168,36 @@ def tone_frequency(corner, f_trim):
     return min(coprime, key=lambda index: (abs(index - target), index)) * grid
 
 
+def report_tone(codes, tone_hz, f_trim):
+    """Tone level and SNDR of a full record."""
+    # A weak tone can sink into the idle pattern of the codes. The level read at the tone's own frequency is
+    # then printed under its own name, because the noise in the main lobe adds to it and it only bounds the tone.
+    try:
+        print(f"tone_dbfs = {spectrum.tone_level(codes, tone_hz):.3f}")
+    except spectrum.ToneLost:
+        print(f"tone_bound_dbfs = {spectrum.tone_level_at(codes, tone_hz):.3f}")
+        print(f"tone lost: no tone at {tone_hz / 1e6:g} MHz stands above the noise around it, so tone_bound_dbfs "
+              "gives the level at its frequency, tone and noise together, and there is no SNDR", file=sys.stderr)
+        return
+
+    # Where no code reaches the tone, SNDR in the band around the trimmed centre has no tone to measure.
+    if not spectrum.in_band(len(codes), tone_hz, f_trim):
+        print(f"no SNDR: the tone at {tone_hz / 1e6:g} MHz lies outside {BANDWIDTH / 1e6:g} MHz around the trimmed "
+              f"centre at {f_trim / 1e6:.2f} MHz", file=sys.stderr)
+        return
+    try:
+        print(f"sndr_db = {spectrum.analyse(codes, tone_hz, f_trim)['sndr_db']:.3f}")
+    except spectrum.ToneLost:
+        print(f"no SNDR: the tone at {tone_hz / 1e6:g} MHz does not stand above the mean noise of the band",
+              file=sys.stderr)
+
+
 def main():
     env = sim.environment()
     sim.require_transistors(env["netlist"], sim.CELLS)
     folder, vdd = env["folder"], env["vdd"]
+    settle, record = record_length(env["corner"])
+    level = input_level()
 
     code, f_trim, r2_eff = trim_search.search(env)
     print(f"trim_code = {code}")
@@ -164,12 +205,12 @@ def main():
     print(f"scale_kohm = {r2_eff / 1e3:.4f}")
     cell = unit_current(env)
 
-    settle, record = record_length(env["corner"])
     tone_hz = tone_frequency(env["corner"], f_trim)
     print(f"tone_mhz = {tone_hz / 1e6:.4f}")
+    print(f"level_dbfs = {level:g}")
     stop = FIRST_EDGE + (settle + record) * PERIOD
     start = FIRST_EDGE + settle * PERIOD
-    amplitude = VFS * 10 ** (LEVEL_DBFS / 20)
+    amplitude = VFS * 10 ** (level / 20)
     body = "\n".join([
         sim.level_includes(),
         stimulus(vdd, code, amplitude, tone_hz),
@@ -208,14 +249,7 @@ def main():
         print(f"tone_dbfs = {spectrum.tone_level_at(codes, tone_hz):.3f}")
         print(f"no SNDR: {record} samples give the tone level alone", file=sys.stderr)
         return
-    print(f"tone_dbfs = {spectrum.tone_level(codes, tone_hz):.3f}")
-
-    # Where no code reaches the tone, SNDR in the band around the trimmed centre has no tone to measure.
-    if spectrum.in_band(len(codes), tone_hz, f_trim):
-        print(f"sndr_db = {spectrum.analyse(codes, tone_hz, f_trim)['sndr_db']:.3f}")
-    else:
-        print(f"no SNDR: the tone at {tone_hz / 1e6:g} MHz lies outside {BANDWIDTH / 1e6:g} MHz around the trimmed "
-              f"centre at {f_trim / 1e6:.2f} MHz", file=sys.stderr)
+    report_tone(codes, tone_hz, f_trim)
 
 
 if __name__ == "__main__":

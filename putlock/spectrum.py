@@ -7,6 +7,10 @@ from .design import BANDWIDTH, FS, LEVELS
 FULL_SCALE = (LEVELS - 1) / 2   # peak of a full-scale sine in code steps, about the mid code
 
 
+class ToneLost(ValueError):
+    pass
+
+
 def levels(codes):
     """Codes 0..7 as levels about the mid code, in code steps."""
     codes = np.asarray(codes, dtype=float)
@@ -57,7 +61,7 @@ def tone_level(codes, tone_hz, fs=FS):
     sides = np.r_[index - 5:index - 1, index + 2:index + 6]
     tone = power[index - 1:index + 2].sum() - power[sides].mean() * 3
     if tone <= 0:
-        raise ValueError("no tone stands above the noise around it")
+        raise ToneLost("no tone stands above the noise around it")
     return 10 * np.log10(tone)
 
 
@@ -95,6 +99,8 @@ def analyse(codes, tone_hz, center_hz, bandwidth=BANDWIDTH, fs=FS):
     noise_bins = np.setdiff1d(band, tone_bins)
     noise = power[noise_bins].mean() * band.size
     tone = power[tone_bins].sum() - power[noise_bins].mean() * tone_bins.size
-    if tone <= 0 or noise <= 0:
-        raise ValueError("no tone stands above the noise in the band")
+    if tone <= 0:
+        raise ToneLost("no tone stands above the noise in the band")
+    if noise <= 0:
+        raise ValueError("no noise in the band")
     return {"sndr_db": 10 * np.log10(tone / noise), "tone_dbfs": 10 * np.log10(tone)}

@@ -108,3 +108,60 @@ def test_tone_bin_shares_no_factor_with_the_record(f_trim):
     assert abs(index - round(index)) < 1e-9
     assert math.gcd(round(index), loop.RECORD) == 1
     assert abs(index - (f_trim + loop.TONE_OFFSET) * loop.RECORD / 160e6) <= 2
+
+
+def test_level_is_minus_6_dbfs_unless_set(monkeypatch):
+    monkeypatch.delenv("PUTLOCK_LEVEL_DBFS", raising=False)
+    assert loop.input_level() == -6.0
+    monkeypatch.setenv("PUTLOCK_LEVEL_DBFS", "-40")
+    assert loop.input_level() == -40.0
+
+
+@pytest.mark.parametrize("asked", ["-81", "0.5", "nan", "-inf", "-40dB", "weak"])
+def test_level_out_of_range_or_not_a_number_is_refused(monkeypatch, asked):
+    monkeypatch.setenv("PUTLOCK_LEVEL_DBFS", asked)
+    with pytest.raises(ValueError):
+        loop.input_level()
+
+
+def test_bad_level_is_refused_before_the_trim_search(monkeypatch, tmp_path):
+    for name, value in [("DIR", tmp_path), ("HEADER", tmp_path / "header.spice"), ("NETLIST", tmp_path / "cells.spice"),
+                        ("VDD", VDD), ("CORNER", "slow_hot")]:
+        monkeypatch.setenv(f"SIGNOFF_{name}", str(value))
+    (tmp_path / "header.spice").write_text("* slow_hot\n")
+    monkeypatch.setattr(sim, "require_transistors", lambda netlist, cells: None)
+    monkeypatch.setattr(loop.trim_search, "search", lambda env: pytest.fail("the trim search ran"))
+    monkeypatch.setenv("PUTLOCK_LEVEL_DBFS", "-90")
+    with pytest.raises(ValueError):
+        loop.main()
+
+
+def sines(bins_and_steps, size=loop.RECORD):
+    """Codes about the mid code holding a sine of the given peak, in code steps, at each bin."""
+    samples = np.arange(size)
+    return 3.5 + sum(step * np.sin(2 * np.pi * index * samples / size) for index, step in bins_and_steps)
+
+
+def printed(out):
+    return {name: float(value) for name, value in (line.split(" = ") for line in out.splitlines())}
+
+
+def test_weak_tone_between_strong_neighbours_is_reported_lost(capsys):
+    # bin 197 is 39.4 MHz; bins 194 and 200 fill the side bins that its level is judged against
+    loop.report_tone(sines([(194, 0.5), (197, 0.01), (200, 0.5)]), 39.4e6, 39.2e6)
+    out, err = capsys.readouterr()
+    assert "tone lost" in err
+    figures = printed(out)
+    assert figures.keys() == {"tone_bound_dbfs"}
+    assert figures["tone_bound_dbfs"] == pytest.approx(20 * math.log10(0.01 / 3.5), abs=0.1)
+
+
+def test_clear_tone_gives_level_and_sndr(capsys):
+    rng = np.random.default_rng(2)
+    codes = np.clip(np.round(sines([(197, 3.5 / 2)]) + rng.uniform(-0.5, 0.5, loop.RECORD)), 0, 7)
+    loop.report_tone(codes, 39.4e6, 39.2e6)
+    out, err = capsys.readouterr()
+    assert "tone lost" not in err
+    figures = printed(out)
+    assert figures.keys() == {"tone_dbfs", "sndr_db"}
+    assert figures["tone_dbfs"] == pytest.approx(-6.02, abs=0.3)

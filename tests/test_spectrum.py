@@ -85,7 +85,7 @@ def test_tone_level_of_a_garbled_record_fails(codes):
 
 
 def test_tone_level_without_a_tone_fails():
-    with pytest.raises(ValueError):
+    with pytest.raises(spectrum.ToneLost):
         spectrum.tone_level(np.full(SIZE, 3.5), TONE)
 
 
