@@ -87,7 +87,7 @@ converged: arguments rtl $(CORE_SPICE) setup
 weaktone: CORNER := $(if $(filter environment,$(origin CORNER)),$(CORNER),slow_hot)
 weaktone: arguments rtl $(CORE_SPICE) setup
 	-PUTLOCK_LEVEL_DBFS=$(WEAKTONE_DBFS) PUTLOCK_LOOP_RECORD=800 $(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER) --out build/weaktone/$(CORNER)
-	@grep -E '^(trim_code|f_trim_mhz|tone_mhz|level_dbfs|tone_dbfs|tone_bound_dbfs|sndr_db) = |^(tone lost|no SNDR)' build/weaktone/$(CORNER)/spec/loop/$(CORNER)/command.log || true
+	@grep -E '^(trim_code|f_trim_mhz|tone_mhz|level_dbfs|tone_dbfs|tone_bound_dbfs|sndr_db|wall_seconds|cpu_seconds) = |^(tone lost|no SNDR|Error)' build/weaktone/$(CORNER)/spec/loop/$(CORNER)/command.log || true
 	@grep -qE '^tone_(bound_)?dbfs = ' build/weaktone/$(CORNER)/spec/loop/$(CORNER)/command.log || { echo "error: the weak-tone loop run printed no tone level, see build/weaktone/$(CORNER)" >&2; exit 1; }
 
 # The model on the converged record's code and tone, over 20 seeded records of

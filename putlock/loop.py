@@ -3,7 +3,9 @@ PUTLOCK_LEVEL_DBFS sets it), power, SNDR and tone level."""
 
 import math
 import os
+import resource
 import sys
+import time
 
 import numpy as np
 
@@ -192,7 +194,7 @@ def report_tone(codes, tone_hz, f_trim):
               file=sys.stderr)
 
 
-def main():
+def measure():
     env = sim.environment()
     sim.require_transistors(env["netlist"], sim.CELLS)
     folder, vdd = env["folder"], env["vdd"]
@@ -250,6 +252,16 @@ def main():
         print(f"no SNDR: {record} samples give the tone level alone", file=sys.stderr)
         return
     report_tone(codes, tone_hz, f_trim)
+
+
+def main():
+    started = time.monotonic()
+    try:
+        measure()
+    finally:
+        spent = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+        print(f"wall_seconds = {time.monotonic() - started:.1f}")
+        print(f"cpu_seconds = {sum(usage.ru_utime + usage.ru_stime for usage in spent):.1f}")
 
 
 if __name__ == "__main__":
