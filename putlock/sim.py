@@ -29,7 +29,10 @@ SOLVER = os.environ.get("PUTLOCK_SOLVER", "klu")    # or sparse, ngspice's own
 if SOLVER not in ("klu", "sparse"):
     raise ValueError(f"PUTLOCK_SOLVER={SOLVER} is neither klu nor sparse")
 TRTOL = os.environ.get("PUTLOCK_TRTOL", "14")      # 7, ngspice's default, for the converged records
-WHOLE_IP_OPTIONS = (f".options reltol={float(RELTOL):g} trtol={float(TRTOL):g} method=gear "
+VNTOL = os.environ.get("PUTLOCK_VNTOL", "")        # ngspice's 1e-6 unless set (make weaktone)
+ABSTOL = os.environ.get("PUTLOCK_ABSTOL", "")      # ngspice's 1e-12 unless set
+NEWTON = "".join(f"{name}={float(value):g} " for name, value in (("vntol", VNTOL), ("abstol", ABSTOL)) if value)
+WHOLE_IP_OPTIONS = (f".options reltol={float(RELTOL):g} trtol={float(TRTOL):g} {NEWTON}method=gear "
                     f"{'klu ' if SOLVER == 'klu' else ''}rshunt=1e10")
 STEP_CEILING = "1n"
 
