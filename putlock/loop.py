@@ -245,7 +245,10 @@ def measure():
             print(f"comparator {index} decided one way only over the record, so its threshold was not measured")
     print(f"buffer_gain = {buffer_gain:.4f}")
     print(f"cell_ua = {cell * 1e6:.4f}")
-    print(f"loop_k = {thresholds.loop_coefficient(r2_eff, cell, buffer_gain, thresholds.step(levels)):.4f}")
+    if len(levels) > 1:
+        print(f"loop_k = {thresholds.loop_coefficient(r2_eff, cell, buffer_gain, thresholds.step(levels)):.4f}")
+    else:
+        print("no loop_k: the quantizer step needs the thresholds of two comparators", file=sys.stderr)
     print(f"power_mw = {-current * vdd * 1e3:.4f}")
     if record < RECORD:
         print(f"tone_dbfs = {spectrum.tone_level_at(codes, tone_hz):.3f}")
