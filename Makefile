@@ -120,9 +120,12 @@ core: $(CORE_SPICE) rtl setup
 	grep -q '^sndr_db = ' build/core/spec/loop/tt/command.log || { echo "error: the loop run failed, see build/core/spec/loop/tt" >&2; status=1; }; \
 	exit $$status
 
+# The kit's cell library writes each preprocessed cell to one fixed name in
+# TMPDIR and deletes it after loading, so two layouts built at once from two
+# checkouts can fail. Every build takes its own TMPDIR to avoid that.
 $(CORE_GDS): layout/resonator.py ip/resonator.spice
-	mkdir -p $(@D)
-	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/resonator.py
+	mkdir -p $(@D) build/tmp
+	TMPDIR=$(CURDIR)/build/tmp KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/resonator.py
 
 # The netlist that every bench simulates: Magic's extraction (signoff extract,
 # with the configuration's own netlist taken away) and its fingers merged
@@ -131,7 +134,8 @@ $(CORE_SPICE): $(CORE_GDS) layout/merge_fingers.py
 	python3 layout/merge_fingers.py build/extracted/resonator.spice $@
 
 doc/resonator_layout.png: layout/resonator.py ip/resonator.spice
-	KLAYOUT_PATH=$(KLAYOUT_PATH) RESONATOR_PNG=$@ klayout -zz -r layout/resonator.py
+	mkdir -p build/tmp
+	TMPDIR=$(CURDIR)/build/tmp KLAYOUT_PATH=$(KLAYOUT_PATH) RESONATOR_PNG=$@ klayout -zz -r layout/resonator.py
 
 # SIGN-OFF
 # The configurations run side by side, each into its own log, which is printed
@@ -148,4 +152,4 @@ test: rtl unit $(CORE_SPICE)
 	done; exit $$status
 
 clean:
-	rm -rf build/rtl build/typical build/testmode build/trim build/model build/converged build/weaktone build/compare build/corners build/crossed build/layout build/extracted build/signoff
+	rm -rf build/rtl build/typical build/testmode build/trim build/model build/converged build/weaktone build/compare build/corners build/crossed build/layout build/extracted build/signoff build/tmp
