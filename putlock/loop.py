@@ -157,15 +157,31 @@ def input_level():
     return level
 
 
-def tone_frequency(corner, f_trim):
-    """40.2 MHz at tt. Elsewhere the bin of the 800-sample record nearest 0.2 MHz above the trimmed centre whose
-    index shares no factor with 800. The transistor loop has no noise, and a tone whose bin shares a factor
-    with the record locks it into a short periodic orbit: at slow_cold, 40.8 MHz (bin 204, 51/200 of fs) gave
-    codes that repeat every 200 samples and an SNDR of 81 dB."""
-    if corner == "tt":
+def tone_offset():
+    """Offset of the tone above the trimmed centre, in Hz: None (the default tone) unless PUTLOCK_TONE_OFFSET_MHZ
+    asks for one within the channel."""
+    asked = os.environ.get("PUTLOCK_TONE_OFFSET_MHZ", "")
+    if not asked:
+        return None
+    try:
+        offset = float(asked) * 1e6
+    except ValueError:
+        offset = math.nan
+    if not 0 <= offset <= BANDWIDTH / 2 - 2 * FS / RECORD:
+        raise ValueError(f"PUTLOCK_TONE_OFFSET_MHZ={asked} does not keep the tone and its main lobe in the channel")
+    return offset
+
+
+def tone_frequency(corner, f_trim, offset=None):
+    """40.2 MHz at tt unless an offset is given. Elsewhere, or with an offset, the bin of the 800-sample record
+    nearest the offset (0.2 MHz by default) above the trimmed centre whose index shares no factor with 800. The
+    transistor loop has no noise, and a tone whose bin shares a factor with the record locks it into a short
+    periodic orbit: at slow_cold, 40.8 MHz (bin 204, 51/200 of fs) gave codes that repeat every 200 samples and
+    an SNDR of 81 dB."""
+    if corner == "tt" and offset is None:
         return TONE_HZ
     grid = FS / RECORD
-    target = (f_trim + TONE_OFFSET) / grid
+    target = (f_trim + (TONE_OFFSET if offset is None else offset)) / grid
     coprime = [index for index in range(int(target) - 8, int(target) + 10) if math.gcd(index, RECORD) == 1]
     return min(coprime, key=lambda index: (abs(index - target), index)) * grid
 
@@ -200,6 +216,7 @@ def measure():
     folder, vdd = env["folder"], env["vdd"]
     settle, record = record_length(env["corner"])
     level = input_level()
+    offset = tone_offset()
 
     code, f_trim, r2_eff = trim_search.search(env)
     print(f"trim_code = {code}")
@@ -207,7 +224,7 @@ def measure():
     print(f"scale_kohm = {r2_eff / 1e3:.4f}")
     cell = unit_current(env)
 
-    tone_hz = tone_frequency(env["corner"], f_trim)
+    tone_hz = tone_frequency(env["corner"], f_trim, offset)
     print(f"tone_mhz = {tone_hz / 1e6:.4f}")
     print(f"level_dbfs = {level:g}")
     stop = FIRST_EDGE + (settle + record) * PERIOD

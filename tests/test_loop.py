@@ -110,6 +110,24 @@ def test_tone_bin_shares_no_factor_with_the_record(f_trim):
     assert abs(index - (f_trim + loop.TONE_OFFSET) * loop.RECORD / 160e6) <= 2
 
 
+def test_tone_offset_moves_the_tone_at_every_corner(monkeypatch):
+    monkeypatch.delenv("PUTLOCK_TONE_OFFSET_MHZ", raising=False)
+    assert loop.tone_offset() is None
+    monkeypatch.setenv("PUTLOCK_TONE_OFFSET_MHZ", "0.4")
+    assert loop.tone_offset() == pytest.approx(0.4e6)
+    # 0.4 MHz above 39.34 is bin 198.7, and bin 199 shares no factor with 800
+    assert loop.tone_frequency("slow_hot", 39.34e6, loop.tone_offset()) == pytest.approx(39.8e6)
+    # with an offset, tt leaves 40.2 MHz too: 0.6 MHz above 39.98 is bin 202.9
+    assert loop.tone_frequency("tt", 39.98e6, 0.6e6) == pytest.approx(40.6e6)
+
+
+@pytest.mark.parametrize("asked", ["-0.1", "0.95", "nan", "wide"])
+def test_tone_offset_outside_the_channel_is_refused(monkeypatch, asked):
+    monkeypatch.setenv("PUTLOCK_TONE_OFFSET_MHZ", asked)
+    with pytest.raises(ValueError):
+        loop.tone_offset()
+
+
 def test_level_is_minus_6_dbfs_unless_set(monkeypatch):
     monkeypatch.delenv("PUTLOCK_LEVEL_DBFS", raising=False)
     assert loop.input_level() == -6.0
