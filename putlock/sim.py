@@ -8,7 +8,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 LEVELS = ["ip/flash.spice", "ip/dac.spice", "ip/putlock_band.spice"]
-CELLS = ["resonator", "buffer", "strongarm", "ladder", "dac_cell", "bias"]
+CELLS = ["resonator", "buffer", "strongarm", "ladder", "dac_cell", "bias", "dither"]
 ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|Unable to open|"
                    r"Undefined parameter|Too (few|many) parameters|no such vector|failed!$", re.M)
 VALUE = re.compile(r"^\s*(\w+)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)(?:\s+\w+=.*)?$", re.M)
