@@ -55,8 +55,8 @@ ron on_src outn 1k
 
 * BUFFERS AND FLASH
 .include ../ip/flash.spice
-xbufp outp qp vbn vdd_buffers 0 buffer
-xbufn outn qn vbn vdd_buffers 0 buffer
+xbufp outp qp 0 0 0 0 vbn vdd_buffers 0 buffer
+xbufn outn qn 0 0 0 0 vbn vdd_buffers 0 buffer
 xflash qp qn clk d6 d5 d4 d3 d2 d1 d0 db6 db5 db4 db3 db2 db1 db0 ibl vdd_flash 0 flash
 cw_qp qp 0 4f   ; buffer to flash
 cw_qn qn 0 4f

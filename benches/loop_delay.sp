@@ -21,8 +21,8 @@ ron on_src outn 1k
 * QUANTIZER AND DAC
 .include ../ip/flash.spice
 .include ../ip/dac.spice
-xbufp outp qp vbn vdd 0 buffer
-xbufn outn qn vbn vdd 0 buffer
+xbufp outp qp 0 0 0 0 vbn vdd 0 buffer
+xbufn outn qn 0 0 0 0 vbn vdd 0 buffer
 xflash qp qn clk d6 d5 d4 d3 d2 d1 d0 db6 db5 db4 db3 db2 db1 db0 ibl vdd 0 flash
 xdac d6 d5 d4 d3 d2 d1 d0 db6 db5 db4 db3 db2 db1 db0 0 vbp vbc vbn dap dan vdd 0 dac
 cw_qp qp 0 4f
@@ -61,8 +61,8 @@ xres rinp rinn ap an outp_r outn_r t3 t2 t1 t0 0 ibr vdd 0 resonator
 iref_load vdd iref_load 20u
 xbias_load iref_load ibr_load vbp_load vbc_load vbn_load ibl_load vdd 0 bias
 vclk_load clk_load 0 0
-xbufp_load outp_r qp_load vbn_load vdd 0 buffer
-xbufn_load outn_r qn_load vbn_load vdd 0 buffer
+xbufp_load outp_r qp_load 0 0 0 0 vbn_load vdd 0 buffer
+xbufn_load outn_r qn_load 0 0 0 0 vbn_load vdd 0 buffer
 xflash_load qp_load qn_load clk_load l6 l5 l4 l3 l2 l1 l0 lb6 lb5 lb4 lb3 lb2 lb1 lb0 ibl_load vdd 0 flash
 
 .control

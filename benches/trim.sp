@@ -29,8 +29,8 @@ ian 0 an dc 0 ac -0.5
 vdhi dhi 0 {vdd}
 vclk clk 0 0
 xdac 0 0 0 dhi dhi dhi dhi dhi dhi dhi 0 0 0 0 ts vbp vbc vbn ap an vdd 0 dac
-xbufp outp bop vbn vdd 0 buffer
-xbufn outn bon vbn vdd 0 buffer
+xbufp outp bop 0 0 0 0 vbn vdd 0 buffer
+xbufn outn bon 0 0 0 0 vbn vdd 0 buffer
 xflash bop bon clk q6 q5 q4 q3 q2 q1 q0 qb6 qb5 qb4 qb3 qb2 qb1 qb0 ibl vdd 0 flash
 
 xdut inp inn ap an outp outn t3 t2 t1 t0 ts ibr vdd 0 resonator

@@ -1,4 +1,4 @@
-.subckt buffer IN OUT VBN VDD VSS
+.subckt buffer IN OUT DA DB DC DD VBN VDD VSS
 
 * BIAS FROM IREF
 * Every signal gate is AC-coupled and takes its DC level from a diode that
@@ -40,6 +40,17 @@ xc2l OUT GL2 cap_cmim w=23u l=23u
 xr2n VNB GN2 VSS rppd w=0.5u l=194u b=0
 xr2p VPB GP2 VSS rppd w=0.5u l=194u b=0
 xr2l VPB GL2 VSS rppd w=0.5u l=194u b=0
+
+* DITHER
+* The taps couple into the second stage's load gate, so a rising tap lowers
+* OUT. GL2 follows OUT, and a tap step settles with OUT. Into GL1, which
+* follows MID, the same step first swung the flash input about five times
+* the wrong way and was still 5% short at the next decision at slow_cold.
+* The bottom plates face the tap lines, whose drivers take their parasitics.
+xcda GL2 DA cap_cmim w=4.5u l=4.5u                        ; about 31 fF, weight 2
+xcdb GL2 DB cap_cmim w=4.5u l=4.5u
+xcdc GL2 DC cap_cmim w=4.5u l=2.25u                       ; weight 1
+xcdd GL2 DD cap_cmim w=4.5u l=2.25u
 
 * WIRE ESTIMATES
 * The bottom plate of each coupling capacitor faces the gate.

@@ -7,8 +7,11 @@ xbias IREF IBR VBP VBC VBN IBL VDD VSS bias
 xresonator INP INN AP AN OUTP OUTN TRIM3 TRIM2 TRIM1 TRIM0 TEST IBR VDD VSS resonator
 
 * BUFFERS
-xbufferp OUTP QP VBN VDD VSS buffer
-xbuffern OUTN QN VBN VDD VSS buffer
+xbufferp OUTP QP P1 P3 P4 P6 VBN VDD VSS buffer
+xbuffern OUTN QN N1 N3 N4 N6 VBN VDD VSS buffer
+
+* DITHER
+xdither CLK TEST P1 P3 P4 P6 N1 N3 N4 N6 VDD VSS dither
 
 * QUANTIZER
 xflash QP QN CLK D6 D5 D4 D3 D2 D1 D0 DB6 DB5 DB4 DB3 DB2 DB1 DB0 IBL VDD VSS flash
@@ -37,6 +40,15 @@ cw_db3 DB3 VSS 3f
 cw_db2 DB2 VSS 3f
 cw_db1 DB1 VSS 3f
 cw_db0 DB0 VSS 3f
+cw_p1 P1 VSS 4f           ; dither to buffers, about 40 um each
+cw_p3 P3 VSS 4f
+cw_p4 P4 VSS 4f
+cw_p6 P6 VSS 4f
+cw_n1 N1 VSS 4f
+cw_n3 N3 VSS 4f
+cw_n4 N4 VSS 4f
+cw_n6 N6 VSS 4f
+cw_clk CLK VSS 3f         ; clock branch to the dither generator
 cw_ibr IBR VSS 5f         ; bias lines run across the core
 cw_ibl IBL VSS 5f
 .ends putlock_band

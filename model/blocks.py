@@ -12,7 +12,7 @@ import numpy as np
 from putlock import sim, thresholds
 from putlock.design import F_CENTER, PERIOD, TRIM_CODES
 
-CELLS = ["resonator", "buffer", "strongarm", "ladder", "dac_cell", "bias"]
+CELLS = ["resonator", "buffer", "strongarm", "ladder", "dac_cell", "bias", "dither"]
 COMPARATORS = 7
 IREF = 20e-6
 
@@ -267,8 +267,8 @@ def load_lines(vdd, test):
     return [sim.level_includes(),
             f"vdhi dhi 0 {vdd}",
             "vclk clk 0 0",
-            "xbufp outp bop vbn vdd 0 buffer",
-            "xbufn outn bon vbn vdd 0 buffer",
+            "xbufp outp bop 0 0 0 0 vbn vdd 0 buffer",
+            "xbufn outn bon 0 0 0 0 vbn vdd 0 buffer",
             "xflash bop bon clk q6 q5 q4 q3 q2 q1 q0 qb6 qb5 qb4 qb3 qb2 qb1 qb0 ibl vdd 0 flash",
             f"xdac 0 0 0 dhi dhi dhi dhi dhi dhi dhi 0 0 0 0 {test} vbp vbc vbn ap an vdd 0 dac"]
 
@@ -515,8 +515,8 @@ def flash_deck(vdd, centres, steps, gain):
         "",
         "* BUFFERS AND FLASH",
         sim.level_includes(),
-        "xbufp outp qp vbn vdd_buffers 0 buffer",
-        "xbufn outn qn vbn vdd_buffers 0 buffer",
+        "xbufp outp qp 0 0 0 0 vbn vdd_buffers 0 buffer",
+        "xbufn outn qn 0 0 0 0 vbn vdd_buffers 0 buffer",
         "xflash qp qn clk d6 d5 d4 d3 d2 d1 d0 db6 db5 db4 db3 db2 db1 db0 ibl vdd_flash 0 flash",
         "cw_qp qp 0 4f",
         "cw_qn qn 0 4f",
@@ -788,8 +788,8 @@ def edges_deck(vdd, code, overdrives):
         "",
         "* QUANTIZER AND DAC",
         sim.level_includes(),
-        "xbufp outp qp vbn vdd 0 buffer",
-        "xbufn outn qn vbn vdd 0 buffer",
+        "xbufp outp qp 0 0 0 0 vbn vdd 0 buffer",
+        "xbufn outn qn 0 0 0 0 vbn vdd 0 buffer",
         "xflash qp qn clk d6 d5 d4 d3 d2 d1 d0 db6 db5 db4 db3 db2 db1 db0 ibl vdd 0 flash",
         "xdac d6 d5 d4 d3 d2 d1 d0 db6 db5 db4 db3 db2 db1 db0 0 vbp vbc vbn dap dan vdd 0 dac",
         "cw_qp qp 0 4f",
@@ -814,8 +814,8 @@ def edges_deck(vdd, code, overdrives):
         "rsn cm rinn 50",
         *[f"vt{bit} t{bit} 0 {vdd if code >> bit & 1 else 0}" for bit in (3, 2, 1, 0)],
         "xres rinp rinn ap an outp_r outn_r t3 t2 t1 t0 0 ibr vdd 0 resonator",
-        "xbufp_load outp_r qp_load vbn vdd 0 buffer",
-        "xbufn_load outn_r qn_load vbn vdd 0 buffer",
+        "xbufp_load outp_r qp_load 0 0 0 0 vbn vdd 0 buffer",
+        "xbufn_load outn_r qn_load 0 0 0 0 vbn vdd 0 buffer",
         "",
         ".control",
         "set num_threads=1",

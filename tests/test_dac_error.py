@@ -130,7 +130,7 @@ def test_netlist_without_the_latch_fails(tmp_path):
                        "xian IA OA VSS VSS sg13_lv_nmos w=1u l=0.13u\n.ends strongarm\n")
     with pytest.raises(sim.SimulationFailed):
         dac_error.output_stage(netlist)
-    netlist.write_text(".subckt buffer IN OUT VDD VSS\n.ends buffer\n")
+    netlist.write_text(".subckt buffer IN OUT DA DB DC DD VBN VDD VSS\n.ends buffer\n")
     with pytest.raises(sim.SimulationFailed):
         dac_error.output_stage(netlist)
 
