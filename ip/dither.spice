@@ -38,14 +38,14 @@ xc1n S1 Y1 C1 VSS sg13_lv_nmos w=0.3u l=0.13u         ; weak pull-down for a sha
 xc1c C1 CLKB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
 * Flip-flop 2
-xa2p A2 N1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+xa2p A2 N1 VDD VDD sg13_lv_pmos w=0.3u l=0.13u        ; minimum, X has half a period
 xa2c X2 CLKB A2 VDD sg13_lv_pmos w=0.3u l=0.13u
 xa2n X2 N1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-xb2p Y2 CLKB VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-xb2n Y2 X2 B2 VSS sg13_lv_nmos w=0.5u l=0.13u
+xb2p Y2 CLKB VDD VDD sg13_lv_pmos w=0.3u l=0.13u      ; narrower than xb2n, so a floating Y leaks low
+xb2n Y2 X2 B2 VSS sg13_lv_nmos w=0.5u l=0.13u         ; Y falls before a new D can pull X down
 xb2c B2 CLKB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-xc2p S2 Y2 VDD VDD sg13_lv_pmos w=0.5u l=0.13u
-xc2n S2 Y2 C2 VSS sg13_lv_nmos w=0.3u l=0.13u
+xc2p S2 Y2 VDD VDD sg13_lv_pmos w=0.5u l=0.13u        ; restores S after the glitch
+xc2n S2 Y2 C2 VSS sg13_lv_nmos w=0.3u l=0.13u         ; weak, as in flip-flop 1
 xc2c C2 CLKB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
 * Flip-flop 3
@@ -127,7 +127,7 @@ xinsp SEL SELB VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 
 * TAP DRIVERS
 * Each line carries its coupling capacitors and about 40 um of wire.
-xo1n P1 S1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+xo1n P1 S1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u        ; about 40 fF within 1.3 ns at slow_cold
 xo1p P1 S1 VDD VDD sg13_lv_pmos w=1u l=0.13u
 xm1n N1 P1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 xm1p N1 P1 VDD VDD sg13_lv_pmos w=1u l=0.13u

@@ -11,6 +11,8 @@ xbufferp OUTP QP P1 P3 P4 P6 VBN VDD VSS buffer
 xbuffern OUTN QN N1 N3 N4 N6 VBN VDD VSS buffer
 
 * DITHER
+* A rising P tap lowers QP and its N tap raises QN, so every tap enters the
+* flash input with a negative weight.
 xdither CLK TEST P1 P3 P4 P6 N1 N3 N4 N6 VDD VSS dither
 
 * QUANTIZER
