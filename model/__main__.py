@@ -17,7 +17,8 @@ def describe(params):
             ("cell_currents_a", " ".join(f"{value * 1e6:.4f}" for value in params.cell_currents_a) + " uA"),
             ("edge_table", ", ".join(f"{overdrive * 1e3:g} mV {delay * 1e12:.0f} ps"
                                      for overdrive, delay in params.edge_table)),
-            ("noise_v2_per_hz", f"{params.noise_v2_per_hz:.4g} V^2/Hz")]
+            ("noise_v2_per_hz", f"{params.noise_v2_per_hz:.4g} V^2/Hz"),
+            ("dither_v", " ".join(f"{value * 1e3:.2f}" for value in params.dither_v) + " mV")]
     width = max(len(name) for name, _ in rows)
     value_width = max(len(value) for _, value in rows)
     lines = [f"corner {params.corner}, trim code {params.code}"]

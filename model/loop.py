@@ -6,6 +6,7 @@ import numpy as np
 
 from putlock.design import FS, VFS
 
+from .dither import levels as dither_levels
 from .parameters import COMPARATORS
 
 PERIOD = 1 / FS
@@ -65,10 +66,11 @@ def noise_sigma_a(params):
 
 
 def record(params, tones, clocks, seed=0, noise=True, bits=None):
-    """Codes and flash inputs at clocks decisions, the first at t = 0 with the resonator at rest.
+    """Codes and flash inputs at clocks decisions, the first at t = 0 with the resonator at rest and the dither
+    register empty.
 
     With bits (clocks rows of seven 0 or 1), the DAC follows them instead of the comparators, still with the
-    edge delay of each comparator's overdrive."""
+    edge delay of each comparator's overdrive and with the dither on the flash input."""
     resonator = Resonator.of(params)
     lag = params.buffer_lag_s
     late = params.resonator_lag_s
@@ -92,6 +94,7 @@ def record(params, tones, clocks, seed=0, noise=True, bits=None):
         if bits.shape != (clocks, COMPARATORS) or not np.isin(bits, (0, 1)).all():
             raise ValueError(f"forced bits must be {clocks} rows of seven 0 or 1")
         bits = bits.tolist()
+    dither = dither_levels(params.dither_v, clocks).tolist()
 
     # LOOP
     decay = cmath.exp(resonator.pole * PERIOD)
@@ -110,7 +113,7 @@ def record(params, tones, clocks, seed=0, noise=True, bits=None):
         v = 2 * state.real + tone_output[n]
         if not abs(v) < DIVERGED_V:
             raise Diverged(f"the resonator output reached {v:g} V at decision {n}")
-        x = gain * (v - cubic * v * v * v)
+        x = gain * (v - cubic * v * v * v) + dither[n]
         decided = [1 if x > threshold else 0 for threshold in thresholds] if bits is None else bits[n]
         codes[n] = sum(decided)
         flash[n] = x

@@ -4,6 +4,8 @@ from dataclasses import asdict, dataclass, field, fields, replace
 
 from putlock.design import BANDWIDTH, VFS
 
+from .dither import TAPS
+
 COMPARATORS = 7
 SPREAD_OVERDRIVES = (0.002, 0.01, 0.04, 0.08)   # V, the points over which loop_delay takes edge_spread
 
@@ -24,6 +26,7 @@ class Parameters:
     edge_table: tuple           # (overdrive_v, delay_s) from the clock edge to 50% of a cell step, signed
     resonator_lag_s: float      # the resonator's phase lag at f0 against Z_A, as a delay of the DAC pulse
     noise_v2_per_hz: float      # input-referred, an estimate from .noise
+    dither_v: tuple             # differential flash-input weights of taps q1, q3, q4, q6, each at +1 against its mean
     runs: dict = field(default_factory=dict)
     seed: object = None         # the mismatch sample, or None for nominal devices
 
@@ -40,6 +43,7 @@ class Parameters:
             object.__setattr__(self, name, finite(getattr(self, name), name))
         object.__setattr__(self, "thresholds_v", finite_row(self.thresholds_v, "thresholds_v"))
         object.__setattr__(self, "cell_currents_a", finite_row(self.cell_currents_a, "cell_currents_a"))
+        object.__setattr__(self, "dither_v", finite_row(self.dither_v, "dither_v", len(TAPS)))
 
         for name in ("f0_hz", "scale_ohm", "input_siemens", "buffer_gain"):
             if getattr(self, name) <= 0:
@@ -142,6 +146,7 @@ class Parameters:
         data = asdict(self)
         data["thresholds_v"] = list(self.thresholds_v)
         data["cell_currents_a"] = list(self.cell_currents_a)
+        data["dither_v"] = list(self.dither_v)
         data["edge_table"] = [list(row) for row in self.edge_table]
         return data
 
@@ -166,9 +171,9 @@ def finite(value, name):
     return float(value)
 
 
-def finite_row(values, name):
-    if not isinstance(values, (list, tuple)) or len(values) != COMPARATORS:
-        raise ValueError(f"{name} must hold {COMPARATORS} numbers")
+def finite_row(values, name, count=COMPARATORS):
+    if not isinstance(values, (list, tuple)) or len(values) != count:
+        raise ValueError(f"{name} must hold {count} numbers")
     return tuple(finite(value, name) for value in values)
 
 

@@ -1,3 +1,4 @@
+import hashlib
 import json
 import math
 import time
@@ -8,7 +9,7 @@ import numpy as np
 import pytest
 from scipy import integrate, signal
 
-from model import loop
+from model import dither, loop
 from model.parameters import Parameters
 from putlock import spectrum
 from putlock.design import FS, PERIOD, VFS
@@ -24,12 +25,13 @@ def nominal(**changes):
 
 
 def ideal(k, noise_dbfs=None):
-    """No damping, delay, lag or compression, equal cells and thresholds every STEP about zero."""
+    """No damping, delay, lag, compression or dither, equal cells and thresholds every STEP about zero."""
     unit = k * STEP / (2 * GAIN * SCALE)
     density = 0.0 if noise_dbfs is None else VFS ** 2 / 2 * 10 ** (noise_dbfs / 10) / 2e6
     return nominal(q=1e9, f0_hz=FS / 4, scale_ohm=SCALE, buffer_gain=GAIN, buffer_lag_s=0.0, cubic_per_v2=0.0,
                    thresholds_v=tuple((i - 3) * STEP for i in range(7)), cell_currents_a=(unit,) * 7,
-                   input_siemens=7 * unit / VFS, edge_table=((0.01, 0.0),), noise_v2_per_hz=density)
+                   input_siemens=7 * unit / VFS, edge_table=((0.01, 0.0),), noise_v2_per_hz=density,
+                   dither_v=(0.0,) * 4)
 
 
 def loop_impulse(k, count):
@@ -119,7 +121,7 @@ def test_edges_and_tone_against_a_fine_grid():
     w0 = 2 * np.pi * params.f0_hz
     system = ([-params.scale_ohm * w0, 0], [1, w0 / params.q, w0 ** 2])
     _, output, _ = signal.lsim(system, current, times - times[0], interp=False)
-    reference = params.buffer_gain * output[:count * 2000:2000]
+    reference = params.buffer_gain * output[:count * 2000:2000] + dither.levels(params.dither_v, count)
     assert flash == pytest.approx(reference, abs=2e-3 * np.max(np.abs(reference)))
 
 
@@ -129,8 +131,9 @@ def test_compression_acts_on_the_resonator_output():
     params = nominal(edge_table=((0.01, 0.3e-9),))
     _, linear = loop.record(params, [(40.1e6, -6.0)], 24, noise=False, bits=bits)
     _, compressed = loop.record(replace(params, cubic_per_v2=2.0), [(40.1e6, -6.0)], 24, noise=False, bits=bits)
-    output = linear / GAIN
-    assert compressed == pytest.approx(GAIN * (output - 2.0 * output ** 3), abs=1e-12)
+    offset = dither.levels(params.dither_v, 24)
+    output = (linear - offset) / GAIN
+    assert compressed == pytest.approx(GAIN * (output - 2.0 * output ** 3) + offset, abs=1e-12)
     assert np.max(np.abs(compressed - linear)) > 1e-3
 
 
@@ -204,3 +207,76 @@ def test_a_diverging_loop_is_an_overload_in_the_level_sweep():
         loop.simulate(params, [(40.2e6, 0.0)], 4096)
     from model import figures
     assert figures.level_point(params, 0.0, 0) == (-math.inf, True)
+
+
+# DITHER
+def test_register_follows_its_recurrence():
+    rows = dither.states(300, start=(1, 0, 1, 1, 0, 0, 1))
+    for now, after in zip(rows, rows[1:]):
+        q1, q2, q3, q4, q5, q6, q7 = now
+        empty = int(not any((q1, q2, q3, q4, q5, q6)))
+        assert tuple(after) == (q6 ^ q7 ^ empty, q1, q2, q3, q4, q5, q6)
+
+
+@pytest.mark.parametrize("start", [(0,) * 7, (1,) * 7])
+def test_register_runs_through_all_128_states(start):
+    rows = [tuple(row) for row in dither.states(3 * 128 + 5, start)]
+    assert len(set(rows[:128])) == 128
+    assert rows[128:] == rows[:-128]
+
+
+def test_register_refuses_a_bad_start():
+    with pytest.raises(ValueError):
+        dither.states(8, start=(0, 1, 2, 0, 0, 0, 0))
+    with pytest.raises(ValueError):
+        dither.states(8, start=(0,) * 6)
+
+
+def test_dither_levels_of_the_first_decisions():
+    # from the empty register a single one walks down the stages, met by the taps q1, q3, q4 and q6 in turn
+    w1, w3, w4, w6 = 0.004, 0.003, 0.002, 0.001
+    low = -w1 - w3 - w4 - w6
+    found = dither.levels((w1, w3, w4, w6), 7)
+    assert found == pytest.approx([low, low + 2 * w1, low, low + 2 * w3, low + 2 * w4, low, low + 2 * w6], abs=1e-15)
+
+
+@pytest.mark.parametrize("level, digest", [
+    (-6.0, "29e994329cf2c2ee782f8567251c93021e6c458bb6424f836b25f18eea4bdaed"),
+    (-50.0, "403088b5a758f34de19cf1f4cc80dd0d0454f9c54c4d96b7cb9d27f6320738ea"),
+])
+def test_zero_weights_give_the_codes_of_the_loop_without_dither(level, digest):
+    # digests of the codes of the model before the dither entered the flash input
+    codes = loop.simulate(nominal(dither_v=(0.0,) * 4), [(40.2e6, level)], 4096)
+    assert hashlib.sha256(codes.astype(np.int8).tobytes()).hexdigest() == digest
+
+
+def test_dither_lifts_a_tone_out_of_the_dead_zone():
+    from model import figures
+    params = nominal()
+    assert params.dither_v == pytest.approx(dither.DESIGN_V)
+    lost, _ = figures.level_point(replace(params, dither_v=(0.0,) * 4), -50.0, 0)
+    assert lost == -math.inf or lost < -20
+
+    tone = figures.coherent(params.f0_hz + figures.TONE_OFFSET_HZ)
+    codes = loop.simulate(params, [(tone, -50.0)], figures.RECORD, figures.SETTLE)
+    found = spectrum.analyse(codes, tone, params.f0_hz)
+    assert found["tone_dbfs"] == pytest.approx(-50.0, abs=2.0)
+    assert found["sndr_db"] > 3
+
+
+def test_forced_bits_keep_the_dither_on_the_flash_input():
+    # fixed edges, so that the dither moves no DAC edge and the flash records differ by the dither alone
+    count = 160
+    bits = np.random.default_rng(11).integers(0, 2, (count, 7))
+    params = nominal(edge_table=((0.01, 0.3e-9),))
+    _, plain = loop.record(replace(params, dither_v=(0.0,) * 4), [(40.1e6, -20.0)], count, noise=False, bits=bits)
+    w1, w3, w4, w6 = dither.DESIGN_V
+    variants = {"design": (w1, w3, w4, w6), "q1 and q4 swapped": (w4, w3, w1, w6),
+                "doubled": (2 * w1, 2 * w3, 2 * w4, 2 * w6), "inverted": (-w1, -w3, -w4, -w6)}
+    records = {}
+    for name, weights in variants.items():
+        _, flash = loop.record(replace(params, dither_v=weights), [(40.1e6, -20.0)], count, noise=False, bits=bits)
+        assert flash - plain == pytest.approx(dither.levels(weights, count), abs=1e-12)
+        records[name] = flash
+    for name in ("q1 and q4 swapped", "doubled", "inverted"):
+        assert np.max(np.abs(records[name] - records["design"])) > 0.015

@@ -18,6 +18,8 @@ def test_nominal_set_loads_with_its_loop_coefficient():
     assert params.step_v == pytest.approx(0.08)
     assert params.loop_k == pytest.approx(1.2 * 4800 * 2 * 5e-6 / 0.08)
     assert params.runs["q"] == "nominal value, not measured"
+    assert params.dither_v == pytest.approx((0.05 / 3, 0.05 / 3, 0.05 / 6, 0.05 / 6))
+    assert params.runs["dither_v"] == "nominal value, not measured"
 
 
 def test_round_trip_through_json(tmp_path):
@@ -26,6 +28,7 @@ def test_round_trip_through_json(tmp_path):
     params.save(path)
     assert Parameters.load(path) == params
     assert Parameters.from_dict(params.to_dict()) == params
+    assert json.loads(path.read_text())["dither_v"] == list(params.dither_v)
 
 
 def test_step_is_a_least_squares_fit():
@@ -85,6 +88,14 @@ def broken(change):
     lambda data: data.update(q=0.3),
     lambda data: data.update(code=16),
     lambda data: data.update(extra=1.0),
+    lambda data: data.pop("dither_v"),
+    lambda data: data.update(dither_v=0.05),
+    lambda data: data.update(dither_v="0.0167 0.0167 0.0083 0.0083"),
+    lambda data: data.update(dither_v=[0.0167, 0.0167, 0.0083]),
+    lambda data: data.update(dither_v=[0.0167, 0.0167, 0.0083, 0.0083, 0.0]),
+    lambda data: data.update(dither_v=[0.0167, float("nan"), 0.0083, 0.0083]),
+    lambda data: data.update(dither_v=[0.0167, "0.0167", 0.0083, 0.0083]),
+    lambda data: data.update(dither_v=[0.0167, 0.0167, None, 0.0083]),
 ])
 def test_bad_parameters_fail(change):
     with pytest.raises(ValueError):
