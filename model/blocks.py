@@ -12,6 +12,8 @@ import numpy as np
 from putlock import sim, thresholds
 from putlock.design import F_CENTER, PERIOD, TRIM_CODES
 
+from .dither import STAGES, TAPS, shift
+
 CELLS = ["resonator", "buffer", "strongarm", "ladder", "dac_cell", "bias"]
 COMPARATORS = 7
 IREF = 20e-6
@@ -50,6 +52,11 @@ GRID = (0.2e-9, 1.1e-9, 30e-12)  # forced time points after each measured edge: 
 CUBIC_CYCLES = 5
 CUBIC_TARGET = 0.3              # V, linear resonator output amplitude at the end of the large run
 CUBIC_RATIO = 4.0               # large over small drive
+
+# DITHER RUN
+DITHER_CLOCKS = 48              # rising edges after the first
+DITHER_SETTLE = 7               # clocks before every stage holds a shifted bit
+LOGIC_MARGIN = 0.1              # of VDD, from either rail
 
 
 class Measurement:
@@ -1002,6 +1009,118 @@ def cubic_block(env, result, ac):
     return cubic
 
 
+# DITHER
+def dither_deck(vdd):
+    stop = edge_time(DITHER_CLOCKS) + 0.2e-9
+    lines = [
+        "* SUPPLY AND BIAS",
+        f"vdd vdd 0 {vdd}",
+        *bias_and_clock(vdd),
+        "",
+        "* BUFFER INPUTS HELD AT VDD/2 THROUGH 1 KOHM",
+        f"vop op_src 0 {vdd / 2}",
+        f"von on_src 0 {vdd / 2}",
+        "rop op_src outp 1k",
+        "ron on_src outn 1k",
+        "",
+        "* BUFFERS AND FLASH",
+        sim.level_includes(),
+        "xbufp outp qp p1 p3 p4 p6 vbn vdd 0 buffer",
+        "xbufn outn qn n1 n3 n4 n6 vbn vdd 0 buffer",
+        "xflash qp qn clk d6 d5 d4 d3 d2 d1 d0 db6 db5 db4 db3 db2 db1 db0 ibl vdd 0 flash",
+        "cw_qp qp 0 4f",
+        "cw_qn qn 0 4f",
+        "",
+        "* DITHER GENERATOR IN NORMAL MODE",
+        "* Placed after the flash, so that a mismatch sample draws the buffers and the",
+        "* flash as in the other decks.",
+        "vtest test 0 0",
+        "xdither clk test p1 p3 p4 p6 n1 n3 n4 n6 vdd 0 dither",
+        "",
+        "* DAC SWITCH DRIVERS AND THEIR WIRES",
+        *[f"cl_{name}{index} {name}{index} 0 15f" for index in range(COMPARATORS) for name in ("d", "db")],
+        "",
+        ".control",
+        "set num_threads=1",
+        "save qp qn p1 p3 p4 p6",
+        f"tran 20p {stop:.6e} 0 250p",
+        "wrdata dither.txt v(qp)-v(qn) v(p1) v(p3) v(p4) v(p6)",
+        ".endc",
+    ]
+    return "\n".join(lines)
+
+
+def read_dither(path):
+    """QP - QN and the tap levels P1, P3, P4 and P6, each read FLASH_BEFORE the rising edges from DITHER_SETTLE to
+    DITHER_CLOCKS. The register starts from whatever state the operating point leaves, so the first clocks are
+    not read."""
+    times, flash, *taps = read_table(path, 1 + len(TAPS))
+    moments = np.array([edge_time(clock) - FLASH_BEFORE for clock in range(DITHER_SETTLE, DITHER_CLOCKS + 1)])
+    if np.any(np.diff(times) < 0):
+        raise ValueError(f"{path} does not run forward in time")
+    if times[0] > moments[0] or times[-1] < moments[-1]:
+        raise ValueError(f"{path} covers {times[0] * 1e9:.2f} to {times[-1] * 1e9:.2f} ns, not every reading to "
+                         f"{moments[-1] * 1e9:.2f} ns")
+    levels = np.array([np.interp(moments, times, tap) for tap in taps]).T
+    return np.interp(moments, times, flash), levels
+
+
+def tap_bits(levels, vdd):
+    """The taps as bits, each of which must lie within LOGIC_MARGIN of a rail."""
+    high = levels > (1 - LOGIC_MARGIN) * vdd
+    low = levels < LOGIC_MARGIN * vdd
+    unclear = np.argwhere(~(high | low))
+    if len(unclear):
+        reading, column = unclear[0]
+        raise ValueError(f"P{TAPS[column]} sits at {levels[reading, column]:.3f} V before edge "
+                         f"{DITHER_SETTLE + reading}, not a logic level")
+    return high.astype(int)
+
+
+def check_register(bits):
+    """q3, q4 and q6 must be q1 delayed by 2, 3 and 5 clocks, and q1 must follow the generator's recurrence, with
+    the stages that no tap reaches taken from q1's own history."""
+    q1 = bits[:, 0]
+    for column in range(1, len(TAPS)):
+        tap = TAPS[column]
+        for reading in range(tap - 1, len(bits)):
+            if bits[reading, column] != q1[reading - tap + 1]:
+                raise ValueError(f"q{tap} before edge {DITHER_SETTLE + reading} is not q1 of {tap - 1} clocks "
+                                 "before")
+    for reading in range(STAGES, len(bits)):
+        before = tuple(int(q1[reading - stage]) for stage in range(1, STAGES + 1))
+        if shift(before)[0] != q1[reading]:
+            raise ValueError(f"q1 before edge {DITHER_SETTLE + reading} breaks the recurrence")
+
+
+def fit_dither(flash, bits):
+    """Tap weights by least squares on first differences, QP-QN[n] - QP-QN[n-1] against s_i[n] - s_i[n-1], in
+    which the buffers' slow AC-coupling drift nearly cancels. Returns the weights and the rms residual."""
+    change = np.diff(flash)
+    steps = np.diff(2 * bits - 1, axis=0)
+    if len(change) < 2 * len(TAPS) or np.linalg.matrix_rank(steps) < len(TAPS):
+        raise ValueError("the dither record is too short to separate the four taps")
+    weights, *_ = np.linalg.lstsq(steps, change, rcond=None)
+    residual = change - steps @ weights
+    return weights, float(np.sqrt(np.mean(residual ** 2)))
+
+
+def dither_block(env, result):
+    _, folder = timed("dither", dither_deck(env["vdd"]), env, TRAN_OPTIONS)
+    flash, levels = read_dither(folder / "dither.txt")
+    bits = tap_bits(levels, env["vdd"])
+    check_register(bits)
+    weights, residual = fit_dither(flash, bits)
+
+    run = (f"model_dither.sp: one transient of {DITHER_CLOCKS} clocks, least squares on first differences of the "
+           "flash input")
+    result.put("dither_v", weights.tolist(), run)
+    for tap, weight in zip(TAPS, weights):
+        show(f"dither_q{tap}_mv", weight * 1e3, run if tap == TAPS[0] else "")
+    show("dither_residual_mv", residual * 1e3)
+    return weights
+
+
 # MAIN
 def ladder_centres(buffer_gain):
     """Window centres at the buffer input: the nominal 80 mV steps over the buffer gain."""
@@ -1017,6 +1136,7 @@ def measure(env):
     print(f"model parameters at {env['corner']}, " + (f"mismatch sample {seed}" if sample else "nominal devices"))
 
     ac = resonator_block(env, result)
+    dither_block(env, result)
     cells = cells_block(env, result)
     at_flash = flash_block(env, result, STEPS["sample" if sample else "nominal"], ac["buffer_gain"])
     edges_block(env, result, ac["code"], at_flash[3], ac["buffer_lag"], SAMPLE_OVERDRIVES if sample else OVERDRIVES,

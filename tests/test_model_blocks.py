@@ -3,8 +3,9 @@ import math
 import numpy as np
 import pytest
 
-from model import bench, blocks
+from model import bench, blocks, dither
 from putlock import sim
+from putlock.design import PERIOD
 
 
 # TRIM SEARCH
@@ -299,3 +300,153 @@ def test_measurement_names_the_run_of_each_parameter():
     assert document == {"corner": "tt", "seed": 2, "code": 6, "runs": {"code": "model_ac.sp: search"}}
     assert "seed" not in blocks.Measurement("tt", "").document()
     assert math.isclose(blocks.ladder_centres(1.25)[6], 0.192)
+
+
+# DITHER
+START = (1, 0, 1, 1, 0, 0, 1)
+
+
+def register(clocks, flip=None):
+    """q1..q7 before each rising edge from START, with q1 inverted at one edge where asked and the later stages
+    following it."""
+    rows = dither.states(clocks, START)
+    if flip is not None:
+        q1 = rows[:, 0].copy()
+        q1[flip] ^= 1
+        for edge in range(clocks):
+            for stage in range(min(edge + 1, 7)):
+                rows[edge, stage] = q1[edge - stage]
+    return rows
+
+
+def dither_run(path, weights, rows=None, vdd=1.2, order=(0, 1, 2, 3), stuck=None, stop=None):
+    """A made-up dither run as wrdata writes it. The taps switch 0.4 ns after each falling clock edge, in the
+    given order of columns, and the flash input carries the weights on an offset and a slow drift."""
+    clocks = blocks.DITHER_CLOCKS + 1
+    rows = register(clocks) if rows is None else rows
+    taps = rows[:, [tap - 1 for tap in dither.TAPS]][:, list(order)]
+    stop = blocks.edge_time(blocks.DITHER_CLOCKS) + 0.2e-9 if stop is None else stop
+    times = np.arange(0, stop, 20e-12)
+    first_switch = blocks.edge_time(1) - PERIOD / 2 + 0.4e-9
+    held = np.clip(np.floor((times - first_switch) / PERIOD).astype(int) + 1, 0, clocks - 1)
+    levels = vdd * taps[held].astype(float)
+    if stuck is not None:
+        column, level = stuck
+        levels[:, column] = level
+    flash = 0.003 + 0.004 * np.sin(2 * np.pi * 0.8e6 * times) + (2 * rows[held][:, [0, 2, 3, 5]] - 1) @ weights
+    columns = [times, flash]
+    for column in range(4):
+        columns += [times, levels[:, column]]
+    np.savetxt(path, np.column_stack(columns))
+    return path
+
+
+def fitted(path, vdd=1.2):
+    flash, levels = blocks.read_dither(path)
+    bits = blocks.tap_bits(levels, vdd)
+    blocks.check_register(bits)
+    return blocks.fit_dither(flash, bits)
+
+
+@pytest.mark.parametrize("weights", [dither.DESIGN_V, (0.021, 0.012, 0.009, 0.004), (0.004, 0.009, 0.012, 0.021)])
+def test_dither_weights_are_recovered(tmp_path, weights):
+    found, residual = fitted(dither_run(tmp_path / "dither.txt", weights))
+    assert found == pytest.approx(weights, abs=0.3e-3)
+    assert residual < 0.3e-3
+
+
+@pytest.mark.parametrize("change", [lambda w: (w[2], w[1], w[0], w[3]), lambda w: tuple(2 * v for v in w),
+                                    lambda w: tuple(-v for v in w)])
+def test_dither_fit_tells_swapped_doubled_and_inverted_weights(tmp_path, change):
+    weights = change(dither.DESIGN_V)
+    found, _ = fitted(dither_run(tmp_path / "dither.txt", weights))
+    assert found == pytest.approx(weights, abs=0.3e-3)
+    assert np.max(np.abs(found - np.array(dither.DESIGN_V))) > 5e-3
+
+
+def test_dither_taps_wired_in_the_wrong_order_fail(tmp_path):
+    path = dither_run(tmp_path / "dither.txt", dither.DESIGN_V, order=(0, 2, 1, 3))
+    with pytest.raises(ValueError, match="q3 before edge"):
+        fitted(path)
+
+
+@pytest.mark.parametrize("column, level, message", [(2, 1.2, "q4 before edge"), (0, 0.0, "q3 before edge"),
+                                                    (3, 0.6, "P6 sits at 0.600 V")])
+def test_a_stuck_dither_tap_fails(tmp_path, column, level, message):
+    path = dither_run(tmp_path / "dither.txt", dither.DESIGN_V, stuck=(column, level))
+    with pytest.raises(ValueError, match=message):
+        fitted(path)
+
+
+def test_a_register_off_its_recurrence_fails(tmp_path):
+    rows = register(blocks.DITHER_CLOCKS + 1, flip=30)
+    path = dither_run(tmp_path / "dither.txt", dither.DESIGN_V, rows=rows)
+    with pytest.raises(ValueError, match="q1 before edge 30 breaks the recurrence"):
+        fitted(path)
+
+
+def test_the_power_up_state_is_not_judged(tmp_path):
+    # a tap halfway between the rails before the first falling edge, as a latch left metastable would be
+    path = dither_run(tmp_path / "dither.txt", dither.DESIGN_V)
+    data = np.loadtxt(path)
+    data[data[:, 0] < blocks.edge_time(0), 3] = 0.6
+    np.savetxt(path, data)
+    assert fitted(path)[0] == pytest.approx(dither.DESIGN_V, abs=0.3e-3)
+
+
+def test_a_short_garbled_or_missing_dither_file_fails(tmp_path):
+    short = dither_run(tmp_path / "short.txt", dither.DESIGN_V, stop=blocks.edge_time(40))
+    with pytest.raises(ValueError, match="not every reading"):
+        blocks.read_dither(short)
+    garbled = tmp_path / "garbled.txt"
+    lines = dither_run(tmp_path / "good.txt", dither.DESIGN_V).read_text().splitlines()
+    lines[500] = lines[500].replace(" ", " x", 1)
+    garbled.write_text("\n".join(lines) + "\n")
+    with pytest.raises(ValueError, match="garbled"):
+        blocks.read_dither(garbled)
+    narrow = tmp_path / "narrow.txt"
+    np.savetxt(narrow, np.loadtxt(tmp_path / "good.txt")[:, :8])
+    with pytest.raises(ValueError, match="5 vectors"):
+        blocks.read_dither(narrow)
+    with pytest.raises(OSError):
+        blocks.read_dither(tmp_path / "missing.txt")
+
+
+def test_dither_fit_needs_enough_readings():
+    bits = blocks.tap_bits(1.2 * register(6)[:, [0, 2, 3, 5]].astype(float), 1.2)
+    with pytest.raises(ValueError, match="too short"):
+        blocks.fit_dither(np.zeros(6), bits)
+
+
+def test_dither_deck_wires_the_taps_in_order():
+    deck = blocks.dither_deck(1.2).splitlines()
+    assert "xbufp outp qp p1 p3 p4 p6 vbn vdd 0 buffer" in deck
+    assert "xbufn outn qn n1 n3 n4 n6 vbn vdd 0 buffer" in deck
+    assert "xdither clk test p1 p3 p4 p6 n1 n3 n4 n6 vdd 0 dither" in deck
+    assert "vtest test 0 0" in deck
+    assert deck.index("xdither clk test p1 p3 p4 p6 n1 n3 n4 n6 vdd 0 dither") > deck.index(
+        next(line for line in deck if line.startswith("xflash")))
+    stop = float(next(line for line in deck if line.startswith("tran ")).split()[2])
+    assert blocks.edge_time(blocks.DITHER_CLOCKS) < stop < blocks.edge_time(blocks.DITHER_CLOCKS) + PERIOD / 2
+
+
+@pytest.mark.parametrize("seed", ["", "3"])
+def test_every_run_measures_the_dither_after_the_ac_deck(tmp_path, monkeypatch, seed):
+    called = []
+
+    def block(name, value):
+        def run(*arguments):
+            called.append(name)
+            return value
+        return run
+
+    monkeypatch.setenv("SIGNOFF_SEED", seed)
+    monkeypatch.setattr(sim, "require_transistors", lambda *arguments: None)
+    monkeypatch.setattr(blocks, "resonator_block", block("ac", {"code": 6, "buffer_gain": 1.2, "buffer_lag": 0.0}))
+    monkeypatch.setattr(blocks, "dither_block", block("dither", None))
+    monkeypatch.setattr(blocks, "cells_block", block("cells", [5e-6] * 7))
+    monkeypatch.setattr(blocks, "flash_block", block("flash", [0.0] * 7))
+    monkeypatch.setattr(blocks, "edges_block", block("edges", None))
+    monkeypatch.setattr(blocks, "cubic_block", block("cubic", None))
+    blocks.measure({"folder": tmp_path, "corner": "tt", "netlist": tmp_path / "none.spice"})
+    assert called[:2] == ["ac", "dither"] and len(called) == 6
