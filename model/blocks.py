@@ -14,7 +14,7 @@ from putlock.design import F_CENTER, PERIOD, TRIM_CODES
 
 from .dither import STAGES, TAPS, shift
 
-CELLS = ["resonator", "buffer", "strongarm", "ladder", "dac_cell", "bias"]
+CELLS = ["resonator", "buffer", "strongarm", "ladder", "dac_cell", "bias", "dither"]
 COMPARATORS = 7
 IREF = 20e-6
 
