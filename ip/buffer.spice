@@ -47,10 +47,10 @@ xr2l VPB GL2 VSS rppd w=0.5u l=194u b=0
 * follows MID, the same step first swung the flash input about five times
 * the wrong way and was still 5% short at the next decision at slow_cold.
 * The bottom plates face the tap lines, whose drivers take their parasitics.
-xcda GL2 DA cap_cmim w=4.5u l=4.5u                        ; about 31 fF, weight 2
-xcdb GL2 DB cap_cmim w=4.5u l=4.5u
-xcdc GL2 DC cap_cmim w=4.5u l=2.25u                       ; weight 1
-xcdd GL2 DD cap_cmim w=4.5u l=2.25u
+xcda GL2 DA cap_cmim w=4u l=4u                            ; about 25 fF, weight 2, 40 mV in all at tt
+xcdb GL2 DB cap_cmim w=4u l=4u
+xcdc GL2 DC cap_cmim w=4u l=2u                            ; weight 1
+xcdd GL2 DD cap_cmim w=4u l=2u
 
 * WIRE ESTIMATES
 * The bottom plate of each coupling capacitor faces the gate.

@@ -279,4 +279,4 @@ def test_forced_bits_keep_the_dither_on_the_flash_input():
         assert flash - plain == pytest.approx(dither.levels(weights, count), abs=1e-12)
         records[name] = flash
     for name in ("q1 and q4 swapped", "doubled", "inverted"):
-        assert np.max(np.abs(records[name] - records["design"])) > 0.015
+        assert np.max(np.abs(records[name] - records["design"])) > 0.3 * np.sum(np.abs(dither.DESIGN_V))

@@ -18,7 +18,7 @@ def test_nominal_set_loads_with_its_loop_coefficient():
     assert params.step_v == pytest.approx(0.08)
     assert params.loop_k == pytest.approx(1.2 * 4800 * 2 * 5e-6 / 0.08)
     assert params.runs["q"] == "nominal value, not measured"
-    assert params.dither_v == pytest.approx((-0.05 / 3, -0.05 / 3, -0.05 / 6, -0.05 / 6))
+    assert params.dither_v == pytest.approx((-0.04 / 3, -0.04 / 3, -0.04 / 6, -0.04 / 6))
     assert params.runs["dither_v"] == "nominal value, not measured"
 
 
