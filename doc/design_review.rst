@@ -333,3 +333,9 @@ their run.
      - With the fitted A-to-OUT scale the spread is 0.57 to 0.48, about 1.2:1 (model bench at tt, slow_hot and
        slow_cold), so the premise moves. k must still rise at every corner.
      - model bench prints loop_k at every corner
+   * - M11
+     - Weak tones are lost: the loop idles in codes 3 and 4, and a tone under about -45 dBFS changes no
+       decision.
+     - serious
+     - Shaped pseudo-random dither at the flash input.
+     - model dr at every corner; make weaktone

@@ -1,6 +1,6 @@
 # Putlock-Band
 
-Putlock-Band is the IF digitizer of a low-IF receiver on IHP SG13G2. It is a second-order continuous-time bandpass delta-sigma modulator clocked at 160 MS/s, with its noise notch at fs/4 = 40 MHz, a 2 MHz channel (OSR 40) and 8-level codes. The loop filter is a self-biased pseudo-differential inverter resonator with 4-bit trim banks, and a test mode lets a production tester find the centre-frequency trim from an edge count. A Python model of errors and noise, whose every parameter comes from block runs at the same corner and sample, gives SNDR, dynamic range and IM3.
+Putlock-Band is the IF digitizer of a low-IF receiver on IHP SG13G2. It is a second-order continuous-time bandpass delta-sigma modulator clocked at 160 MS/s, with its noise notch at fs/4 = 40 MHz, a 2 MHz channel (OSR 40) and 8-level codes. The loop filter is a self-biased pseudo-differential inverter resonator with 4-bit trim banks, a shaped pseudo-random dither at the flash input keeps weak tones from sinking into the idle codes, and a test mode lets a production tester find the centre-frequency trim from an edge count. A Python model of errors and noise, whose every parameter comes from block runs at the same corner and sample, gives SNDR, dynamic range and IM3.
 
 ```
  INP/INN ─Rin─sw─┬──────────────────────────────┐
@@ -9,11 +9,24 @@ Putlock-Band is the IF digitizer of a low-IF receiver on IHP SG13G2. It is a sec
                  ├─ C1 ─ A ─ R1 ∥ RQ ─ OUT'     ├─OUT─► 2 inverter stages ─► rppd ladder,
                  │  inverter X→OUT, AC-coupled  │      AC-coupled, biased    7 x (StrongARM + SR) ─► D[6:0]
                  │  gates, CM from triode stack │      from IREF                   │   D[3] = MSB        │
-                 │  TEST: RT ∥ R1, sw open      │                                 ▼                     │
-                 │  C1, C2: 4-bit banks         │                     edge_counter (SV) ─► COUNT        │
+                 │  TEST: RT ∥ R1, sw open      │        ▲ 4 taps, 25/12 fF       ▼                     │
+                 │  C1, C2: 4-bit banks         │      dither: 7-stage register   edge_counter (SV)    │
                  A+/A- ◄── DAC: 7 cascoded pMOS cells of 5 uA, NRZ, dummy load in TEST ◄──────────────┘
- (OUT' is the opposite half's output)
+ (OUT' is the opposite half's output; the dither register shifts on CLK's falling edge)
 ```
+
+## Dither
+
+At small inputs the loop idles in codes 3 and 4, with the flash input swinging about the middle threshold by the response to half a DAC step. A tone whose own swing at the flash input stays inside that margin changes no decision, so without help the loop loses tones under about -45 dBFS. A pseudo-random dither at the flash input breaks the idle pattern. The loop shapes it like quantization error, and its taps shape it once more by (1 + z^-2), which puts a null at fs/4.
+
+| Part | Design |
+|---|---|
+| Generator (`ip/dither.spice`) | seven true single-phase flip-flops on CLK's falling edge, q1 <- q6 xor q7 xor (q1 to q6 all low), period 128 from any start; TEST empties the register, so test mode runs without dither |
+| Taps | q1 and q3 (b[n] and b[n-2]) with weight 2, q4 and q6 (b[n-3] and b[n-5]) with weight 1; true levels to the P-side buffer, inverted to the N-side |
+| Injection | MIM capacitors of about 25 and 12 fF from each tap into the AC-coupled gate of the buffer's second-stage load, so a high tap lowers QP - QN |
+| Cost | 106 transistors, about 25 uW at tt, about 15% more CPU time per whole-IP clock (scratch runs of the first cut) |
+
+The model bench measures each tap's weight at the flash input at every corner and sample (Results), and the model adds the same sequence to the flash input.
 
 ## Results
 
@@ -74,7 +87,7 @@ The resonator is drawn by `layout/resonator.py` from the kit's PCells, on a core
 
 ## Model
 
-The model (`model/`) integrates the continuous-time loop exactly between events. The resonator is the second-order section Z_A(s) = -R' w0 s / (s^2 + w0 s / q + w0^2) from the differential DAC current at node A to the resonator output, with f0, q and R' fitted at the trimmed code. The input enters as its equivalent current at node A, measured at the centre from the AC run of the input path. The comparators decide at each rising clock edge on G (v - a3 v^3) of the resonator output taken one buffer lag earlier, against their own seven measured thresholds, and each cell of the DAC steps by its own measured current at its own time: the clock-to-DAC delay that the edge deck measured at that comparator's overdrive, plus the resonator's excess phase at f0 as a delay. The loop coefficient k = G R' 2 Iu / Dq is not a parameter, but follows from the measured parts. The input noise is an estimate from .noise of the resonator, Rin, DAC and buffers, injected as seeded white noise.
+The model (`model/`) integrates the continuous-time loop exactly between events. The resonator is the second-order section Z_A(s) = -R' w0 s / (s^2 + w0 s / q + w0^2) from the differential DAC current at node A to the resonator output, with f0, q and R' fitted at the trimmed code. The input enters as its equivalent current at node A, measured at the centre from the AC run of the input path. The comparators decide at each rising clock edge on G (v - a3 v^3) of the resonator output taken one buffer lag earlier, plus the dither with its measured tap weights, against their own seven measured thresholds, and each cell of the DAC steps by its own measured current at its own time: the clock-to-DAC delay that the edge deck measured at that comparator's overdrive, plus the resonator's excess phase at f0 as a delay. The loop coefficient k = G R' 2 Iu / Dq is not a parameter, but follows from the measured parts. The input noise is an estimate from .noise of the resonator, Rin, DAC and buffers, injected as seeded white noise.
 
 | Row | Figure | Definition |
 |---|---|---|
@@ -126,6 +139,7 @@ make testmode CODE=9       # test mode at trim code 9 (CORNER=slow_cold for anot
 make trim                  # the tester's search on the model's counts, then one transistor test-mode run (CORNER=...)
 make model                 # the model bench at a corner: parameters with their runs, SNDR, DR and IM3 (CORNER=...)
 make converged             # the loop's 800-sample record at reltol 5e-4 (CORNER=...), about 40 minutes
+make weaktone              # the loop's 800-sample record with a -40 dBFS tone 0.4 MHz above the trimmed centre, slow_hot unless CORNER=...
 make compare               # make converged, then the model on the same code and tone over 20 records (CORNER=...)
 make corners               # every bench at every corner on full records, with the fixed-seed mismatch runs
 make crossed               # the shortest bench of each block at the crossed corners (not part of CI)
@@ -138,6 +152,7 @@ Each target that simulates judges its run by what it printed and keeps its resul
 ## Measurement
 
 - **Loop bench.** Each run first searches the trim code nearest 40 MHz from an AC run of the resonator with its loads at all 16 codes in the normal mode, at its own corner (the trim bench: code 0 with a 0.5 MHz coarse sweep and 4 MHz at 20 kHz around the peak, every later code with one sweep at 20 kHz around the centre predicted from the codes before), and measures the DAC cell current with node A held at VDD/2. It then runs the whole IP with a tone at -6 dBFS through 50 ohm (0 dBFS is 0.495 V differential peak, the input that the DAC's 7 Iu cancels; Rin is sized for it from the trim bench's ratio of input path to DAC path with the NRZ hold), at 40.2 MHz at tt, with 64 clocks to settle and 800 coherent samples taken at the falling clock edges. At the other corners the tone takes the bin of the 800-sample record nearest 0.2 MHz above the trimmed centre whose index shares no factor with 800, because the noiseless transistor loop locks to a tone whose bin does into a short periodic orbit (Design failures, Whole IP), and CI runs 32 clocks to settle and 128 samples there, whose tone level is read by the Hann-windowed transform at the tone's own frequency; `PUTLOCK_LOOP_RECORD=800` asks for the full record (make corners, make converged). SNDR is taken in 2 MHz around the trimmed centre with a Hann window; the three tone bins are excluded and the noise in them is filled in with the mean of the other in-band bins. A short record prints no SNDR, and says so. The bench also prints the thresholds that the running comparators showed (from the flash input at each rising edge against each decision), the buffer gain, the A-to-OUT scale from the AC run and the realised loop coefficient k = G R2 2 Iu / Dq. Its scale is the trim bench's peak over |Q|, which overstates it where the peak is narrower than the sweep step (tt, code 6); the model bench's fitted scale is the one to read (`signoff/pending`). The codes are written to `codes.txt` in the run folder.
+- **Weak tone.** `make weaktone` runs the loop bench with PUTLOCK_LEVEL_DBFS=-40 and PUTLOCK_TONE_OFFSET_MHZ=0.4, so the tone takes the bin of the 800-sample record nearest 0.4 MHz above the trimmed centre whose index shares no factor with 800 (39.8 MHz at slow_hot), on 64 settling clocks and 800 samples. It runs at vntol 1e-5 and abstol 1e-10, because at ngspice's own Newton tolerances the slow_hot record stopped at a rising clock edge (Design failures, Dither). A tone that does not stand above the noise around it prints tone_bound_dbfs, the level read at its own frequency with the noise in its main lobe, and no SNDR.
 - **Test mode.** The code comes from the tester's four-step binary search on the COUNTs that the model predicts (`putlock/tester.py`): a bit is kept while the count at the trial code still reaches 128, the count for 40 MHz. The model's count at a code is its AC resonance in test mode, with the DAC steered to its dummy load, the buffers and a flash as loads, scaled by a large-signal ratio: that of a 0.5 us oscillation run of the same circuit, started near its final swing by a 20 uA kick at node A and timed by its zero crossings over the last 0.25 us, to its AC resonance at code 8. The AC resonance alone lies about 2.4% above the oscillation at tt. The bench prints the ratio, each trial, the chosen code and the model's frequency, and freq_error_pct is its distance from the transistors' COUNT. `make testmode CODE=9` runs a given code instead of the search. The trim code starts at its complement and changes to the code under test after 8 clocks, as the tester changes it. TEST is asserted 40 clocks after start with the input quiet. The transistor run records D3 and TEST, and their levels at every falling clock edge, where the counter samples, drive `rtl/edge_counter.sv` in Icarus afterwards (`benches/edge_counter_replay.sv`). The counter waits 64 clocks and counts both edges of D3 over 256 clocks, so f = COUNT x fs / 512. The counter drives nothing in the IP, so running it after the transient changes no figure. The bench prints how many D3 samples lay within 30% of VDD/2 of the threshold (unsettled_msb).
 - **DAC error.** The DAC level with its bias and the real SR-latch output stage is driven by the loop's recorded codes (`tests/cases/loop_codes_tt.txt`), node A loaded by R1 and C1 to VDD/2. The charge of each period is fitted against its code and the code before, and the residual's mean power per bin within 1 MHz of 40 MHz is printed.
 - **Flash offset.** The outer comparator (k = 6) is searched in five bisection steps over 180 to 300 mV at the flash input, in one transient, each step holding its level for six clocks through 300 ohm and 50 fF (the buffer's output). The sixth decision counts, the threshold is read at the middle of the final 3.75 mV interval, and a search whose interval reaches either end of the window prints no figure. flash_thresholds finds all seven thresholds in the running state through the buffers.
@@ -146,6 +161,7 @@ Each target that simulates judges its run by what it printed and keeps its resul
 | Deck | Analysis | Parameters |
 |---|---|---|
 | `model_ac` | AC of the resonator with the DAC, buffers and flash as loads, normal mode, default solver | trim code, f0, q, R', resonator lag, input current per volt, buffer gain and lag at 40 MHz, input noise at 40 MHz |
+| `model_dither` | one transient of 48 clocks, the dither generator driving the buffers, flash as load, default solver | the four tap weights at the flash input |
 | `model_cells` | eight operating points, node A held at VDD/2 | the seven cell currents |
 | `model_flash` | one transient through the buffers, six steps, default solver | the seven running thresholds at the flash input |
 | `model_edges` | one transient, D3 toggling at 2, 10, 40 and 80 mV both ways, resonator at node A, default solver | clock edge to 50% of a cell step against the overdrive |

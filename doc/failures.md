@@ -71,6 +71,15 @@ Each entry is a failure seen in simulation, with its cause and the fix that went
 
 ## Model
 
-- **Weak tones lost in an idle pattern.** At small inputs the model's loop settles into codes 3, 4, 3, 4 at fs/2, and with the estimated input noise a tone below about -42 dBFS does not break it (nominal parameter set). SNDR falls under its 1:1 trend below about -30 dBFS. The dynamic range is taken, as stated for it, from the noise floor extrapolated from the levels that follow the trend, so it does not show this dead zone. Not fixed.
+- **Weak tones lost in an idle pattern.** At small inputs the loop settles into codes 3, 4, 3, 4 at fs/2, with the flash input swinging about the middle threshold by the response to half a DAC step. A tone whose own swing at the flash input stays inside that margin changes no decision, and the resonator's damping and the tone's distance from f0 bound that swing. On transistors at slow_hot a -40 dBFS tone 0.46 MHz above the trimmed centre came out at -53.0 dBFS with an SNDR of -2.1 dB (make weaktone, scratch run). The dynamic range had been extrapolated 1:1 from the levels above the dead zone, so the figure showed 54 to 57 dB. Ended where SNDR first falls to 0 dB going down the sweep, it gave 46.5, 41.7, 39.6 and 59.8 dB at tt, slow_hot, slow_cold and fast_cold (model bench at tt, the model on the other corners' parameters of this round). A higher Q alone does not close it, because a tone off f0 meets a finite resonator gain. The fix is a pseudo-random dither at the flash input (Dither, below).
+
 - **A loop coefficient from an unresolved peak.** The trim bench gives the A-to-OUT scale as its peak transimpedance over |Q|, and at code 6 and tt, where |Q| is near 3400, the peak is narrower than the 20 kHz sweep step, so the scale came out at 4.83 kohm and the loop's k at 0.86. A fit of the admittance over the sweep gives 3.46 kohm, as the trim bench gives at every other code (3.40 to 3.53 kohm), and k = 0.57 (model bench). The model takes the fitted scale. The loop bench still prints the trim bench's, which is listed as open.
 - **Threshold searches ran off with mismatch.** In the model bench's one-transient threshold search, the AC-coupled buffers pulled the mean of the flash input to their own offset, and with a mismatch sample's offset every search moved one way and ran out of its window (tt, sample 1). A balance clock after each round now holds the mean level of a step at zero, each search keeps its bracket at the flash input, and a search steps out by a fixed width until it has decisions on both sides, which a comparator near 300 mV at slow_cold needed.
+
+## Dither
+
+- **Injection into the first stage's load gate.** Capacitors into GL1, the only gate where a rising tap raises the buffer output, also load MID through the load's coupling capacitor. They added 2.4 degrees of lag at 40 MHz (about 170 ps at tt), and a tap step first swung the flash input four to five times the wrong way and was still 5% short at the next decision at slow_cold (scratch runs of the first cut). The capacitors go into GL2, the second stage's load gate, which follows OUT, so a step settles to 0.55% at slow_cold and costs 15 ps. The price is the sign, since a high tap now lowers QP - QN, and the model takes the signed weights.
+- **Injection into the second stage's input gates.** GN2 and GP2 invert like GL2, but the capacitors load MID through the input coupling capacitors, which gave 2.2 degrees of lag and 4.8% less gain (AC scratch runs). Not used.
+- **A 50 mV dither cost fast_cold its top levels.** With the first cut's capacitors the dither was 50 mV with all taps alike at tt but 58 mV at fast_cold (1.32 V against a running threshold step near 55 mV), so more than 1% of the samples at -7 dBFS sat beyond the outer thresholds, and the dynamic range there fell from 59.8 to 51.8 dB. slow_hot gave 52.2 dB with it (model bench at the four corners, scratch runs). In the model, with the measured weights scaled by 0.8, slow_hot gave 52.8 to 53.9 dB over six noise seeds (53.3 dB on average) and fast_cold 55.0 dB or more, while 0.85 cost fast_cold about 1.2 dB and 0.6 cost slow_hot about 1 dB. The coupling capacitors were cut to four fifths of their area, which gave 40.6 mV at tt and 46.6 mV at fast_cold.
+- **The weak-tone record stopped at a clock edge at slow_hot.** At ngspice's own Newton tolerances the -40 dBFS record stopped at 0.98 us with a time step too small at the IREF pin, with KLU or without, with 10 pF at the pin, and at 1.02 us at reltol 5e-4 and trtol 7. vntol 1e-5 with abstol 1e-10 ran through with the same codes up to the stop, so make weaktone runs at those (scratch runs of the loop deck cut to 2 us).
+- **The loop bench stopped on a weak tone.** With only the middle comparator deciding both ways, the loop coefficient had no threshold step to divide by and the bench failed after the transient. It now prints that k was not measured and goes on to the power and tone figures.
