@@ -143,33 +143,33 @@ def record_length(corner):
     return SHORT_SETTLE_CLOCKS, SHORT_RECORD
 
 
+def setting(name, low, high, meaning):
+    """A number from the environment variable name, from low to high, or None where it is unset."""
+    asked = os.environ.get(name, "")
+    if not asked:
+        return None
+    try:
+        value = float(asked)
+    except ValueError:
+        value = math.nan
+    if not low <= value <= high:
+        raise ValueError(f"{name}={asked} is not {meaning}")
+    return value
+
+
 def input_level():
     """Tone level in dBFS, LEVEL_DBFS unless PUTLOCK_LEVEL_DBFS asks for another from -80 to 0."""
-    asked = os.environ.get("PUTLOCK_LEVEL_DBFS", "")
-    if not asked:
-        return LEVEL_DBFS
-    try:
-        level = float(asked)
-    except ValueError:
-        level = math.nan
-    if not LOWEST_LEVEL_DBFS <= level <= 0:
-        raise ValueError(f"PUTLOCK_LEVEL_DBFS={asked} is not a level from {LOWEST_LEVEL_DBFS:g} to 0 dBFS")
-    return level
+    level = setting("PUTLOCK_LEVEL_DBFS", LOWEST_LEVEL_DBFS, 0, f"a level from {LOWEST_LEVEL_DBFS:g} to 0 dBFS")
+    return LEVEL_DBFS if level is None else level
 
 
 def tone_offset():
     """Offset of the tone above the trimmed centre, in Hz: None (the default tone) unless PUTLOCK_TONE_OFFSET_MHZ
     asks for one within the channel."""
-    asked = os.environ.get("PUTLOCK_TONE_OFFSET_MHZ", "")
-    if not asked:
-        return None
-    try:
-        offset = float(asked) * 1e6
-    except ValueError:
-        offset = math.nan
-    if not 0 <= offset <= BANDWIDTH / 2 - 2 * FS / RECORD:
-        raise ValueError(f"PUTLOCK_TONE_OFFSET_MHZ={asked} does not keep the tone and its main lobe in the channel")
-    return offset
+    widest = (BANDWIDTH / 2 - 2 * FS / RECORD) / 1e6
+    offset = setting("PUTLOCK_TONE_OFFSET_MHZ", 0, widest,
+                     "an offset that keeps the tone and its main lobe in the channel")
+    return None if offset is None else offset * 1e6
 
 
 def tone_frequency(corner, f_trim, offset=None):
