@@ -7,8 +7,6 @@ CONVERGED_RELTOL ?= 5e-4
 CONVERGED_SOLVER ?= klu
 WEAKTONE_DBFS ?= -40
 WEAKTONE_OFFSET_MHZ ?= 0.4
-WEAKTONE_VNTOL ?= 1e-5
-WEAKTONE_ABSTOL ?= 1e-10
 CODE    ?=
 JOBS    ?= $(shell nproc)
 VENV    := build/venv
@@ -85,16 +83,12 @@ converged: arguments rtl $(CORE_SPICE) setup
 	@grep -q '^sndr_db = ' build/converged/$(CORNER)/spec/loop/$(CORNER)/command.log || { echo "error: the converged loop run failed, see build/converged/$(CORNER)" >&2; exit 1; }
 
 # The loop's full record with a weak tone in the channel, 0.4 MHz above the
-# trimmed centre, slow_hot unless CORNER is given. Where the tone sinks into the idle codes, the run prints a bound read
-# at the tone's own frequency (tone_bound_dbfs) and no SNDR. At ngspice's own
-# Newton tolerances the -40 dBFS record at slow_hot stopped at a rising clock
-# edge at 0.98 us with a time step too small at the IREF pin, with KLU or without
-# and with 10 pF at the pin, and at 1.02 us at reltol 5e-4 and trtol 7. vntol
-# 1e-5 with abstol 1e-10 ran through 2 us with the same codes up to 0.98 us, so
-# the target runs at those (scratch runs of the loop deck).
+# trimmed centre, slow_hot unless CORNER is given. Where the tone sinks into the
+# idle codes, the run prints a bound read at the tone's own frequency
+# (tone_bound_dbfs) and no SNDR.
 weaktone: CORNER := $(if $(filter environment,$(origin CORNER)),$(CORNER),slow_hot)
 weaktone: arguments rtl $(CORE_SPICE) setup
-	-PUTLOCK_LEVEL_DBFS=$(WEAKTONE_DBFS) PUTLOCK_TONE_OFFSET_MHZ=$(WEAKTONE_OFFSET_MHZ) PUTLOCK_VNTOL=$(WEAKTONE_VNTOL) PUTLOCK_ABSTOL=$(WEAKTONE_ABSTOL) PUTLOCK_LOOP_RECORD=800 $(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER) --out build/weaktone/$(CORNER)
+	-PUTLOCK_LEVEL_DBFS=$(WEAKTONE_DBFS) PUTLOCK_TONE_OFFSET_MHZ=$(WEAKTONE_OFFSET_MHZ) PUTLOCK_LOOP_RECORD=800 $(SIGNOFF) sim $(CONFIG) loop --corner $(CORNER) --out build/weaktone/$(CORNER)
 	@grep -E '^(trim_code|f_trim_mhz|tone_mhz|level_dbfs|tone_dbfs|tone_bound_dbfs|sndr_db|wall_seconds|cpu_seconds) = |^(tone lost|no SNDR|Error)' build/weaktone/$(CORNER)/spec/loop/$(CORNER)/command.log || true
 	@grep -qE '^tone_(bound_)?dbfs = ' build/weaktone/$(CORNER)/spec/loop/$(CORNER)/command.log || { echo "error: the weak-tone loop run printed no tone level, see build/weaktone/$(CORNER)" >&2; exit 1; }
 

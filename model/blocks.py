@@ -38,6 +38,7 @@ FINE_HALF_SPAN = 1.5e6
 # THRESHOLD SEARCH
 WINDOW_HALF = 0.1               # V at the buffer input, about the ladder tap over the buffer gain
 STEPS = {"nominal": 6, "sample": 5}
+BISECTION_RESOLUTION = 0.5e-3   # V at the flash input, inside which a trial may decide either way
 BALANCE_LIMIT = 0.3             # V at the buffer input
 LEVEL_CHANGE = 2.5e-9           # after a rising edge, while the latches hold
 READ_AFTER = 2.3e-9             # after a rising edge, the decision settled and the level not yet moved
@@ -645,7 +646,7 @@ def threshold_pair(rows, column):
     """Threshold of one search from its trials, at the buffer input (column 0) or the flash input (column 1)."""
     levels = [row[column] for row in rows]
     decisions = [row[2] for row in rows]
-    return thresholds.threshold(levels, decisions)
+    return thresholds.threshold(levels, decisions, BISECTION_RESOLUTION)
 
 
 def flash_thresholds(records):

@@ -23,16 +23,18 @@ VALUE = re.compile(r"^\s*(\w+)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)(?:\s+\w+
 # without it a test-mode run stopped at 1.29 us on a singular internal node of a ladder resistor, and with it
 # the same run finished; 0.1 nA per volt is far below any current in the IP. They run their analysis from
 # .control alone: with a .tran card as well, batch mode runs the transient a second time after the control
-# block.
+# block. Newton iterations stop at vntol 1e-5 and abstol 1e-10: at ngspice's 1e-6 and 1e-12 the loop with the
+# dither stopped at a rising clock edge at slow_cold (0.29 us) and with a -40 dBFS tone at slow_hot (0.98 us),
+# with a time step too small at the IREF pin, and at the looser tolerances both ran through.
 RELTOL = os.environ.get("PUTLOCK_RELTOL", "1e-3")   # tighter for the converged records (make converged)
 SOLVER = os.environ.get("PUTLOCK_SOLVER", "klu")    # or sparse, ngspice's own
 if SOLVER not in ("klu", "sparse"):
     raise ValueError(f"PUTLOCK_SOLVER={SOLVER} is neither klu nor sparse")
 TRTOL = os.environ.get("PUTLOCK_TRTOL", "14")      # 7, ngspice's default, for the converged records
-VNTOL = os.environ.get("PUTLOCK_VNTOL", "")        # ngspice's 1e-6 unless set (make weaktone)
-ABSTOL = os.environ.get("PUTLOCK_ABSTOL", "")      # ngspice's 1e-12 unless set
-NEWTON = "".join(f"{name}={float(value):g} " for name, value in (("vntol", VNTOL), ("abstol", ABSTOL)) if value)
-WHOLE_IP_OPTIONS = (f".options reltol={float(RELTOL):g} trtol={float(TRTOL):g} {NEWTON}method=gear "
+VNTOL = os.environ.get("PUTLOCK_VNTOL", "1e-5")
+ABSTOL = os.environ.get("PUTLOCK_ABSTOL", "1e-10")
+WHOLE_IP_OPTIONS = (f".options reltol={float(RELTOL):g} trtol={float(TRTOL):g} vntol={float(VNTOL):g} "
+                    f"abstol={float(ABSTOL):g} method=gear "
                     f"{'klu ' if SOLVER == 'klu' else ''}rshunt=1e10")
 STEP_CEILING = "1n"
 

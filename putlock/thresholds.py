@@ -5,26 +5,33 @@ import numpy as np
 from .design import LEVELS
 
 
-def threshold(inputs, decisions):
+def threshold(inputs, decisions, resolution=0.0):
     """The input level that best separates the decisions of one comparator: the middle of the interval where
-    the fewest samples fall on the wrong side (decision 1 below, or decision 0 above)."""
+    the fewest samples fall on the wrong side (decision 1 below, or decision 0 above). A sample within
+    resolution of a cut is not counted wrong there, because a bisection that has closed in on the threshold
+    can see one level decide both ways."""
     inputs = np.asarray(inputs, dtype=float)
     decisions = np.asarray(decisions, dtype=bool)
     if inputs.shape != decisions.shape or inputs.ndim != 1 or not np.all(np.isfinite(inputs)):
         raise ValueError("inputs and decisions must be finite records of one length")
     if decisions.all() or not decisions.any():
         raise ValueError("the comparator decided one way only, so its threshold lies outside the record")
-    values = inputs[np.argsort(inputs)]
-    ones = decisions[np.argsort(inputs)]
+    if not resolution >= 0:
+        raise ValueError(f"a resolution of {resolution} is not a level")
+    order = np.argsort(inputs, kind="stable")
+    values, ones = inputs[order], decisions[order]
 
-    # a cut at i puts values[:i] below the threshold; only cuts between two samples count
+    # a cut at i lies between values[i - 1] and values[i]; only cuts between two samples count
     cuts = np.arange(1, values.size)
-    wrong = np.cumsum(ones)[:-1] + (np.sum(~ones) - np.cumsum(~ones)[:-1])
+    middles = (values[cuts - 1] + values[cuts]) / 2
+    index = np.arange(values.size)
+    below = (index[None, :] < cuts[:, None]) & (values[None, :] < middles[:, None] - resolution)
+    above = (index[None, :] >= cuts[:, None]) & (values[None, :] > middles[:, None] + resolution)
+    wrong = (below & ones[None, :]).sum(axis=1) + (above & ~ones[None, :]).sum(axis=1)
     if wrong.min() > min(ones.sum(), (~ones).sum()) / 2:
         raise ValueError("the decisions do not rise with the input, so the comparator has no threshold here")
-    best = cuts[wrong == wrong.min()]
-    middles = (values[best - 1] + values[best]) / 2
-    return float((middles[0] + middles[-1]) / 2)
+    best = middles[wrong == wrong.min()]
+    return float((best[0] + best[-1]) / 2)
 
 
 def thresholds(inputs, bits):

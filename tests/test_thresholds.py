@@ -70,6 +70,24 @@ def test_inverted_comparator_fails():
         thresholds.threshold(inputs, ~bits[0])
 
 
+def test_bisection_closed_in_on_the_threshold():
+    # the last two trials lie 19 uV apart near 170.67 mV and decide both ways, as a running comparator can
+    levels = np.array([0.170662, 0.140757, 0.165575, 0.160236, 0.170681])
+    decisions = np.array([1, 0, 0, 0, 0], bool)
+    with pytest.raises(ValueError):
+        thresholds.threshold(levels, decisions)
+    assert thresholds.threshold(levels, decisions, resolution=0.5e-3) == pytest.approx(0.17067, abs=1e-5)
+    assert thresholds.threshold(-levels, ~decisions, resolution=0.5e-3) == pytest.approx(-0.17067, abs=1e-5)
+
+
+def test_resolution_does_not_hide_an_inverted_comparator():
+    inputs, bits = ladder_record([0.08])
+    with pytest.raises(ValueError):
+        thresholds.threshold(inputs, ~bits[0], resolution=0.5e-3)
+    with pytest.raises(ValueError):
+        thresholds.threshold(inputs, bits[0], resolution=-1e-3)
+
+
 @pytest.mark.parametrize("decisions", [np.ones(50, bool), np.zeros(50, bool)])
 def test_one_sided_decisions_fail(decisions):
     with pytest.raises(ValueError):

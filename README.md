@@ -152,7 +152,7 @@ Each target that simulates judges its run by what it printed and keeps its resul
 ## Measurement
 
 - **Loop bench.** Each run first searches the trim code nearest 40 MHz from an AC run of the resonator with its loads at all 16 codes in the normal mode, at its own corner (the trim bench: code 0 with a 0.5 MHz coarse sweep and 4 MHz at 20 kHz around the peak, every later code with one sweep at 20 kHz around the centre predicted from the codes before), and measures the DAC cell current with node A held at VDD/2. It then runs the whole IP with a tone at -6 dBFS through 50 ohm (0 dBFS is 0.495 V differential peak, the input that the DAC's 7 Iu cancels; Rin is sized for it from the trim bench's ratio of input path to DAC path with the NRZ hold), at 40.2 MHz at tt, with 64 clocks to settle and 800 coherent samples taken at the falling clock edges. At the other corners the tone takes the bin of the 800-sample record nearest 0.2 MHz above the trimmed centre whose index shares no factor with 800, because the noiseless transistor loop locks to a tone whose bin does into a short periodic orbit (Design failures, Whole IP), and CI runs 32 clocks to settle and 128 samples there, whose tone level is read by the Hann-windowed transform at the tone's own frequency; `PUTLOCK_LOOP_RECORD=800` asks for the full record (make corners, make converged). SNDR is taken in 2 MHz around the trimmed centre with a Hann window; the three tone bins are excluded and the noise in them is filled in with the mean of the other in-band bins. A short record prints no SNDR, and says so. The bench also prints the thresholds that the running comparators showed (from the flash input at each rising edge against each decision), the buffer gain, the A-to-OUT scale from the AC run and the realised loop coefficient k = G R2 2 Iu / Dq. Its scale is the trim bench's peak over |Q|, which overstates it where the peak is narrower than the sweep step (tt, code 6); the model bench's fitted scale is the one to read (`signoff/pending`). The codes are written to `codes.txt` in the run folder.
-- **Weak tone.** `make weaktone` runs the loop bench with PUTLOCK_LEVEL_DBFS=-40 and PUTLOCK_TONE_OFFSET_MHZ=0.4, so the tone takes the bin of the 800-sample record nearest 0.4 MHz above the trimmed centre whose index shares no factor with 800 (39.8 MHz at slow_hot), on 64 settling clocks and 800 samples. It runs at vntol 1e-5 and abstol 1e-10, because at ngspice's own Newton tolerances the slow_hot record stopped at a rising clock edge (Design failures, Dither). A tone that does not stand above the noise around it prints tone_bound_dbfs, the level read at its own frequency with the noise in its main lobe, and no SNDR.
+- **Weak tone.** `make weaktone` runs the loop bench with PUTLOCK_LEVEL_DBFS=-40 and PUTLOCK_TONE_OFFSET_MHZ=0.4, so the tone takes the bin of the 800-sample record nearest 0.4 MHz above the trimmed centre whose index shares no factor with 800 (39.8 MHz at slow_hot), on 64 settling clocks and 800 samples. A tone that does not stand above the noise around it prints tone_bound_dbfs, the level read at its own frequency with the noise in its main lobe, and no SNDR.
 - **Test mode.** The code comes from the tester's four-step binary search on the COUNTs that the model predicts (`putlock/tester.py`): a bit is kept while the count at the trial code still reaches 128, the count for 40 MHz. The model's count at a code is its AC resonance in test mode, with the DAC steered to its dummy load, the buffers and a flash as loads, scaled by a large-signal ratio: that of a 0.5 us oscillation run of the same circuit, started near its final swing by a 20 uA kick at node A and timed by its zero crossings over the last 0.25 us, to its AC resonance at code 8. The AC resonance alone lies about 2.4% above the oscillation at tt. The bench prints the ratio, each trial, the chosen code and the model's frequency, and freq_error_pct is its distance from the transistors' COUNT. `make testmode CODE=9` runs a given code instead of the search. The trim code starts at its complement and changes to the code under test after 8 clocks, as the tester changes it. TEST is asserted 40 clocks after start with the input quiet. The transistor run records D3 and TEST, and their levels at every falling clock edge, where the counter samples, drive `rtl/edge_counter.sv` in Icarus afterwards (`benches/edge_counter_replay.sv`). The counter waits 64 clocks and counts both edges of D3 over 256 clocks, so f = COUNT x fs / 512. The counter drives nothing in the IP, so running it after the transient changes no figure. The bench prints how many D3 samples lay within 30% of VDD/2 of the threshold (unsettled_msb).
 - **DAC error.** The DAC level with its bias and the real SR-latch output stage is driven by the loop's recorded codes (`tests/cases/loop_codes_tt.txt`), node A loaded by R1 and C1 to VDD/2. The charge of each period is fitted against its code and the code before, and the residual's mean power per bin within 1 MHz of 40 MHz is printed.
 - **Flash offset.** The outer comparator (k = 6) is searched in five bisection steps over 180 to 300 mV at the flash input, in one transient, each step holding its level for six clocks through 300 ohm and 50 fF (the buffer's output). The sixth decision counts, the threshold is read at the middle of the final 3.75 mV interval, and a search whose interval reaches either end of the window prints no figure. flash_thresholds finds all seven thresholds in the running state through the buffers.
@@ -170,7 +170,7 @@ Each target that simulates judges its run by what it printed and keeps its resul
   The trim code comes from the tester's four-step binary search on coarse AC sweeps: a trial keeps its bit while its centre lies above 40 MHz, and the last choice is between the code found and the next one, whichever centre lies nearer. The centre is where the transimpedance from node A is real. f0, q and R' of Z_A = -R' w0 s/(s^2 + w0 s/q + w0^2) are fitted to the admittance near the centre, which needs no peak to be resolved, so they hold at the |q| of several thousand that code 6 has at tt. There the trim bench's peak over its -3 dB width gives 4.83 kohm, against 3.46 kohm from the fit and 3.40 to 3.53 kohm from the trim bench at every other code. The fit also gives the phase by which the resonator lags its ideal form (about 3 degrees, 0.2 ns), which the model takes as a delay of the DAC pulse (resonator_lag_s).
 
   The thresholds are searched as in flash_thresholds, each comparator seeing its own trial level once a clock, climbing and then descending, but in one transient whose sources are rewritten between steps. Each search keeps its bracket at the flash input and aims its next trial at the middle through the buffer gain. A balance clock after each round holds the mean level of the step at zero: the buffers are AC-coupled, so the flash input's mean settles to the buffers' own offset, and with mismatch a search whose levels all moved one way drifted off. The edge deck forces time points every 30 ps after each clock edge, since the cell current rings while it steps and a 100 ps ceiling alone moved its 50% point by up to 100 ps at tt. The compression fit takes the difference of two runs whose drives differ by 4:1, which holds only what is not linear, so no settling is waited for, and fits the flash input to G (v - a3 v^3). The noise density is an estimate from .noise at the trimmed code, referred to the differential input through the AC input path, and the bench checks that every rppd resistor of the resonator and buffers contributes to it.
-- **Simulator settings.** Whole-IP decks run at reltol 1e-3 and trtol 14 with KLU, gear integration and a 1 ns step ceiling; block decks at reltol 1e-4 with gear, and the model bench's decks at reltol 1e-3. The full tt record (trim code 6, 40.2 MHz, 800 samples) gave 46.52 dB at reltol 1e-3 and trtol 7 (clean-clone CI run of 3c4f39a), 50.48 dB at reltol 1e-3 and trtol 14, 51.88 dB at reltol 5e-4 (a scratch run of the same build), 53.29 dB at reltol 1e-4 and 52.10 dB at reltol 5e-5 (scratch runs with `signoff sim`, gear, KLU, trtol 7), with the tone at -5.95 dBFS in every run. The last three lie within the scatter of one record, so reltol 5e-4 with trtol 7 is the converged setting (make converged); reltol 1e-4 stops at a rising clock edge at 1.38 us at slow_cold with either solver. CI keeps reltol 1e-3 and trtol 14, about a third faster than trtol 7 (a test-mode deck at tt), and its SNDR at tt is a lower bound, 1.6 dB under the reltol 5e-5 record in that run. Trapezoidal integration gave 44.06 dB at tt on an earlier build, with a spur at 39.4 MHz, and stopped with a time step too small at the three other corners. Every deck carries rshunt = 10 Gohm from each node to ground, because a test-mode run stopped on a singular internal node of a ladder resistor without it.
+- **Simulator settings.** Whole-IP decks run at reltol 1e-3 and trtol 14 with KLU, gear integration, a 1 ns step ceiling and Newton tolerances of vntol 1e-5 and abstol 1e-10 (Design failures, Dither); block decks at reltol 1e-4 with gear, and the model bench's decks at reltol 1e-3. The full tt record (trim code 6, 40.2 MHz, 800 samples) gave 46.52 dB at reltol 1e-3 and trtol 7 (clean-clone CI run of 3c4f39a), 50.48 dB at reltol 1e-3 and trtol 14, 51.88 dB at reltol 5e-4 (a scratch run of the same build), 53.29 dB at reltol 1e-4 and 52.10 dB at reltol 5e-5 (scratch runs with `signoff sim`, gear, KLU, trtol 7), with the tone at -5.95 dBFS in every run. The last three lie within the scatter of one record, so reltol 5e-4 with trtol 7 is the converged setting (make converged); reltol 1e-4 stops at a rising clock edge at 1.38 us at slow_cold with either solver. CI keeps reltol 1e-3 and trtol 14, about a third faster than trtol 7 (a test-mode deck at tt), and its SNDR at tt is a lower bound, 1.6 dB under the reltol 5e-5 record in that run. Trapezoidal integration gave 44.06 dB at tt on an earlier build, with a spur at 39.4 MHz, and stopped with a time step too small at the three other corners. Every deck carries rshunt = 10 Gohm from each node to ground, because a test-mode run stopped on a singular internal node of a ladder resistor without it.
 
 ## Simulation speed and CI time
 
