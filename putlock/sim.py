@@ -23,23 +23,38 @@ VALUE = re.compile(r"^\s*(\w+)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)(?:\s+\w+
 # without it a test-mode run stopped at 1.29 us on a singular internal node of a ladder resistor, and with it
 # the same run finished; 0.1 nA per volt is far below any current in the IP. They run their analysis from
 # .control alone: with a .tran card as well, batch mode runs the transient a second time after the control
-# block. Newton iterations stop at vntol 1e-5 and abstol 1e-10: at ngspice's 1e-6 and 1e-12 the loop with the
-# dither stopped at a rising clock edge at slow_cold (0.29 us) and with a -40 dBFS tone at slow_hot (0.98 us),
-# with a time step too small at the IREF pin, and at the looser tolerances both ran through.
+# block.
+#
+# A whole-IP transient can stop at a rising clock edge with a time step too small at the IREF pin, and which
+# deck stops moves with every Newton tolerance (Design failures, Dither). The decks run at vntol 1e-5, and a
+# deck that stops runs once more with abstol 1e-10 as well, which the log and the bench's output say. No single
+# setting ran every deck through: at ngspice's own tolerances the short loop record at slow_cold stopped, at
+# vntol 1e-5 the weak-tone record at slow_hot, and with abstol 1e-10 as well the test-mode run at fast_cold.
 RELTOL = os.environ.get("PUTLOCK_RELTOL", "1e-3")   # tighter for the converged records (make converged)
 SOLVER = os.environ.get("PUTLOCK_SOLVER", "klu")    # or sparse, ngspice's own
 if SOLVER not in ("klu", "sparse"):
     raise ValueError(f"PUTLOCK_SOLVER={SOLVER} is neither klu nor sparse")
 TRTOL = os.environ.get("PUTLOCK_TRTOL", "14")      # 7, ngspice's default, for the converged records
-VNTOL = os.environ.get("PUTLOCK_VNTOL", "1e-5")
-ABSTOL = os.environ.get("PUTLOCK_ABSTOL", "1e-10")
-WHOLE_IP_OPTIONS = (f".options reltol={float(RELTOL):g} trtol={float(TRTOL):g} vntol={float(VNTOL):g} "
-                    f"abstol={float(ABSTOL):g} method=gear "
-                    f"{'klu ' if SOLVER == 'klu' else ''}rshunt=1e10")
+VNTOL = float(os.environ.get("PUTLOCK_VNTOL", "1e-5"))
+RETRY_ABSTOL = 1e-10
+
+
+def whole_ip_options(abstol=None):
+    newton = f"vntol={VNTOL:g} " + (f"abstol={abstol:g} " if abstol else "")
+    return (f".options reltol={float(RELTOL):g} trtol={float(TRTOL):g} {newton}method=gear "
+            f"{'klu ' if SOLVER == 'klu' else ''}rshunt=1e10")
+
+
+WHOLE_IP_OPTIONS = whole_ip_options()
+RETRY_OPTIONS = whole_ip_options(RETRY_ABSTOL)
 STEP_CEILING = "1n"
 
 
 class SimulationFailed(RuntimeError):
+    pass
+
+
+class TimeStepTooSmall(SimulationFailed):
     pass
 
 
@@ -73,8 +88,20 @@ def level_includes():
 
 
 def run(deck_body, folder, name, header, netlist, timeout_minutes=85, options=WHOLE_IP_OPTIONS):
-    """Write NAME.sp in folder and run it in batch mode. Returns the log text; any error raises."""
-    folder = Path(folder)
+    """Write NAME.sp in folder and run it in batch mode. Returns the log text; any error raises. A whole-IP deck
+    that stops with a time step too small runs once more at RETRY_OPTIONS, and the stopped run's log is kept."""
+    try:
+        return attempt(deck_body, Path(folder), name, header, netlist, timeout_minutes, options)
+    except TimeStepTooSmall as stop:
+        if options != WHOLE_IP_OPTIONS:
+            raise
+        (Path(folder) / f"{name}.log").rename(Path(folder) / f"{name}_stopped.log")
+        print(f"{name} stopped with a time step too small ({stop}); run again with abstol {RETRY_ABSTOL:g}",
+              file=sys.stderr)
+        return attempt(deck_body, Path(folder), name, header, netlist, timeout_minutes, RETRY_OPTIONS)
+
+
+def attempt(deck_body, folder, name, header, netlist, timeout_minutes, options):
     deck = folder / f"{name}.sp"
     deck.write_text(f"* {name}\n{header}\n{options}\n.include \"{netlist}\"\n{deck_body}\n.end\n")
     log = folder / f"{name}.log"
@@ -87,7 +114,9 @@ def run(deck_body, folder, name, header, netlist, timeout_minutes=85, options=WH
     log.write_text(text)
     if done.returncode != 0 or ERROR.search(text):
         found = ERROR.search(text)
-        raise SimulationFailed(f"{name} failed ({found[0].strip() if found else f'exit {done.returncode}'}); see {log}")
+        reason = found[0].strip() if found else f"exit {done.returncode}"
+        failure = TimeStepTooSmall if reason == "Timestep too small" else SimulationFailed
+        raise failure(f"{name} failed ({reason}); see {log}")
     return text
 
 

@@ -170,7 +170,7 @@ Each target that simulates judges its run by what it printed and keeps its resul
   The trim code comes from the tester's four-step binary search on coarse AC sweeps: a trial keeps its bit while its centre lies above 40 MHz, and the last choice is between the code found and the next one, whichever centre lies nearer. The centre is where the transimpedance from node A is real. f0, q and R' of Z_A = -R' w0 s/(s^2 + w0 s/q + w0^2) are fitted to the admittance near the centre, which needs no peak to be resolved, so they hold at the |q| of several thousand that code 6 has at tt. There the trim bench's peak over its -3 dB width gives 4.83 kohm, against 3.46 kohm from the fit and 3.40 to 3.53 kohm from the trim bench at every other code. The fit also gives the phase by which the resonator lags its ideal form (about 3 degrees, 0.2 ns), which the model takes as a delay of the DAC pulse (resonator_lag_s).
 
   The thresholds are searched as in flash_thresholds, each comparator seeing its own trial level once a clock, climbing and then descending, but in one transient whose sources are rewritten between steps. Each search keeps its bracket at the flash input and aims its next trial at the middle through the buffer gain. A balance clock after each round holds the mean level of the step at zero: the buffers are AC-coupled, so the flash input's mean settles to the buffers' own offset, and with mismatch a search whose levels all moved one way drifted off. The edge deck forces time points every 30 ps after each clock edge, since the cell current rings while it steps and a 100 ps ceiling alone moved its 50% point by up to 100 ps at tt. The compression fit takes the difference of two runs whose drives differ by 4:1, which holds only what is not linear, so no settling is waited for, and fits the flash input to G (v - a3 v^3). The noise density is an estimate from .noise at the trimmed code, referred to the differential input through the AC input path, and the bench checks that every rppd resistor of the resonator and buffers contributes to it.
-- **Simulator settings.** Whole-IP decks run at reltol 1e-3 and trtol 14 with KLU, gear integration, a 1 ns step ceiling and Newton tolerances of vntol 1e-5 and abstol 1e-10 (Design failures, Dither); block decks at reltol 1e-4 with gear, and the model bench's decks at reltol 1e-3. The full tt record (trim code 6, 40.2 MHz, 800 samples) gave 46.52 dB at reltol 1e-3 and trtol 7 (clean-clone CI run of 3c4f39a), 50.48 dB at reltol 1e-3 and trtol 14, 51.88 dB at reltol 5e-4 (a scratch run of the same build), 53.29 dB at reltol 1e-4 and 52.10 dB at reltol 5e-5 (scratch runs with `signoff sim`, gear, KLU, trtol 7), with the tone at -5.95 dBFS in every run. The last three lie within the scatter of one record, so reltol 5e-4 with trtol 7 is the converged setting (make converged); reltol 1e-4 stops at a rising clock edge at 1.38 us at slow_cold with either solver. CI keeps reltol 1e-3 and trtol 14, about a third faster than trtol 7 (a test-mode deck at tt), and its SNDR at tt is a lower bound, 1.6 dB under the reltol 5e-5 record in that run. Trapezoidal integration gave 44.06 dB at tt on an earlier build, with a spur at 39.4 MHz, and stopped with a time step too small at the three other corners. Every deck carries rshunt = 10 Gohm from each node to ground, because a test-mode run stopped on a singular internal node of a ladder resistor without it.
+- **Simulator settings.** Whole-IP decks run at reltol 1e-3 and trtol 14 with KLU, gear integration, a 1 ns step ceiling and vntol 1e-5, and a whole-IP deck that stops with a time step too small runs once more with abstol 1e-10 as well (Design failures, Dither); block decks at reltol 1e-4 with gear, and the model bench's decks at reltol 1e-3. The full tt record (trim code 6, 40.2 MHz, 800 samples) gave 46.52 dB at reltol 1e-3 and trtol 7 (clean-clone CI run of 3c4f39a), 50.48 dB at reltol 1e-3 and trtol 14, 51.88 dB at reltol 5e-4 (a scratch run of the same build), 53.29 dB at reltol 1e-4 and 52.10 dB at reltol 5e-5 (scratch runs with `signoff sim`, gear, KLU, trtol 7), with the tone at -5.95 dBFS in every run. The last three lie within the scatter of one record, so reltol 5e-4 with trtol 7 is the converged setting (make converged); reltol 1e-4 stops at a rising clock edge at 1.38 us at slow_cold with either solver. CI keeps reltol 1e-3 and trtol 14, about a third faster than trtol 7 (a test-mode deck at tt), and its SNDR at tt is a lower bound, 1.6 dB under the reltol 5e-5 record in that run. Trapezoidal integration gave 44.06 dB at tt on an earlier build, with a spur at 39.4 MHz, and stopped with a time step too small at the three other corners. Every deck carries rshunt = 10 Gohm from each node to ground, because a test-mode run stopped on a singular internal node of a ladder resistor without it.
 
 ## Simulation speed and CI time
 

@@ -81,5 +81,5 @@ Each entry is a failure seen in simulation, with its cause and the fix that went
 - **Injection into the first stage's load gate.** Capacitors into GL1, the only gate where a rising tap raises the buffer output, also load MID through the load's coupling capacitor. They added 2.4 degrees of lag at 40 MHz (about 170 ps at tt), and a tap step first swung the flash input four to five times the wrong way and was still 5% short at the next decision at slow_cold (scratch runs of the first cut). The capacitors go into GL2, the second stage's load gate, which follows OUT, so a step settles to 0.55% at slow_cold and costs 15 ps. The price is the sign, since a high tap now lowers QP - QN, and the model takes the signed weights.
 - **Injection into the second stage's input gates.** GN2 and GP2 invert like GL2, but the capacitors load MID through the input coupling capacitors, which gave 2.2 degrees of lag and 4.8% less gain (AC scratch runs). Not used.
 - **A 50 mV dither cost fast_cold its top levels.** With the first cut's capacitors the dither was 50 mV with all taps alike at tt but 58 mV at fast_cold (1.32 V against a running threshold step near 55 mV), so more than 1% of the samples at -7 dBFS sat beyond the outer thresholds, and the dynamic range there fell from 59.8 to 51.8 dB. slow_hot gave 52.2 dB with it (model bench at the four corners, scratch runs). In the model, with the measured weights scaled by 0.8, slow_hot gave 52.8 to 53.9 dB over six noise seeds (53.3 dB on average) and fast_cold 55.0 dB or more, while 0.85 cost fast_cold about 1.2 dB and 0.6 cost slow_hot about 1 dB. The coupling capacitors were cut to four fifths of their area, which gave 40.6 mV at tt and 46.6 mV at fast_cold.
-- **The weak-tone record stopped at a clock edge at slow_hot.** At ngspice's own Newton tolerances the -40 dBFS record stopped at 0.98 us with a time step too small at the IREF pin, with KLU or without, with 10 pF at the pin, and at 1.02 us at reltol 5e-4 and trtol 7. vntol 1e-5 with abstol 1e-10 ran through with the same codes up to the stop (scratch runs of the loop deck cut to 2 us). With the dither the short loop record at slow_cold stopped the same way at 0.29 us in a clean-clone CI run, and ran through at those tolerances, so every whole-IP deck now runs at them.
+- **The weak-tone record stopped at a clock edge at slow_hot.** At ngspice's own Newton tolerances the -40 dBFS record stopped at 0.98 us with a time step too small at the IREF pin, with KLU or without, with 10 pF at the pin, and at 1.02 us at reltol 5e-4 and trtol 7. vntol 1e-5 with abstol 1e-10 ran through with the same codes up to the stop (scratch runs of the loop deck cut to 2 us). With the dither the short loop record at slow_cold stopped the same way at 0.29 us in a clean-clone CI run and ran through at those tolerances, but in the next CI run, with every whole-IP deck at them, the test-mode run at fast_cold stopped at 1.29 us. Scratch runs of the two stopped decks found no single setting for both: abstol 1e-10 alone or with vntol 3e-6 and gmin 1e-11 each stopped the test-mode deck, and ngspice's own tolerances stopped the loop deck, while vntol 1e-5 alone ran both and the loop and test-mode decks of the other corners through, but stopped the weak-tone record at slow_hot. The whole-IP decks now run at vntol 1e-5, and a deck that stops runs once more with abstol 1e-10 as well, which the bench's log says.
 - **The loop bench stopped on a weak tone.** With only the middle comparator deciding both ways, the loop coefficient had no threshold step to divide by and the bench failed after the transient. It now prints that k was not measured and goes on to the power and tone figures.
