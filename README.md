@@ -30,18 +30,19 @@ The model bench measures each tap's weight at the flash input at every corner an
 
 ## Results
 
-SNDR, dynamic range and IM3 are the specification's rows that come from the model, at each corner's own trimmed code; every other figure comes from transistors, with the resonator simulated from its extracted layout (Magic, capacitance only, fingers merged) and every other block from its schematic with estimated wire loads. The figures below are those of one clean-clone run of `.ci/run` (commit a734e1f, 2026-12-21, 8 cores, 52 minutes, with up to three scratch runs of this round on the same machine), except where a row names another run.
+SNDR, dynamic range and IM3 are the specification's rows that come from the model, at each corner's own trimmed code; every other figure comes from transistors, with the resonator simulated from its extracted layout (Magic, capacitance only, fingers merged) and every other block from its schematic with estimated wire loads. The figures below are those of one clean-clone run of `.ci/run` (commit 57f4671, 2026-12-21, 8 cores, 30 minutes, nothing else running), except where a row names another run.
 
 | Figure | Source | Specification | tt | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|---|
-| SNDR at -6 dBFS, 2 MHz around the trimmed centre (dB) | model | at least 50 | 51.42 | **42.26** | **47.65** | 53.43 |
-| Dynamic range (dB) | model | at least 53 | 56.16 | 53.98 | 55.27 | 57.34 |
-| IM3, two tones of -12 dBFS, worst of three mismatch samples (dBc) | model | at most -46 | -49.29 | **-40.98** | **-41.78** | **-41.66** |
-| Test-mode frequency, model against COUNT (%) | model and transistors | at most 2 | 0.15 | 0.016 | 0.45 | 0.18 |
-| Tester's code, COUNT (MHz) | transistors | | 6, 129 (40.31) | 0, 128 (40.00) | 0, 130 (40.63) | 15, 128 (40.00) |
-| Loop SNDR, 800 samples, reltol 1e-3 (dB) | transistors | at least 44 at tt | 50.48 | | | |
-| Loop tone for a -6 dBFS input (dBFS) | transistors | -7.5 to -4.5 | -5.95 | -7.19 | -6.83 | -5.00 |
-| Power (mW) | transistors | at most 4.5 at tt | 3.76 | 2.89 | 2.42 | 4.65 |
+| SNDR at -6 dBFS, 2 MHz around the trimmed centre (dB) | model | at least 50 | 52.43 | **44.90** | **48.80** | 53.42 |
+| Dynamic range (dB) | model | at least 53 | 56.88 | 53.66 | 55.10 | 55.17 |
+| IM3, two tones of -12 dBFS, worst of three mismatch samples (dBc) | model | at most -46 | -56.46 | -48.49 | -48.56 | -60.66 |
+| Test-mode frequency, model against COUNT (%) | model and transistors | at most 2 | 0.15 | 0.016 | 0.31 | 0.61 |
+| Tester's code, COUNT (MHz) | transistors | | 6, 129 (40.31) | 0, 128 (40.00) | 0, 131 (40.94) | 15, 127 (39.69) |
+| Loop SNDR, 800 samples, reltol 1e-3 (dB) | transistors | at least 44 at tt | 48.80 | | | |
+| Loop tone for a -6 dBFS input (dBFS) | transistors | -7.5 to -4.5 | -5.98 | -7.15 | -6.75 | -4.98 |
+| Weak tone, -40 dBFS 0.4 MHz above the centre: tone (dBFS), SNDR (dB) | transistors | | | -41.34, 11.1 | | |
+| Power (mW) | transistors | at most 4.5 at tt | 3.79 | 2.91 | 2.43 | 4.69 |
 | Trimmed code and centre (MHz) | extracted resonator | | 6, 39.98 | 0, 39.34 | 0, 40.58 | 14, 40.42 |
 | Trim range over 16 codes (MHz) | extracted resonator | 32 to 48 covered | 31.90 to 48.10 | **26.02 to 39.34** | **26.74 to 40.58** | **39.54 to 59.20** |
 | Largest trim step (%) | extracted resonator | at most 3.5 | 3.40 | 3.42 | 3.47 | 3.32 |
@@ -49,37 +50,38 @@ SNDR, dynamic range and IM3 are the specification's rows that come from the mode
 | CM loop phase margin (deg) | extracted resonator | at least 45 | 113 | 151 | 149 | 103 |
 | CM start-up after VDD at 90% (ns) | extracted resonator | at most 500 | 7 | 35 | 131 | 0 |
 | Outer comparator offset sigma, 30 seeds, running state (mV) | schematic | at most 10 | 8.94 | 8.05 | 8.92 | 9.28 |
-| Loop delay, buffer lag plus clock to DAC current (ns) | transistors | at most 0.6 (project row) | 0.45 | **0.74** | **0.68** | 0.25 |
-| Largest running threshold error (mV) | transistors | at most 10 (project row) | **21.4** | **44.6** | **54.0** | **58.3** |
+| Loop delay, buffer lag plus clock to DAC current (ns) | transistors | at most 0.6 (project row) | 0.46 | **0.75** | **0.71** | 0.30 |
+| Largest running threshold error (mV) | transistors | at most 10 (project row) | **27.5** | **32.4** | **36.6** | **61.9** |
 | DAC error alone, in band (dBFS per bin) | schematic | at most -75 (project row) | -82.7 | | | |
 | DAC cell spread, mean of 30 seeds (%) | schematic | at most 1 (project row) | 0.43 | 0.38 | 0.51 | 0.51 |
-| Model: Q at the trimmed code | extracted resonator | | -3375 | 20.9 | 96.2 | -35.8 |
+| Model: Q at the trimmed code | extracted resonator | | -3402 | 20.9 | 96.1 | -35.8 |
 | Model: A-to-OUT scale R' (kohm) | extracted resonator | | 3.46 | 3.74 | 3.73 | 3.14 |
-| Model: loop coefficient k | transistors | 0.7 to 0.85 (plan) | **0.57** | **0.48** | **0.49** | **0.69** |
-| Model: loop delay and edge spread (ns, ps rms) | transistors | fixed, at most 10 ps (plan) | 0.45, **43** | 0.71, **82** | 0.67, **126** | 0.25, **37** |
-| Model: input noise in 2 MHz, an estimate from .noise (dBFS) | transistors | at most -66 (plan) | -69.3 | **-64.5** | -66.1 | -67.2 |
+| Model: loop coefficient k | transistors | 0.7 to 0.85 (plan) | **0.62** | **0.52** | **0.55** | 0.75 |
+| Model: loop delay and edge spread (ns, ps rms) | transistors | fixed, at most 10 ps (plan) | 0.45, **47** | 0.73, **81** | 0.68, **124** | 0.25, **36** |
+| Model: input noise in 2 MHz, an estimate from .noise (dBFS) | transistors | at most -66 (plan) | **-65.7** | **-64.5** | -66.1 | -67.2 |
+| Model: dither at the flash input, four taps alike (mV) | transistors | | 40.6 | 35.2 | 36.9 | 46.6 |
+
+The weak-tone row is a scratch run of `make weaktone` on this build (vntol 1e-5 and abstol 1e-10). The same run before the dither gave -53.0 dBFS and an SNDR of -2.1 dB.
 
 Bold figures miss their limit. Rows that are not met, and every part that is not built, are listed in `signoff/pending`, which CI prints.
 
 The whole-IP figures in CI run at reltol 1e-3 and trtol 14 (Simulator settings, below), where the loop's SNDR is a lower bound. The converged records (`make converged`, reltol 5e-4 and trtol 7) are the transistor loop's SNDR:
 
-| Corner, code, tone | reltol 1e-3, trtol 14 (CI) | reltol 5e-4 | reltol 1e-4 | reltol 5e-5 |
-|---|---|---|---|---|
-| tt, code 6, 40.2 MHz | 50.48 dB, -5.95 dBFS | 51.88 dB, -5.95 dBFS | 53.29 dB, -5.95 dBFS | 52.10 dB, -5.95 dBFS |
-| slow_cold, code 0, 40.2 MHz | | 44.01 dB | | |
-| slow_cold, code 0, 40.8 MHz | | 81.18 dB with the default solver, a 200-sample orbit (Design failures, Whole IP); stopped at 1.59 us with KLU | stopped at 1.38 us with either solver | |
-| slow_cold, code 0, 40.6 MHz | | stopped at 1.38 us with KLU and at 1.28 us with the default solver | | |
+| Corner, code, tone | reltol 1e-3, trtol 14 (CI) | reltol 5e-4, trtol 7 (make converged) |
+|---|---|---|
+| tt, code 6, 40.2 MHz | 48.80 dB, -5.98 dBFS | 52.68 dB, -5.97 dBFS |
+| slow_cold, code 0, 40.6 MHz | | 47.98 dB, -6.75 dBFS |
 
-The tt records at reltol 5e-4, 1e-4 and 5e-5 are scratch runs of this build with `signoff sim` (gear, KLU, trtol 7, 1 ns ceiling). The slow_cold record at 40.2 MHz is a scratch run of the same circuit in the previous round, before the tone moved 0.2 MHz above the trimmed centre.
+The records at reltol 5e-4 are scratch runs of `make compare` on this build (gear, KLU, vntol 1e-5 and abstol 1e-10, 1 ns ceiling). reltol 5e-4 was chosen on the build before the dither, where the tt record gave 51.88, 53.29 and 52.10 dB at reltol 5e-4, 1e-4 and 5e-5, within the scatter of one record, and the slow_cold record at reltol 1e-4 stopped at a rising clock edge (Design failures, Whole IP).
 
 The model was checked against these records on the same corner, code and tone (`make compare`): the transistor SNDR must lie within the spread of 20 model records of the same length.
 
 | Corner, code, tone | Transistors (dB) | Model, mean of 20 records (dB) | Model, spread (dB) | Tone, transistors and model (dBFS) |
 |---|---|---|---|---|
-| tt, code 6, 40.2 MHz | 51.88 (reltol 5e-4) | 51.91 | 49.12 to 54.26 | -5.95, -5.89 |
-| slow_cold, code 0, 40.2 MHz | 44.01 (reltol 5e-4) | 42.89 | 39.92 to 46.51 | -6.99 (at reltol 1e-3), -7.07 |
+| tt, code 6, 40.2 MHz | 52.68 (reltol 5e-4) | 51.45 | 48.30 to 54.95 | -5.97, -5.90 |
+| slow_cold, code 0, 40.6 MHz | 47.98 (reltol 5e-4) | 48.37 | 44.48 to 51.74 | -6.75, -6.75 |
 
-The model's parameters are those of the model bench's nominal runs at tt and slow_cold in this round (scratch runs with `signoff sim`, the same decks that CI runs). Both transistor records lie within the model's spread, and the tt records at reltol 1e-4 and 5e-5 do too. At slow_cold every record of this round stopped at a rising clock edge with a time step too small at the IREF pin, at 40.8 and at 40.6 MHz, with either solver, so the slow_cold comparison rests on the previous round's record of the same circuit and code at 40.2 MHz, with the model run at that tone; `make compare CORNER=slow_cold` stops the same way (`signoff/pending`). The standard deviation of one 800-sample record is about 1.5 dB at tt and 1.7 dB at slow_cold in the model.
+The model's parameters are those of the model bench's nominal runs in the same `make compare` runs, with the dither's measured tap weights. Both transistor records lie within the model's spread.
 
 The resonator is drawn by `layout/resonator.py` from the kit's PCells, on a core of 88,987 um2 (167.2 x 532.1 um). Both configurations simulate its extracted netlist, and the schematic carries no estimated wire loads of its own any more. Magic writes every finger of a drawn transistor as its own device (577 against the schematic's 215), so `make` merges the fingers of each transistor into one device of m fingers (`layout/merge_fingers.py`), keeping every wiring capacitor. signoff takes such a netlist only if it matches the schematic and holds at least half of Magic's capacitance. The drawn wiring still puts about 310 fF on each X node, about 105 fF on each node A and 19 fF on the average trim middle node (Magic's extraction), and the extracted resonator's |Q| is lower than the schematic's (see `signoff/pending`).
 
@@ -96,7 +98,7 @@ The model (`model/`) integrates the continuous-time loop exactly between events.
 | im3 | model.im3_dbc | two tones of -12 dBFS, 0.4 MHz apart about f0, on each of three mismatch samples; the larger third-order product against the tones |
 | testmode_agreement | testmode.freq_error_pct | the model's test-mode frequency at the tester's code against the transistors' COUNT |
 
-The model bench (`model/bench.py`, bench `model`) runs the block decks of its corner and sample, writes `params.json` and prints every parameter with the deck that made it, then the figures. A nominal run gives SNDR and DR; a mismatch sample, where signoff sets SIGNOFF_SEED, gives IM3. In the model's own runs at small inputs the loop idles in codes 3, 4, 3, 4 and a tone below about -42 dBFS does not break it, which the extrapolated dynamic range does not show (Design failures, Model).
+The model bench (`model/bench.py`, bench `model`) runs the block decks of its corner and sample, writes `params.json` and prints every parameter with the deck that made it, then the figures. A nominal run gives SNDR and DR; a mismatch sample, where signoff sets SIGNOFF_SEED, gives IM3. It also prints the input noise in the channel in dBFS.
 
 ## Ports
 
@@ -169,27 +171,27 @@ Each target that simulates judges its run by what it printed and keeps its resul
 
   The trim code comes from the tester's four-step binary search on coarse AC sweeps: a trial keeps its bit while its centre lies above 40 MHz, and the last choice is between the code found and the next one, whichever centre lies nearer. The centre is where the transimpedance from node A is real. f0, q and R' of Z_A = -R' w0 s/(s^2 + w0 s/q + w0^2) are fitted to the admittance near the centre, which needs no peak to be resolved, so they hold at the |q| of several thousand that code 6 has at tt. There the trim bench's peak over its -3 dB width gives 4.83 kohm, against 3.46 kohm from the fit and 3.40 to 3.53 kohm from the trim bench at every other code. The fit also gives the phase by which the resonator lags its ideal form (about 3 degrees, 0.2 ns), which the model takes as a delay of the DAC pulse (resonator_lag_s).
 
-  The thresholds are searched as in flash_thresholds, each comparator seeing its own trial level once a clock, climbing and then descending, but in one transient whose sources are rewritten between steps. Each search keeps its bracket at the flash input and aims its next trial at the middle through the buffer gain. A balance clock after each round holds the mean level of the step at zero: the buffers are AC-coupled, so the flash input's mean settles to the buffers' own offset, and with mismatch a search whose levels all moved one way drifted off. The edge deck forces time points every 30 ps after each clock edge, since the cell current rings while it steps and a 100 ps ceiling alone moved its 50% point by up to 100 ps at tt. The compression fit takes the difference of two runs whose drives differ by 4:1, which holds only what is not linear, so no settling is waited for, and fits the flash input to G (v - a3 v^3). The noise density is an estimate from .noise at the trimmed code, referred to the differential input through the AC input path, and the bench checks that every rppd resistor of the resonator and buffers contributes to it.
+  The thresholds are searched as in flash_thresholds, each comparator seeing its own trial level once a clock, climbing and then descending, but in one transient whose sources are rewritten between steps. Each search keeps its bracket at the flash input and aims its next trial at the middle through the buffer gain. A balance clock after each round holds the mean level of the step at zero: the buffers are AC-coupled, so the flash input's mean settles to the buffers' own offset, and with mismatch a search whose levels all moved one way drifted off. The edge deck forces time points every 30 ps after each clock edge, since the cell current rings while it steps and a 100 ps ceiling alone moved its 50% point by up to 100 ps at tt. The compression fit takes the difference of two runs whose drives differ by 4:1, which holds only what is not linear, so no settling is waited for, and fits the flash input to G (v - a3 v^3). The noise density is an estimate from .noise at the trimmed code, referred to the differential input through the AC input path read at 40 MHz itself, since at tt the trimmed resonance is narrower than the fine sweep's 50 kHz step, and the bench checks that every rppd resistor of the resonator and buffers contributes to it.
 - **Simulator settings.** Whole-IP decks run at reltol 1e-3 and trtol 14 with KLU, gear integration, a 1 ns step ceiling and vntol 1e-5, and a whole-IP deck that stops with a time step too small runs once more with abstol 1e-10 as well (Design failures, Dither); block decks at reltol 1e-4 with gear, and the model bench's decks at reltol 1e-3. The full tt record (trim code 6, 40.2 MHz, 800 samples) gave 46.52 dB at reltol 1e-3 and trtol 7 (clean-clone CI run of 3c4f39a), 50.48 dB at reltol 1e-3 and trtol 14, 51.88 dB at reltol 5e-4 (a scratch run of the same build), 53.29 dB at reltol 1e-4 and 52.10 dB at reltol 5e-5 (scratch runs with `signoff sim`, gear, KLU, trtol 7), with the tone at -5.95 dBFS in every run. The last three lie within the scatter of one record, so reltol 5e-4 with trtol 7 is the converged setting (make converged); reltol 1e-4 stops at a rising clock edge at 1.38 us at slow_cold with either solver. CI keeps reltol 1e-3 and trtol 14, about a third faster than trtol 7 (a test-mode deck at tt), and its SNDR at tt is a lower bound, 1.6 dB under the reltol 5e-5 record in that run. Trapezoidal integration gave 44.06 dB at tt on an earlier build, with a spur at 39.4 MHz, and stopped with a time step too small at the three other corners. Every deck carries rshunt = 10 Gohm from each node to ground, because a test-mode run stopped on a singular internal node of a ladder resistor without it.
 
 ## Simulation speed and CI time
 
-- `.ci/run` took 52 minutes (3,116 s) on 8 cores in the clean-clone run of a734e1f, with the two configurations side by side and up to two scratch runs of this round on the same machine: `signoff/resonator.toml` ended with SIGNOFF PASS and `signoff/putlock.toml` with SIGNOFF OPEN, both planted circuit faults and the layout fault caught. The run before it, of 83a2e94, took 53 minutes with the same verdicts and summed 313 minutes.
-- Its simulation runs summed to about 306 minutes, each run timed from the first to the last file written in its run folder, so a run that waited for a core counts its wait. Half of that is about 153 minutes, above the 100 that keeps a 2-core machine inside CI's 120 minutes and above the plan's 200 core-minutes in all, so ci_time stays open in `signoff/pending` after its third attempt.
+- `.ci/run` took 30 minutes (1,819 s) on 8 cores in the clean-clone run of 57f4671, with the two configurations side by side and nothing else running on the machine: `signoff/resonator.toml` ended with SIGNOFF PASS and `signoff/putlock.toml` with SIGNOFF OPEN, both planted circuit faults and the layout fault caught. No whole-IP deck stopped, so none ran a second time.
+- Its simulation runs summed to about 165 minutes, each run timed from the first to the last file written in its run folder. Half of that is about 83 minutes, which keeps a 2-core machine of the same speed inside CI's 120 minutes, and the sum is within the plan's 200 core-minutes. The longest run is the loop at tt, 17 minutes. The previous round's 306 minutes were taken with scratch runs on the same machine, so its runs waited for cores, and that wait was counted.
 
 | Bench | Runs | Core-minutes | Longest run (minutes) | Plan budget |
 |---|---|---|---|---|
-| model | 16 | 69.9 | 6.3 | 50 |
-| flash_offset | 120 | 48.4 | 0.5 | 30 |
-| testmode | 4 | 48.3 | 12.8 | 50 |
-| loop | 4 | 41.4 | 24.9 | 50 |
-| trim, both configurations | 8 | 19.9 | 3.8 | 16 |
-| loop_delay | 4 | 19.1 | 5.4 | 15 with flash_thresholds |
-| flash_thresholds | 4 | 15.5 | 4.0 | |
-| dac_mismatch | 120 | 14.1 | 0.2 | 31 with the other decks |
-| faults (cm_shift_crossed, dac_driver_vbc) | 5 | 12.1 | 9.3 | 10 |
-| dac_error | 1 | 9.8 | 9.8 | |
-| resonator_cm, startup, cm_loop | 12 | 7.5 | 1.0 | |
+| model | 16 | 41.6 | 3.4 | 50 |
+| testmode | 4 | 29.8 | 7.9 | 50 |
+| loop | 4 | 27.9 | 16.7 | 50 |
+| flash_offset | 120 | 20.5 | 0.2 | 30 |
+| loop_delay | 4 | 10.0 | 2.6 | 15 with flash_thresholds |
+| trim, both configurations | 8 | 8.6 | 1.7 | 16 |
+| dac_mismatch | 120 | 6.5 | 0.1 | 31 with the other decks |
+| faults (cm_shift_crossed, dac_driver_vbc, strap_top_plate) | 11 | 6.4 | 4.4 | 10 |
+| flash_thresholds | 4 | 5.9 | 1.6 | |
+| dac_error | 1 | 4.0 | 4.0 | |
+| resonator_cm, startup, cm_loop | 12 | 3.7 | 0.5 | |
 
 - What brought it down in earlier rounds: the merged fingers of the extracted resonator (a 1.2 us loop deck ran in 316 s against 480 s side by side, and an AC sweep of four trim codes in 28 s against 56 s), the trim bench without a netlist reset per code and with its operating points straight into gmin stepping (2.5 minutes at tt against 7), the edge counter run in Icarus after the transient instead of through ngspice bridges (a 1 us test-mode deck took 415 s against 747 s, with half the time points), and the flash offset search in one transient (27 s a sample against 41 s). All are scratch runs on this machine. In this round the trim bench finds each operating point by source stepping and sweeps every code after the first once (67 s of CPU at tt against 223 s, scratch runs), the loop runs 32 + 128 clocks away from tt, and the whole-IP decks run at trtol 14 (a test-mode deck at tt took about a third less time). Cheaper offset, threshold and loop-delay decks were tried and each moved its figure (Design failures, Flash), so they stay as they were.
 - What still costs: each clock period of a whole-IP run takes about 58 accepted time points, 269 Newton iterations and 9.4 rejected steps at these settings (128-clock loop deck at tt, trim code 6, counted over clocks 32 to 96). About 10 points fall within 150 ps of each clock edge, 14 more in the 0.6 ns after the rising edge, where the comparators decide and the DAC switches, 12 in the 0.6 ns after the falling edge, where they reset, and about 12 over the rest of the period. The edges also take most of the Newton iterations, about 5 a point against 3 in the quiet parts, and nearly all rejected steps (counted in clocks paused every 250 ps). The clock source sets the only breakpoints, four a period, and a 100 ps clock edge cut the steps under 10 ps from 12 to 7 a clock but left 57 points and 274 iterations, so the switching at the edges sets the steps, not the breakpoints. Every rejected step is a truncation-error rejection, because itl4 = 30 gave the same codes, points and iterations. A 2 ns step ceiling left 58 points, since the ceiling binds only in the quiet parts. trtol = 14 cut points and iterations by 19% and rejected steps by half, but its resonator output before the codes part from a reltol 1e-4 run differs by 2.6 mV rms against 1.5 mV, and chgtol = 1e-13 stopped at the first rising edge with a time step too small. reltol 1e-4 takes 120 points and 553 iterations a clock (scratch runs of the same deck).
