@@ -1,7 +1,6 @@
 import numpy as np
 
 STAGES = 7
-CYCLE = 128
 TAPS = (1, 3, 4, 6)                                     # stages that reach the flash input
 DESIGN_V = tuple(-share * 0.04 for share in (1 / 3, 1 / 3, 1 / 6, 1 / 6))   # a high tap lowers QP - QN
 
