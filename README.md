@@ -48,7 +48,7 @@ SNDR, dynamic range and IM3 are the specification's rows that come from the mode
 | Largest trim step (%) | extracted resonator | at most 3.5 | 3.40 | 3.42 | 3.47 | 3.32 |
 | Resonator CM error (mV) | extracted resonator | at most 40 | 4.9 | 2.4 | 5.3 | 10.0 |
 | CM loop phase margin (deg) | extracted resonator | at least 45 | 113 | 151 | 149 | 103 |
-| CM start-up after VDD at 90% (ns) | extracted resonator | at most 500 | 7 | 35 | 131 | 0 |
+| CM start-up after VDD at 90%, 1 us supply ramp (ns) | extracted resonator | at most 500 | 7 | 35 | 131 | 0 |
 | Outer comparator offset sigma, 30 seeds, running state (mV) | schematic | at most 10 | 8.94 | 8.05 | 8.92 | 9.28 |
 | Loop delay, buffer lag plus clock to DAC current (ns) | transistors | at most 0.6 (project row) | 0.46 | **0.75** | **0.71** | 0.30 |
 | Largest running threshold error (mV) | transistors | at most 10 (project row) | **27.5** | **32.4** | **36.6** | **61.9** |
@@ -62,6 +62,8 @@ SNDR, dynamic range and IM3 are the specification's rows that come from the mode
 | Model: dither at the flash input, four taps alike (mV) | transistors | | 40.6 | 35.2 | 36.9 | 46.6 |
 
 The weak-tone row is a scratch run of `make weaktone` on this build (vntol 1e-5 and abstol 1e-10). The same run before the dither gave -53.0 dBFS and an SNDR of -2.1 dB.
+
+On a 10 ns supply ramp the common mode settles later, beyond 500 ns at slow_cold (509 ns, a scratch run of the start-up bench on this build with the ramp of VDD and IREF shortened to 10 ns), because the inverters' bias comes up only well after the supply.
 
 Bold figures miss their limit. Rows that are not met, and every part that is not built, are listed in `signoff/pending`, which CI prints.
 
@@ -107,10 +109,12 @@ The model bench (`model/bench.py`, bench `model`) runs the block decks of its co
 | INP, INN | in | IF input, common mode VDD/2, 0 dBFS = 0.495 V differential peak |
 | CLK | in | 160 MHz clock; the comparators decide on its rising edge |
 | IREF | in | 20 uA reference current into the pin |
-| TRIM3 to TRIM0 | in | centre-frequency trim, code 0 highest |
+| TRIM3 to TRIM0 | in | centre-frequency trim, code 0 highest, found by the tester at the supply and temperature of use |
 | TEST | in | test mode: input open, DAC cells to their dummy load, RT closed |
 | D6 to D0 | out | thermometer code, D3 is the MSB, valid at the falling clock edge |
 | VDD, VSS | supply | 1.08 to 1.32 V |
+
+The tester's code centres the notch only at the supply and temperature at which it is found. With the code held, f0 moves with both by more than half a trim step (code 0 of an ss die gives 40.58 MHz at -40 C and 39.34 MHz at 85 C, both at 1.08 V; trim bench in the clean-clone CI run of 57f4671), so every figure here is for a code found at its corner's own conditions.
 
 The edge counter (`rtl/edge_counter.sv`) takes CLK, RST_N, TEST and D3 and gives COUNT[8:0] and DONE.
 
