@@ -24,10 +24,13 @@ def threshold(inputs, decisions, resolution=0.0):
     # a cut at i lies between values[i - 1] and values[i]; only cuts between two samples count
     cuts = np.arange(1, values.size)
     middles = (values[cuts - 1] + values[cuts]) / 2
-    index = np.arange(values.size)
-    below = (index[None, :] < cuts[:, None]) & (values[None, :] < middles[:, None] - resolution)
-    above = (index[None, :] >= cuts[:, None]) & (values[None, :] > middles[:, None] + resolution)
-    wrong = (below & ones[None, :]).sum(axis=1) + (above & ~ones[None, :]).sum(axis=1)
+    # the values are sorted, so a sample more than resolution below a cut's middle lies below the cut, and one
+    # more than resolution above it lies above
+    ones_before = np.concatenate(([0], np.cumsum(ones)))
+    zeros_before = np.concatenate(([0], np.cumsum(~ones)))
+    low = np.searchsorted(values, middles - resolution, side="left")
+    high = np.searchsorted(values, middles + resolution, side="right")
+    wrong = ones_before[low] + (zeros_before[-1] - zeros_before[high])
     if wrong.min() > min(ones.sum(), (~ones).sum()) / 2:
         raise ValueError("the decisions do not rise with the input, so the comparator has no threshold here")
     best = middles[wrong == wrong.min()]
